@@ -1,0 +1,31 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+VENV = build/venv
+
+.PHONY: all logic sizing frame test clean
+
+all: logic
+
+logic: build/logic/sequencer.vvp
+
+build/logic/sequencer.vvp: logic/sequencer.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+sizing:
+	$(PYTHON) sizing/tables.py
+
+# one frame at the typical corner, plotted to doc/frame_tt.png
+frame: logic $(VENV)/bin/python
+	signoff sim signoff/elkray.toml frame --corner tt
+	$(VENV)/bin/python doc/plot_frame.py build/signoff/elkray.sim.frame doc/frame_tt.png
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy matplotlib
+
+test: logic
+	$(PYTHON) -m unittest discover -s tests -v
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Elkray INL: five detector frames from 0 to 12 pA
+.include $ROOT/circuits/channel.spice
+
+* BENCH SOURCES
+vref_src vref_s 0 0.7
+rref vref_s vref 50
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
+rrst rst_s rst_n 1k
+vmode mode_s 0 0
+rmode mode_s mode 1k
+vtin tin_s 0 0.7
+rtin tin_s tin 150meg
+ctin tin 0 2p
+
+* SHARED SEQUENCER
+* one clock input serves the column, so the other channels' clock buffers idle
+xseq clk_buf rst_n mode mode sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d phases
+
+* DETECTOR CHANNEL, 0 PA
+vdd_p0 vdd_p0 0 {vdd}
+xp0 vdd_p0 0 vref in_p0 tin out_p0 0 clk_p0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p0 channel_path
+cj_p0 in_p0 vref 1p
+rj_p0 in_p0 vref 1g
+cl_p0 out_p0 0 5p
+
+* DETECTOR CHANNEL, 3 PA
+vdd_p3 vdd_p3 0 {vdd}
+xp3 vdd_p3 0 vref in_p3 tin out_p3 0 clk_p3 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p3 channel_path
+cj_p3 in_p3 vref 1p
+rj_p3 in_p3 vref 1g
+cl_p3 out_p3 0 5p
+iph_p3 in_p3 vref pwl(0 0 1u 3p)
+
+* DETECTOR CHANNEL, 6 PA
+vdd_p6 vdd_p6 0 {vdd}
+xp6 vdd_p6 0 vref in_p6 tin out_p6 0 clk_p6 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p6 channel_path
+cj_p6 in_p6 vref 1p
+rj_p6 in_p6 vref 1g
+cl_p6 out_p6 0 5p
+iph_p6 in_p6 vref pwl(0 0 1u 6p)
+
+* DETECTOR CHANNEL, 9 PA
+vdd_p9 vdd_p9 0 {vdd}
+xp9 vdd_p9 0 vref in_p9 tin out_p9 0 clk_p9 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p9 channel_path
+cj_p9 in_p9 vref 1p
+rj_p9 in_p9 vref 1g
+cl_p9 out_p9 0 5p
+iph_p9 in_p9 vref pwl(0 0 1u 9p)
+
+* DETECTOR CHANNEL, 12 PA
+vdd_p12 vdd_p12 0 {vdd}
+xp12 vdd_p12 0 vref in_p12 tin out_p12 clk clk_buf sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p12 channel_path
+cj_p12 in_p12 vref 1p
+rj_p12 in_p12 vref 1g
+cl_p12 out_p12 0 5p
+iph_p12 in_p12 vref pwl(0 0 1u 12p)
+csync sync_p12 0 5p
+.csparam vsup={vdd}
+
+.control
+save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold)
+tran 20n 1.115m 0 200n
+let vhalf = vsup / 2
+meas tran t0 when v(sync_p12)=$&vhalf rise=1
+let tr = t0 + 1030u
+let ts = t0 + 1049u
+meas tran vr0 find v(out_p0) at=$&tr
+meas tran vs0 find v(out_p0) at=$&ts
+let s0 = vs0 - vr0
+meas tran vr3 find v(out_p3) at=$&tr
+meas tran vs3 find v(out_p3) at=$&ts
+let s3 = vs3 - vr3
+meas tran vr6 find v(out_p6) at=$&tr
+meas tran vs6 find v(out_p6) at=$&ts
+let s6 = vs6 - vr6
+meas tran vr9 find v(out_p9) at=$&tr
+meas tran vs9 find v(out_p9) at=$&ts
+let s9 = vs9 - vr9
+meas tran vr12 find v(out_p12) at=$&tr
+meas tran vs12 find v(out_p12) at=$&ts
+let s12 = vs12 - vr12
+meas tran hr find v(xp12.hold) at=$&tr
+meas tran hs find v(xp12.hold) at=$&ts
+let gain = s12 / (hs - hr)
+let d3 = abs(s3 - s0 - 0.25 * (s12 - s0))
+let d6 = abs(s6 - s0 - 0.5 * (s12 - s0))
+let d9 = abs(s9 - s0 - 0.75 * (s12 - s0))
+let inl_pct = 100 * max(d3, max(d6, d9)) / (gain * 0.6)
+let swing12_mv = 1000 * s12
+print gain swing12_mv inl_pct
+.endc
+.end

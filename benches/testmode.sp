@@ -1,0 +1,54 @@
+Elkray test mode: three inject frames and a force-mode Vref sweep
+.include $ROOT/circuits/channel.spice
+
+* BENCH SOURCES
+* frames start at 60.5, 140.5, 220.5 and 300.5 us; TIN steps 10, 20 and 30 mV
+* below Vref in the auto-zero of the inject frames, Vref sweeps in the force frame
+vdd_s vdd 0 {vdd}
+vref_src vref_s 0 pwl(0 0.7 302.5u 0.7 302.52u 0.8 312.5u 0.8 312.52u 0.9 322.5u 0.9 322.52u 1.0
++ 332.5u 1.0 332.52u 1.1 342.5u 1.1 342.52u 1.2 352.5u 1.2 352.52u 1.3)
+rref vref_s vref 50
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
+rrst rst_s rst_n 1k
+vmode1 mode1_s 0 pwl(0 0 260u 0 260.005u {vdd})
+rmode1 mode1_s mode1 1k
+vmode0 mode0_s 0 pwl(0 {vdd} 260u {vdd} 260.005u 0)
+rmode0 mode0_s mode0 1k
+
+* TEST PAD
+* 150 MOhm off chip with a bench ammeter, 2 pF of pad
+vtin tin_s 0 pwl(0 0.7 61.5u 0.7 61.52u 0.69 141.5u 0.69 141.52u 0.68 221.5u 0.68 221.52u 0.67)
+rtin tin_s tin_r 150meg
+vamm tin_r tin 0
+ctin tin 0 2p
+
+* CHANNEL AND DETECTOR
+xch vdd 0 vref in tin out clk rst_n mode1 mode0 sync channel
+cj in vref 1p
+rj in vref 1g
+cl out 0 5p
+csync sync 0 5p
+
+.control
+save v(out) v(sync) v(mode0) v(mode1) v(tin_s) v(vref) v(in) v(xch.xpath.ctia) v(xch.xpath.hold) i(vamm)
++ @c.xch.xpath.xcore.xcint.c1[i]
+tran 20n 364u 0 100n
+let t = time
+let sync = v(sync)
+let out = v(out)
+let tin_level = v(tin_s)
+let vref = v(vref)
+let sum = v(in)
+let ctia = v(xch.xpath.ctia)
+let hold = v(xch.xpath.hold)
+let i_pad = i(vamm)
+let i_cint = @c.xch.xpath.xcore.xcint.c1[i]
+set wr_singlescale
+set wr_vecnames
+let mode0 = v(mode0)
+let mode1 = v(mode1)
+wrdata testmode.dat sync mode0 mode1 out tin_level vref sum ctia hold i_pad i_cint
+.endc
+.end

@@ -1,0 +1,19 @@
+* Input offset storage: Caz in series with the OTA's inverting input
+.subckt autozero sum inm out vref az az_b sum_az sum_az_b vdd vss
+
+* CAZ, 25 pF stacked MIM
+* 25 pF holds kT/C plus the switch kick under 30 uV at 70 C
+xcaz1 sum inm sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=79 l=79
+
+* S_AZ, OUT TO INM
+* small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the
+* pole with Caz above 3 MHz in the auto-zero loop
+xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* S_SUM, SUM TO VREF
+* minimum TG, NMOS and PMOS diffusions on SUM so their leakage cancels
+xsum_n vref sum_az sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsum_p vref sum_az_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+.ends autozero
