@@ -48,7 +48,7 @@ cl_i5 out_i5 0 5p
 .csparam vsup={vdd}
 
 .control
-save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) i(vdd_d5) v(xd5.ctia) v(in_d5) v(vref)
+save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) i(vdd_d5) v(xd5.ctia) v(in_d5) v(vref) v(xd5.xcore.xota.tail)
 tran 20n 1.115m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_d5)=$&vhalf rise=1
@@ -72,6 +72,15 @@ let efficiency_pct = 100 * (s_d5 - s_d0) / (s_i5 - s_i0)
 let swing_mv = 1000 * abs(s_d5)
 let power_uw = -1e6 * vsup * isup
 print efficiency_pct swing_mv power_uw
+
+* headroom over the frame
+meas tran ctia_top max v(xd5.ctia) from=$&t0 to=$&te
+meas tran out_bottom min v(out_d5) from=$&t0 to=$&te
+meas tran tail_low min v(xd5.xcore.xota.tail) from=$&t0 to=$&te
+let top_room_v = vsup - ctia_top
+let out_bottom_v = out_bottom
+let tail_vsd_v = vsup - tail_low
+print top_room_v out_bottom_v tail_vsd_v
 linearize v(out_d5) v(xd5.ctia)
 let out = v(out_d5)
 let ctia = v(xd5.ctia)

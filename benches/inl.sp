@@ -60,7 +60,7 @@ csync sync_p12 0 5p
 .csparam vsup={vdd}
 
 .control
-save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold)
+save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(xp12.xcore.xota.tail)
 tran 20n 1.115m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_p12)=$&vhalf rise=1
@@ -90,5 +90,16 @@ let d9 = abs(s9 - s0 - 0.75 * (s12 - s0))
 let inl_pct = 100 * max(d3, max(d6, d9)) / (gain * 0.6)
 let swing12_mv = 1000 * s12
 print gain swing12_mv inl_pct
+
+* headroom at 12 pA
+let te = t0 + 1050u
+meas tran ctia_top max v(xp12.ctia) from=$&t0 to=$&te
+meas tran tail_low min v(xp12.xcore.xota.tail) from=$&t0 to=$&te
+meas tran out_bottom min v(out_p12) from=$&t0 to=$&te
+let top_v = ctia_top
+let top_room_v = vsup - ctia_top
+let tail_vsd_v = vsup - tail_low
+let out_bottom_v = out_bottom
+print top_v top_room_v tail_vsd_v out_bottom_v
 .endc
 .end

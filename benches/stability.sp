@@ -51,14 +51,18 @@ meas tran rst_low min ctia from=$&tb to=$&tc
 meas tran rst_end find ctia at=$&tc
 let rst_over = (rst_end - rst_low) / (rst_start - rst_end)
 
-* integration loop, charge step at t0 + 60 us
-let ta = t0 + 59.9u
+* integration loop, charge step at t0 + 60 us, against the line of the dark ramp before it
+let ta = t0 + 50u
+let tb = t0 + 59.9u
+meas tran base_a find ctia at=$&ta
+meas tran base_b find ctia at=$&tb
+let drift = (base_b - base_a) / (tb - ta)
+let step_part = ctia - base_b - drift * (time - tb)
 let tb = t0 + 60.1u
 let tc = t0 + 80.5u
-meas tran int_start find ctia at=$&ta
-meas tran int_peak max ctia from=$&tb to=$&tc
-meas tran int_end find ctia at=$&tc
-let int_over = (int_peak - int_end) / (int_end - int_start)
+meas tran int_peak max step_part from=$&tb to=$&tc
+meas tran int_end find step_part at=$&tc
+let int_over = (int_peak - int_end) / int_end
 
 let worst = max(az_over, max(rst_over, int_over))
 let overshoot_pct = 100 * max(worst, 0)

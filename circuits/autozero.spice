@@ -9,8 +9,8 @@ xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=79 l=79
 * S_AZ, OUT TO INM
 * small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the
 * pole with Caz above 3 MHz in the auto-zero loop
-xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * S_SUM, SUM TO VREF
 * minimum TG, NMOS and PMOS diffusions on SUM so their leakage cancels

@@ -22,7 +22,7 @@ xsrc out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=13.9 as=13.9 pd=100
 
 * COMPENSATION
 * Rz about 7 kOhm, above 1/gm2, moves the Miller zero into the left half plane
-xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
 * Cc1 alone only in integration, where the feedback factor is 0.02 or less:
 * 1.5 pF keeps the loop time constant with the 2 pF test pad under 6 us
 xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

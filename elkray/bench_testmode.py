@@ -40,7 +40,10 @@ def window_slope(wave, x_name, y_name, start, stop):
 
 def main(folder):
     wave = load(Path(folder) / "testmode.dat")
-    wave["q_cint"] = -np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (wave["i_cint"][1:] + wave["i_cint"][:-1]))])
+    # Charge through the feedback: the bench ammeter's, less what Cj, Rj, the pad and
+    # Caz gave up, so charge still settling into the summing node is left out
+    feedback = wave["i_test"] + wave["i_detector"] + wave["i_caz"]
+    wave["q_feedback"] = np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (feedback[1:] + feedback[:-1]))])
 
     # TESTER RECORDS
     lines = ["record,level_v,time_s,out_v"]
@@ -67,9 +70,7 @@ def main(folder):
     cint = tester.cint_from_ramps(records.inject_steps(), gain, RESISTANCE)
 
     # BENCH REFERENCES
-    # Cint from the charge that reached Cint itself, against the integrator output, so
-    # charge still going into Cj, the pad and the summing node's strays is left out
-    cint_ref = np.mean([window_slope(wave, "ctia", "q_cint", first, last) for _, first, last in inject])
+    cint_ref = np.mean([window_slope(wave, "ctia", "q_feedback", first, last) for _, first, last in inject])
     gain_ref = np.mean([window_slope(wave, "hold", "out", first, last) for _, first, last in inject])
 
     print(f"cint_ff = {cint * 1e15:.5g}")

@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and the fix.
+
+## OTA gain short of 86 dB
+
+The first OTA (input pair L = 2 um, mirror and driver L = 4 um, load L = 2 um) gave 79 dB at tt, 79 dB at ss_cold and 77 dB at ff_hot, in a DC sweep of the open-loop OTA.
+Each stage's gain is set by the output resistance of its devices, which grows with L in weak inversion.
+We doubled every length (pair 4 um, mirror and driver 8 um, load 4 um) at the same W/L, which gave 86, 86 and 81 dB at the same three corners.
+ff_hot still misses the plan's 86 dB (see the open items in signoff/pending).
+
+## Test-mode lag from the input pair's gate capacitance
+
+The input pair (W = 80 um, L = 4 um) has about 1 pF of gate capacitance on INM, and Caz couples it to SUM, so SUM carries about 4 pF with the test pad instead of 3 pF.
+With the first Cc1 of 2.9 pF the integrator time constant with the pad would have been about 10 us, too long for the tester's fit from cycle 47.
+We cut Cc1 to 1.5 pF, which puts the time constant at about 4 us at tt (measured from the ramp slope of the test-mode bench).
+Cc2 stays switched in during auto-zero and reset, where the feedback factor is near 1.
+
+## Several Icarus simulations in one ngspice run
+
+A frame bench with four channels, each with its own sequencer in d_cosim, stopped with "This VVP simulation has already run and can not be reused" and a segmentation fault.
+ngspice loads one Icarus simulation a process.
+The sequencer and its bridges became their own block (phases), and the multi-channel benches share one instance of it, as the channels of a column do.
+
+## Unknown logic level counted as a clock edge
+
+The first test-mode run gave frames of 67 to 73 cycles instead of 80.
+The adc_bridge into the sequencer had in_low = 0.7 V and in_high = 0.9 V, so a time point inside that band gave the unknown level, and Verilog counts 0 to x and x to 1 as two rising edges.
+The bridge now has one threshold (0.8 V for both). A parameter expression for the threshold is not accepted by adc_bridge, so the value is fixed.
+
+## Auto-zero loop overshoot at ff_hot
+
+The stability bench gave 12 % overshoot in the auto-zero loop at ff_hot (8 % at tt) against a 10 % limit.
+In auto-zero the OTA drives the 25 pF Caz through S_az, so the output pole sits near 1.3 MHz against a unity-gain frequency of 0.3 MHz.
+The nulling resistor went from 7 to 12 kOhm, which puts the left-half-plane zero near that pole, and S_az was doubled to 2 um to lower its resistance.
+The overshoot is now 2.6 % at tt and 4.3 % at ff_hot.
