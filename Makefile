@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic sizing frame test clean
+.PHONY: all logic logic-bench sizing frame test clean
 
 all: logic
 
@@ -11,6 +11,10 @@ logic: build/logic/sequencer.vvp
 build/logic/sequencer.vvp: logic/sequencer.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# self-checking sequencer bench and reset test, printing failures and unknown outputs
+logic-bench:
+	sh tests/logic/run.sh
 
 sizing:
 	$(PYTHON) sizing/tables.py

@@ -90,8 +90,8 @@ The table keeps each finding, what was changed and the run that covers it.
        the old hold charge reach SUM through S_rst and corrupt the ramp.
      - blocks cint_recovery after routing
      - S_sh closes at cycle 23, while S_rst is still closed, and opens at 77.
-     - testmode bench (HOLD tracks from cycle 23). The sequencer's own bench is not built
-       yet (signoff/pending).
+     - logic bench (inject cycles 23 to 26 checked), the planted fault
+       tests/faults/sequencer_sh_edge.patch, and the testmode bench
    * - S3
      - A 10 us supply ramp can start the bias through coupling capacitance, so the
        start-up bench could pass a circuit that stays off on a slow ramp.

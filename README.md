@@ -32,7 +32,7 @@ RESULTS_TABLE
 | OUT | analog output | source follower, up to 5 pF |
 | CLK | digital input | 1 MHz |
 | RST_N | digital input | sequencer reset, active low |
-| MODE[1:0] | digital input | 00 normal, 01 test inject, 10 test force, read at each frame start |
+| MODE[1:0] | digital input | 00 normal, 01 test inject, 10 test force (11 runs a normal frame), read at each frame start |
 | SYNC | digital output | high in the first cycle of each frame |
 
 ## Blocks
