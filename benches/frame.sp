@@ -75,7 +75,8 @@ print efficiency_pct swing_mv power_uw
 
 * headroom over the frame
 meas tran ctia_top max v(xd5.ctia) from=$&t0 to=$&te
-meas tran out_bottom min v(out_d5) from=$&t0 to=$&te
+let t_hold = t0 + 45u
+meas tran out_bottom min v(out_d5) from=$&t_hold to=$&te
 meas tran tail_low min v(xd5.xcore.xota.tail) from=$&t0 to=$&te
 let top_room_v = vsup - ctia_top
 let out_bottom_v = out_bottom

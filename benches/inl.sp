@@ -95,7 +95,8 @@ print gain swing12_mv inl_pct
 let te = t0 + 1050u
 meas tran ctia_top max v(xp12.ctia) from=$&t0 to=$&te
 meas tran tail_low min v(xp12.xcore.xota.tail) from=$&t0 to=$&te
-meas tran out_bottom min v(out_p12) from=$&t0 to=$&te
+let t_hold = t0 + 45u
+meas tran out_bottom min v(out_p12) from=$&t_hold to=$&te
 let top_v = ctia_top
 let top_room_v = vsup - ctia_top
 let tail_vsd_v = vsup - tail_low

@@ -19,10 +19,11 @@ rmode0 mode0_s mode0 1k
 
 * TEST PAD
 * 150 MOhm off chip with a bench ammeter, 2 pF of pad
+.param cpad=2p
 vtin tin_s 0 pwl(0 0.7 61.5u 0.7 61.52u 0.69 141.5u 0.69 141.52u 0.68 221.5u 0.68 221.52u 0.67)
 rtin tin_s tin_r 150meg
 vamm tin_r tin 0
-ctin tin 0 2p
+ctin tin 0 {cpad}
 
 * CHANNEL AND DETECTOR
 xch vdd 0 vref in tin out clk rst_n mode1 mode0 sync channel

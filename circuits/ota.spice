@@ -2,26 +2,32 @@
 .subckt ota inp inm out az rst vbp vdd vss
 
 * TAIL AND INPUT PAIR
-* tail copies 10x the 1 uA bias diode (W = 4, L = 2), about 8 uA over the corners
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=81 ps=81
-* L = 4 for gain and 1/f noise; gm/ID near 14 at 4 uA a side, gm1 about 57 uS
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
 * pair n-well on the common source, so Vsg stays low at the 0.70 V input
-xin1 x1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83
-xin2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83
+xin1 x1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ gm1 near 60 uS, cgg 1 pF
+xin2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ same as xin1
 
 * MIRROR
-* L = 8 for output resistance; sits near 0.8 V
-xld1 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xld2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xld1 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for low noise
+xld2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xld1
 
 * SECOND STAGE
-* driver W/L is 2.5x the mirror's, matching the 10 uA source with no systematic offset
-xdrv out x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* W/L = 24 as the tail's 20 over 2 is 10 uA; L = 4 holds the gain up to VDD - 0.3 V
-xsrc out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=13.9 as=13.9 pd=100 ps=100
+* The driver is five times wider than a copy at the mirror's density. In weak inversion it
+* doubles gm2, and its lower Vgs pulls x2 about 0.2 V under x1, which gives xin2 the drain
+* voltage it needs at ff_hot. The mismatch costs about 1 mV of offset, which auto-zero stores.
+xdrv out x2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ gm/ID near 13
+xsrc out src_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=8 ad=162 as=162 pd=1121 ps=1121 $ 14x xsrc_diode, about 9 uA
+
+* SOURCE GATE BIAS
+* The load runs at a quarter of the bias diode's current density, so it stays saturated
+* down to 0.3 V across it and the gain holds at the top of the swing at 1.62 V.
+xref_copy bias_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the bias diode, about 0.65 uA
+xref_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for matching
+xref_sink src_gate bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xref_diode
+xsrc_diode src_gate src_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ same L as xsrc
 
 * COMPENSATION
-* Rz about 7 kOhm, above 1/gm2, moves the Miller zero into the left half plane
+* Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane
 xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
 * Cc1 alone only in integration, where the feedback factor is 0.02 or less:
 * 1.5 pF keeps the loop time constant with the 2 pF test pad under 6 us

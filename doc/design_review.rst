@@ -23,8 +23,9 @@ The table keeps each finding, what was changed and the run that covers it.
      - The pad current flows through the whole test-inject mode. S_sh tracks during the
        50 us integration and the tester fits OUT over cycles 47 to 76.
        Cint = -Av/(R dk/dV_TIN) over three TIN steps.
-     - testmode bench at every corner. The run with a 5 pF pad is not made yet and is
-       listed in signoff/pending.
+     - testmode bench at every corner. With a 5 pF pad the tester's Cint moves by 2.5 %
+       at tt (`signoff sim signoff/elkray.toml testmode --corner tt --at cpad=5p`),
+       against the 0.5 % wanted, so it stays in signoff/pending.
    * - R2
      - A Cint reference taken as mean charge over step keeps offset charge, 3 to 4 % at
        the 10 mV step.
@@ -57,8 +58,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - INL follows how the gain changes over the swing, not its floor.
      - blocks inl
      - The OTA should hold 86 dB at mid-swing and stay within 3 dB of it up to
-       Vref + 0.6 V. The first cut reaches 86 dB at tt and ss_cold and 81 dB at ff_hot,
-       and loses 5 dB at the top of the swing at ss_cold (DC sweep of the OTA).
+       Vref + 0.6 V. The OTA gives 90 to 91.5 dB at mid-swing and stays within 2.4 dB of
+       it up to 1.3 V at every corner (DC sweeps of the OTA, doc/failures.md).
      - inl at every corner
    * - R7
      - pfet_01v8_lvt has \|Vt\| near 0.62 V at ss and 0 C, so the OTA's input

@@ -7,7 +7,12 @@ Each entry is a failure met while building the channel, with its cause and the f
 The first OTA (input pair L = 2 um, mirror and driver L = 4 um, load L = 2 um) gave 79 dB at tt, 79 dB at ss_cold and 77 dB at ff_hot, in a DC sweep of the open-loop OTA.
 Each stage's gain is set by the output resistance of its devices, which grows with L in weak inversion.
 We doubled every length (pair 4 um, mirror and driver 8 um, load 4 um) at the same W/L, which gave 86, 86 and 81 dB at the same three corners.
-ff_hot still misses the plan's 86 dB (see the open items in signoff/pending).
+ff_hot still missed the plan's 86 dB, and at ss_cold the gain fell 5 dB at the top of the swing.
+
+The next sweep showed that the input pair, not the mirror, set the first stage's output resistance: at ff_hot x2 sat at the driver's strong-inversion Vgs of about 0.8 V, which left the pair under 0.3 V.
+The driver became five times wider (W = 40 um, L = 8 um). It now runs in weak inversion, gm2 roughly doubles, and x2 drops about 0.2 V below x1, at the cost of about 1 mV of systematic offset that auto-zero stores.
+The load went to L = 8 um and runs at a quarter of the bias diode's current density from its own gate bias (a 0.65 uA branch), so it stays saturated down to 0.3 V across it.
+The open-loop gain is now 91.5, 91.5 and 90.4 dB at tt, ss_cold and ff_hot at mid-swing, and 91.1, 89.6 and 90.3 dB at 1.3 V, for 19.8 uA at tt (hand DC sweeps of the OTA with an ideal bias current).
 
 ## Test-mode lag from the input pair's gate capacitance
 
@@ -34,3 +39,10 @@ The stability bench gave 12 % overshoot in the auto-zero loop at ff_hot (8 % at 
 In auto-zero the OTA drives the 25 pF Caz through S_az, so the output pole sits near 1.3 MHz against a unity-gain frequency of 0.3 MHz.
 The nulling resistor went from 7 to 12 kOhm, which puts the left-half-plane zero near that pole, and S_az was doubled to 2 um to lower its resistance.
 The overshoot is now 2.6 % at tt and 4.3 % at ff_hot.
+
+## Test-mode Cint error at ff_hot
+
+With the 81 dB OTA the testmode bench gave a Cint error of 4.1 % at ff_hot against the 2 % limit (1.5 to 1.9 % at the other corners).
+With 4 pF on SUM in test mode the finite gain takes about 2 % of each ramp, and the integrator's velocity error (Cc1/gm1 over Cint R) about 1 %. Both scale every ramp alike, so the differential fit cannot remove them.
+The 90 dB OTA above brought the error to 1.2 to 1.9 % over the four corners.
+The velocity error is still about 1 %, and a 5 pF pad moves the reading by 2.5 % at tt (listed in signoff/pending).
