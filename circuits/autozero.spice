@@ -8,12 +8,15 @@ xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=79 l=79
 
 * S_AZ, OUT TO INM
 * small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the
-* pole with Caz above 3 MHz in the auto-zero loop
-xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* pole with Caz near 2 MHz in the auto-zero loop
+* Leakage on INM acts as dark current, so the PMOS diffusion on INM is drawn large
+* enough (1.4 um2, 11 um) to cancel the NMOS junction's leakage at 70 C.
+xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=1.4 pd=2.6 ps=11
 
 * S_SUM, SUM TO VREF
-* minimum TG, NMOS and PMOS diffusions on SUM so their leakage cancels
+* minimum TG; the PMOS diffusion on SUM (0.6 um2, 5.5 um) leaks about as much
+* into SUM at 70 C as the NMOS diffusion takes out
 xsum_n vref sum_az sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xsum_p vref sum_az_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsum_p vref sum_az_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.6 pd=1.4 ps=5.5
 .ends autozero

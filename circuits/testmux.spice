@@ -8,7 +8,8 @@ xt1_p tin t1_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 * S_T2, MID TO SUM
 * mid sits at Vref in normal mode, so S_t2 has no voltage across it
 xt2_n mid t2 sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xt2_p mid t2_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* PMOS diffusions on SUM and HOLD drawn 0.6 um2, 5.5 um, so they cancel the NMOS leakage at 70 C
+xt2_p mid t2_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.6 pd=1.4 ps=5.5
 
 * S_T3, MID TO VREF
 xt3_n vref t3 mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -16,6 +17,6 @@ xt3_p vref t3_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.1
 
 * S_FRC, VREF TO HOLD
 xfrc_n vref frc hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xfrc_p vref frc_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xfrc_p vref frc_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.6 pd=1.4 ps=5.5
 cw_mid mid vss 2f
 .ends testmux

@@ -46,3 +46,11 @@ With the 81 dB OTA the testmode bench gave a Cint error of 4.1 % at ff_hot again
 With 4 pF on SUM in test mode the finite gain takes about 2 % of each ramp, and the integrator's velocity error (Cc1/gm1 over Cint R) about 1 %. Both scale every ramp alike, so the differential fit cannot remove them.
 The 90 dB OTA above brought the error to 1.2 to 1.9 % over the four corners.
 The velocity error is still about 1 %, and a 5 pF pad moves the reading by 2.5 % at tt (listed in signoff/pending).
+
+## Frame swing over the window at ff_hot from dark current
+
+The first full sign-off run gave a 5 pA swing of 310.03 mV at ff_hot against the 310 mV maximum of function_corners.
+The stability bench showed the integrator output drifting at about 0.36 pA before its charge step at ff_hot, and the SUM and INM switches explained it: at 70 C an NMOS diffusion at 0.7 V takes about 0.08 pA (W = 0.42 um) to 0.25 pA (W = 2 um) from its node, while the same PMOS diffusion gives back only a sixth of that.
+Leakage on INM counts as dark current too, because INM is held by the loop and the charge must pass through Caz.
+S_az went back to W = 1 um, which the 90 dB OTA's margin allows, and the PMOS diffusion on SUM, INM and HOLD of every switch is drawn large enough (0.6 um2 and 5.5 um for a 0.42 um switch) to cancel its NMOS partner at 70 C, measured on single diffusions at ff and ss.
+The drift at ff_hot is now under 0.01 pA.
