@@ -19,7 +19,35 @@ The headline figure is an injection efficiency of at least 98.5 % at 5 pA.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit 910a07d (`.ci/run` in a fresh clone, 2026-12-24), which ended SIGNOFF OPEN.
+Every figure is from the schematic (no layout is drawn yet), at the four corners tt, ss_cold, ss_hot and ff_hot unless a corner is named.
+
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| Injection efficiency at 5 pA | at least 98.5 % | 99.70 % | ff_hot | 99.70 to 99.87 % |
+| CDS swing at 5 pA, typical | 180 to 310 mV | 239.6 mV | tt | |
+| CDS swing at 5 pA, every corner | 180 to 310 mV | 200.5 mV | ss_cold | 200.5 to 289.0 mV |
+| Power at 1.8 V, 27 C (analog channel and drivers, sequencer not included) | at most 80 uW | 50.8 uW | tt | |
+| Detector bias error after auto-zero, 30 mismatch samples a corner | at most 1.0 mV (stretch 0.3 mV) | 0.024 mV | ff_hot | |
+| Offset stored on Caz, 3 sigma (reported) | | 3.7 mV | tt | |
+| INL, 0 to 12 pA | at most 0.3 % | 0.046 % | ss_cold | 0.037 to 0.046 % |
+| Cint recovered by the test procedure | within 2 % | 1.81 % | ff_hot | 1.08 to 1.81 % |
+| Follower gain recovered from the Vref sweep | within 1 % | 0.11 % | ss_cold | 0.03 to 0.11 % |
+| Loop overshoot, auto-zero, reset and integration | at most 10 % | 0.97 % | ss_hot | 0.17 to 0.97 % |
+| Bias start-up, 10 us and 10 ms supply ramps | at most 50 us | 2.6 us | ss_cold | 0.05 to 2.6 us |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | |
+| Output noise, model agreement, published cases, routed sequencer | | not built yet | | listed in signoff/pending |
+
+Headroom from the frame (5 pA) and INL (12 pA) benches of the same run, at the two corners that bound it:
+
+| Node | tt | ss_cold | Limit |
+|---|---|---|---|
+| OTA input common mode (Vref) | 0.70 V | 0.70 V | about 0.80 V at ss_cold |
+| Voltage across the OTA tail source | 0.57 V | 0.29 V | saturated above about 0.15 V |
+| OTA output at 12 pA, top of swing | 1.31 V | 1.22 V | VDD - 0.25 V (1.37 V at ss_cold) |
+| Follower output, bottom of swing | 0.22 V | 0.19 V | sink saturated above about 0.12 V |
+
+![One frame at 5 pA, tt](doc/frame_tt.png)
 
 ## Pins
 
