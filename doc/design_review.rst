@@ -53,7 +53,10 @@ The table keeps each finding, what was changed and the run that covers it.
      - blocks injection_efficiency
      - Efficiency = (S_det(5 pA) - S_det(0))/(S_ideal(5 pA) - S_ideal(0)).
        The configuration sets gmin = 1e-15 for every bench.
-     - frame at every corner, with both dark channels in the same deck
+     - frame at every corner, with both dark channels in the same deck. The stability
+       and bias benches were also run by hand at ff, 70 C, 1.98 V (typical passives)
+       with gmin at 1e-15 and at 1e-17: the dark drift before the charge step moved by
+       0.01 pA, the integrator step by 0.005 % and the bias error by 0.4 % of itself.
    * - R6
      - INL follows how the gain changes over the swing, not its floor.
      - blocks inl
