@@ -2,7 +2,7 @@
 .subckt autozero sum inm out vref az az_b sum_az sum_az_b vdd vss
 
 * CAZ, 25 pF stacked MIM
-* 25 pF holds kT/C plus the switch kick under 30 uV at 70 C
+* 25 pF keeps the sampled kT/C near 14 uV rms at 70 C
 xcaz1 sum inm sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=79 l=79
 
