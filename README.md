@@ -19,7 +19,7 @@ The headline figure is an injection efficiency of at least 98.5 % at 5 pA.
 
 ## Results
 
-Figures from the CI run of commit 910a07d (`.ci/run` in a fresh clone, 2026-12-24), which ended SIGNOFF OPEN.
+Figures from the CI run of commit fc74ea8 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-24, 27 minutes), which ended SIGNOFF OPEN. The run of commit 910a07d gave the same figures.
 Every figure is from the schematic (no layout is drawn yet), at the four corners tt, ss_cold, ss_hot and ff_hot unless a corner is named.
 
 | Row | Limit | Worst | Where | Range over corners |
