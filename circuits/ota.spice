@@ -1,5 +1,5 @@
 * Two-stage Miller OTA with split compensation
-.subckt ota inp inm out az rst vbp vdd vss
+.subckt ota inp inm out az rst cc vbp vdd vss
 
 * TAIL AND INPUT PAIR
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
@@ -29,9 +29,12 @@ xsrc_diode src_gate src_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.
 * COMPENSATION
 * Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane
 xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
-* Cc1 alone only in integration, where the feedback factor is 0.02 or less:
-* 1.5 pF keeps the loop time constant with the 2 pF test pad under 6 us
-xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* Cc1 alone only in test-inject integration, where the 2 pF pad cuts the feedback factor
+* to 0.005: 1 pF keeps the velocity error of the tester's ramps near 0.5 %
+xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Cc3 joins Cc1 in normal integration, where the sampled noise goes as 1/Cc
+xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc2 30 pF in auto-zero and reset, where the feedback factor is near 1,
 * and narrows the noise bandwidth of the auto-zero sample
 xcc2 cc2 out sky130_fd_pr__cap_mim_m3_1 w=122 l=122

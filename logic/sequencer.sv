@@ -19,8 +19,18 @@ module sequencer (
     localparam logic [1:0] MODE_INJECT = 2'b01;
     localparam logic [1:0] MODE_FORCE  = 2'b10;
 
-    localparam logic [10:0] LAST_NORMAL = 11'd1049;
-    localparam logic [10:0] LAST_TEST   = 11'd79;
+    // PHASES, first and last cycle of each closed switch
+    localparam logic [10:0] AZ_LAST       = 11'd19;
+    localparam logic [10:0] SUM_LAST      = 11'd20;
+    localparam logic [10:0] RST_FIRST     = 11'd22;
+    localparam logic [10:0] RST_LAST      = 11'd26;
+    localparam logic [10:0] SH_R_FIRST    = 11'd23;    // tracks from inside reset
+    localparam logic [10:0] SH_R_LAST     = 11'd41;    // opens at 42 (V_R)
+    localparam logic [10:0] SH_S_FIRST    = 11'd1002;
+    localparam logic [10:0] SH_S_LAST     = 11'd1041;  // opens at 1042 (V_S)
+    localparam logic [10:0] SH_TEST_LAST  = 11'd76;    // opens at 77
+    localparam logic [10:0] LAST_NORMAL   = 11'd1049;
+    localparam logic [10:0] LAST_TEST     = 11'd79;
 
     logic        running;
     logic [10:0] cycle;
@@ -54,6 +64,8 @@ module sequencer (
 
     // Outputs are decoded from the next cycle and registered, so each phase
     // changes on the clock edge that starts its cycle and never glitches.
+    // The reset state is the auto-zero state with S_t3 and S_frc also closed,
+    // which gives every node of the channel a DC path.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync <= 1'b0;
@@ -63,20 +75,20 @@ module sequencer (
             sh   <= 1'b0;
             t1   <= 1'b0;
             t2   <= 1'b0;
-            t3   <= 1'b0;
-            frc  <= 1'b0;
+            t3   <= 1'b1;
+            frc  <= 1'b1;
         end else begin
             sync <= (next_cycle == 11'd0);
-            az   <= force_hold || (next_cycle <= 11'd19);
-            sum  <= force_hold || (next_cycle <= 11'd20);
-            rst  <= !force_hold && (next_cycle >= 11'd22) && (next_cycle <= 11'd26);
+            az   <= force_hold || (next_cycle <= AZ_LAST);
+            sum  <= force_hold || (next_cycle <= SUM_LAST);
+            rst  <= !force_hold && (next_cycle >= RST_FIRST) && (next_cycle <= RST_LAST);
             if (inject)
-                sh <= (next_cycle >= 11'd23) && (next_cycle <= 11'd76);
+                sh <= (next_cycle >= SH_R_FIRST) && (next_cycle <= SH_TEST_LAST);
             else if (force_hold)
                 sh <= 1'b0;
             else
-                sh <= ((next_cycle >= 11'd39) && (next_cycle <= 11'd41))
-                   || ((next_cycle >= 11'd1039) && (next_cycle <= 11'd1041));
+                sh <= ((next_cycle >= SH_R_FIRST) && (next_cycle <= SH_R_LAST))
+                   || ((next_cycle >= SH_S_FIRST) && (next_cycle <= SH_S_LAST));
             t1   <= inject;
             t2   <= inject;
             t3   <= !inject;

@@ -7,6 +7,7 @@ module sequencer_tb;
     localparam logic [1:0] NORMAL = 2'b00;
     localparam logic [1:0] INJECT = 2'b01;
     localparam logic [1:0] FORCE  = 2'b10;
+    localparam logic [1:0] SPARE  = 2'b11;
 
     localparam int REPORT_LIMIT = 20;
 
@@ -29,14 +30,14 @@ module sequencer_tb;
     // REFERENCE TIMING TABLE
 
     // Vectors are {sync, az, sum, rst, sh, t1, t2, t3, frc}, 1 = closed.
-    localparam logic [8:0] RESET_STATE = 9'b0_1100_0000;
+    localparam logic [8:0] RESET_STATE = 9'b0_1100_0011;
 
     function automatic bit in_range(input int cycle, input int first, input int last);
         return cycle >= first && cycle <= last;
     endfunction
 
     function automatic int frame_length(input logic [1:0] frame_mode);
-        return frame_mode == NORMAL ? 1050 : 80;
+        return (frame_mode == NORMAL || frame_mode == SPARE) ? 1050 : 80;
     endfunction
 
     function automatic logic [8:0] expected(input logic [1:0] frame_mode, input int cycle);
@@ -47,11 +48,11 @@ module sequencer_tb;
         s_t1  = 0; s_t2  = 0; s_t3  = 0; s_frc = 0;
 
         case (frame_mode)
-            NORMAL: begin
+            NORMAL, SPARE: begin
                 s_az  = in_range(cycle, 0, 19);
                 s_sum = in_range(cycle, 0, 20);
                 s_rst = in_range(cycle, 22, 26);
-                s_sh  = in_range(cycle, 39, 41) || in_range(cycle, 1039, 1041);
+                s_sh  = in_range(cycle, 23, 41) || in_range(cycle, 1002, 1041);
                 s_t3  = 1;
             end
             INJECT: begin
@@ -184,7 +185,8 @@ module sequencer_tb;
         run_whole_frame(FORCE, FORCE, 70, INJECT, 40);
         run_whole_frame(FORCE, INJECT, 10);
         run_whole_frame(INJECT, NORMAL, 5);
-        run_whole_frame(NORMAL, NORMAL, 1045, INJECT, 1040);
+        run_whole_frame(NORMAL, SPARE, 1045, INJECT, 1040);
+        run_whole_frame(SPARE, NORMAL, 600);
 
         // resets inside frames
         reset_in_frame(NORMAL, 500, INJECT, 3);
