@@ -19,7 +19,7 @@ aout [dsync daz dsum drst dsh dt1 dt2 dt3 dfrc] [sync_d az_d sum_d rst_d sh_d t1
 xdrv clk clk_buf az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_d
 + az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd vss drivers
 xbias vbn vbp vdd vss bias
-xcore in vref ctia az az_b sum_az sum_az_b rst rst_b t3 vbn vbp vdd vss core
+xcore in vref ctia az az_b sum_az sum_az_b rst rst_b t3 vbp vdd vss core
 xcds ctia hold sh sh_b vdd vss cds
 xfol hold out vbn vdd vss follower
 xtest tin in vref hold t1 t1_b t2 t2_b t3 t3_b frc frc_b vdd vss testmux
