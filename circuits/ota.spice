@@ -33,13 +33,13 @@ xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
 * to 0.005: 1 pF keeps the velocity error of the tester's ramps near 0.5 %
 xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Cc3 joins Cc1 in normal integration, where the sampled noise goes as 1/Cc
+* and in reset, where it sets a loop time constant near 0.1 us, so the S/H kick at
+* cycle 23 is gone before S_rst opens
 xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* Cc2 30 pF in auto-zero and reset, where the feedback factor is near 1,
-* and narrows the noise bandwidth of the auto-zero sample
+xsw_rst ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Cc2 30 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample
 xcc2 cc2 out sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-* two switches in parallel: Cc2 is in whenever az or rst is high
 xsw_az ccn az cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xsw_rst ccn rst cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 cw_x2 x2 vss 10f
 .ends ota
