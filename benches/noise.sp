@@ -7,7 +7,7 @@ xbias vbn vbp vdd 0 bias
 xcore in vref ctia az az_b sum sum_b 0 vdd vdd vbp vdd 0 core
 xcds ctia hold sh sh_b vdd 0 cds
 xfol hold out vbn vdd 0 follower
-xtest vref in vref hold 0 vdd 0 vdd vdd 0 0 vdd vdd 0 testmux
+xtest vref in vref hold 0 vdd 0 vdd vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed
 
 * channel wiring estimates
 cw_vbp vbp 0 50f
@@ -18,7 +18,8 @@ cw_ctia ctia 0 10f
 * DC HOLD
 * The integrator has no DC feedback and HOLD floats once S_sh opens. These inductors
 * stand for S_az, S_sum and S_sh closed at DC: they set the operating point only and
-* are open from a millihertz up.
+* are open from a millihertz up. None goes across S_rst, because with the other two it
+* would tie the OTA output to Vref and push the second stage off balance by the offset.
 laz ctia xcore.inm 1e20
 lsum in vref 1e20
 lsh ctia hold 1e20
@@ -42,7 +43,7 @@ rref_track vref_s vref_track 50
 xtrack vdd vref_track in_track ctia_track hold_track out_track 0 vdd 0 vdd vdd 0 held_path
 cj_track in_track vref_track 1p
 cl_track out_track 0 5p
-isum 0 in_track dc 0 ac 1p
+isum 0 in_track dc 0 ac 1p $ Cint probe
 
 * HOLD
 rref_held vref_s vref_held 50
@@ -50,7 +51,7 @@ xheld vdd vref_held in_held ctia_held hold_held out_held 0 vdd 0 vdd 0 vdd held_
 cj_held in_held vref_held 1p
 rj_held in_held vref_held 1g noisy=0
 cl_held out_held 0 5p
-ihold 0 hold_held dc 0 ac 1p
+ihold 0 hold_held dc 0 ac 1p $ follower gain probe
 
 .control
 set wr_singlescale

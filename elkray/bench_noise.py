@@ -209,7 +209,11 @@ def term(name, spectrum, transfer, mean, scale):
 
 
 def flicker_cross(sample_spectrum, track_spectrum, gain, scale):
-    """Variance shared by the auto-zero and integration terms through each device's 1/f noise."""
+    """Variance shared by the auto-zero and integration terms through each device's 1/f noise.
+
+    Each device is taken to reach both states in phase, as an input-referred noise does
+    below both loops' bandwidths, where this term lives. Thermal sources share nothing.
+    """
     if not np.array_equal(sample_spectrum.frequency, track_spectrum.frequency):
         raise NoiseError("the auto-zero and integration spectra have different frequencies")
     weight = weights(sample_spectrum.frequency, lambda f: cross(f, gain), lambda f: cross_mean(f, gain)) * scale
