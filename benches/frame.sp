@@ -17,11 +17,11 @@ ctin tin 0 2p
 
 * SHARED SEQUENCER
 * one clock input serves the column, so the other channels' clock buffers idle
-xseq clk_buf rst_n mode mode sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d phases
+xseq clk_buf rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
 
 * DETECTOR CHANNEL, DARK
 vdd_d0 vdd_d0 0 {vdd}
-xd0 vdd_d0 0 vref in_d0 tin out_d0 0 clk_d0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_d0 channel_path
+xd0 vdd_d0 0 vref in_d0 tin out_d0 0 clk_d0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d0 channel_path
 cj_d0 in_d0 vref 1p
 rj_d0 in_d0 vref 1g
 cl_d0 out_d0 0 5p
@@ -29,7 +29,7 @@ cl_d0 out_d0 0 5p
 * DETECTOR CHANNEL, 5 PA
 * its clock buffer feeds the sequencer
 vdd_d5 vdd_d5 0 {vdd}
-xd5 vdd_d5 0 vref in_d5 tin out_d5 clk clk_buf sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_d5 channel_path
+xd5 vdd_d5 0 vref in_d5 tin out_d5 clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d5 channel_path
 cj_d5 in_d5 vref 1p
 rj_d5 in_d5 vref 1g
 iph_d5 in_d5 vref pwl(0 0 1u {iph})
@@ -38,21 +38,21 @@ csync_d5 sync_d5 0 5p
 
 * IDEAL SOURCE CHANNELS
 vdd_i0 vdd_i0 0 {vdd}
-xi0 vdd_i0 0 vref in_i0 tin out_i0 0 clk_i0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_i0 channel_path
+xi0 vdd_i0 0 vref in_i0 tin out_i0 0 clk_i0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_i0 channel_path
 cl_i0 out_i0 0 5p
 vdd_i5 vdd_i5 0 {vdd}
-xi5 vdd_i5 0 vref in_i5 tin out_i5 0 clk_i5 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_i5 channel_path
+xi5 vdd_i5 0 vref in_i5 tin out_i5 0 clk_i5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_i5 channel_path
 iph_i5 in_i5 vref pwl(0 0 1u {iph})
 cl_i5 out_i5 0 5p
 
 .csparam vsup={vdd}
 
 .control
-save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) i(vdd_d5) v(xd5.ctia) v(in_d5) v(vref) v(xd5.xcore.xota.tail)
+save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(xd5.xcore.xota.tail)
 tran 20n 1.115m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_d5)=$&vhalf rise=1
-let tr = t0 + 1030u
+let tr = t0 + 1000u
 let ts = t0 + 1049u
 let te = t0 + 1050u
 meas tran vr_d0 find v(out_d0) at=$&tr
@@ -63,24 +63,22 @@ meas tran vr_i0 find v(out_i0) at=$&tr
 meas tran vs_i0 find v(out_i0) at=$&ts
 meas tran vr_i5 find v(out_i5) at=$&tr
 meas tran vs_i5 find v(out_i5) at=$&ts
-meas tran isup avg i(vdd_d5) from=$&t0 to=$&te
 let s_d0 = vs_d0 - vr_d0
 let s_d5 = vs_d5 - vr_d5
 let s_i0 = vs_i0 - vr_i0
 let s_i5 = vs_i5 - vr_i5
 let efficiency_pct = 100 * (s_d5 - s_d0) / (s_i5 - s_i0)
-let swing_mv = 1000 * abs(s_d5)
-let power_uw = -1e6 * vsup * isup
-print efficiency_pct swing_mv power_uw
+let swing_mv = 1000 * s_d5
+print efficiency_pct swing_mv
 
 * headroom over the frame
 meas tran ctia_top max v(xd5.ctia) from=$&t0 to=$&te
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_d5) from=$&t_hold to=$&te
-meas tran tail_low min v(xd5.xcore.xota.tail) from=$&t0 to=$&te
+meas tran tail_high max v(xd5.xcore.xota.tail) from=$&t0 to=$&te
 let top_room_v = vsup - ctia_top
 let out_bottom_v = out_bottom
-let tail_vsd_v = vsup - tail_low
+let tail_vsd_v = vsup - tail_high
 print top_room_v out_bottom_v tail_vsd_v
 linearize v(out_d5) v(xd5.ctia)
 let out = v(out_d5)

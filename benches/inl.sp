@@ -16,18 +16,18 @@ ctin tin 0 2p
 
 * SHARED SEQUENCER
 * one clock input serves the column, so the other channels' clock buffers idle
-xseq clk_buf rst_n mode mode sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d phases
+xseq clk_buf rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
 
 * DETECTOR CHANNEL, 0 PA
 vdd_p0 vdd_p0 0 {vdd}
-xp0 vdd_p0 0 vref in_p0 tin out_p0 0 clk_p0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p0 channel_path
+xp0 vdd_p0 0 vref in_p0 tin out_p0 0 clk_p0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p0 channel_path
 cj_p0 in_p0 vref 1p
 rj_p0 in_p0 vref 1g
 cl_p0 out_p0 0 5p
 
 * DETECTOR CHANNEL, 3 PA
 vdd_p3 vdd_p3 0 {vdd}
-xp3 vdd_p3 0 vref in_p3 tin out_p3 0 clk_p3 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p3 channel_path
+xp3 vdd_p3 0 vref in_p3 tin out_p3 0 clk_p3 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p3 channel_path
 cj_p3 in_p3 vref 1p
 rj_p3 in_p3 vref 1g
 cl_p3 out_p3 0 5p
@@ -35,7 +35,7 @@ iph_p3 in_p3 vref pwl(0 0 1u 3p)
 
 * DETECTOR CHANNEL, 6 PA
 vdd_p6 vdd_p6 0 {vdd}
-xp6 vdd_p6 0 vref in_p6 tin out_p6 0 clk_p6 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p6 channel_path
+xp6 vdd_p6 0 vref in_p6 tin out_p6 0 clk_p6 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p6 channel_path
 cj_p6 in_p6 vref 1p
 rj_p6 in_p6 vref 1g
 cl_p6 out_p6 0 5p
@@ -43,7 +43,7 @@ iph_p6 in_p6 vref pwl(0 0 1u 6p)
 
 * DETECTOR CHANNEL, 9 PA
 vdd_p9 vdd_p9 0 {vdd}
-xp9 vdd_p9 0 vref in_p9 tin out_p9 0 clk_p9 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p9 channel_path
+xp9 vdd_p9 0 vref in_p9 tin out_p9 0 clk_p9 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p9 channel_path
 cj_p9 in_p9 vref 1p
 rj_p9 in_p9 vref 1g
 cl_p9 out_p9 0 5p
@@ -51,7 +51,7 @@ iph_p9 in_p9 vref pwl(0 0 1u 9p)
 
 * DETECTOR CHANNEL, 12 PA
 vdd_p12 vdd_p12 0 {vdd}
-xp12 vdd_p12 0 vref in_p12 tin out_p12 clk clk_buf sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_p12 channel_path
+xp12 vdd_p12 0 vref in_p12 tin out_p12 clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p12 channel_path
 cj_p12 in_p12 vref 1p
 rj_p12 in_p12 vref 1g
 cl_p12 out_p12 0 5p
@@ -64,7 +64,7 @@ save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold)
 tran 20n 1.115m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_p12)=$&vhalf rise=1
-let tr = t0 + 1030u
+let tr = t0 + 1000u
 let ts = t0 + 1049u
 meas tran vr0 find v(out_p0) at=$&tr
 meas tran vs0 find v(out_p0) at=$&ts
@@ -94,12 +94,12 @@ print gain swing12_mv inl_pct
 * headroom at 12 pA
 let te = t0 + 1050u
 meas tran ctia_top max v(xp12.ctia) from=$&t0 to=$&te
-meas tran tail_low min v(xp12.xcore.xota.tail) from=$&t0 to=$&te
+meas tran tail_high max v(xp12.xcore.xota.tail) from=$&t0 to=$&te
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_p12) from=$&t_hold to=$&te
 let top_v = ctia_top
 let top_room_v = vsup - ctia_top
-let tail_vsd_v = vsup - tail_low
+let tail_vsd_v = vsup - tail_high
 let out_bottom_v = out_bottom
 print top_v top_room_v tail_vsd_v out_bottom_v
 .endc

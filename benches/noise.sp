@@ -17,12 +17,14 @@ cw_ctia ctia 0 10f
 
 * DC HOLD
 * The integrator has no DC feedback and HOLD floats once S_sh opens. These inductors
-* stand for S_az, S_sum and S_sh closed at DC: they set the operating point only and
+* stand for S_az, S_sum, S_sh and the OTA's two bias hold switches closed at DC: they set the operating point only and
 * are open from a millihertz up. None goes across S_rst, because with the other two it
 * would tie the OTA output to Vref and push the second stage off balance by the offset.
 laz ctia xcore.inm 1e20
 lsum in vref 1e20
 lsh ctia hold 1e20
+lbias vbp xcore.xota.vbp_h 1e20
+lsrc xcore.xota.src_ref xcore.xota.src_gate 1e20
 .ends held_path
 
 * BENCH SOURCES

@@ -38,7 +38,8 @@ meas tran vr find v(out) at=$&tr
 meas tran vs find v(out) at=$&ts
 let swing_mv = 1000 * (vs - vr)
 print power_uw swing_mv
-echo "points = $&length(time)"
+let points = length(time)
+print points
 linearize v(out) v(xch.xpath.ctia)
 let out = v(out)
 let ctia = v(xch.xpath.ctia)

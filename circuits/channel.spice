@@ -3,20 +3,20 @@
 * SEQUENCER AND BRIDGES
 * ngspice runs one Icarus simulation a process, so benches with several channels
 * share one instance of this block, as the channels of a column do
-.subckt phases clk_buf rst_n mode1 mode0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d
+.subckt phases clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"]
 * one fixed threshold: adc_bridge takes no parameter expression, and a gap between
 * in_low and in_high gives an unknown level that Verilog counts as a second clock edge
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 ain [clk_buf rst_n mode1 mode0] [dclk drst_n dmode1 dmode0] to_logic
-aseq [dclk drst_n dmode1 dmode0] [dsync daz dsum drst dsh dt1 dt2 dt3 dfrc] seq_rtl
-aout [dsync daz dsum drst dsh dt1 dt2 dt3 dfrc] [sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d] to_switch
+aseq [dclk drst_n dmode1 dmode0] [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] seq_rtl
+aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] [sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn] to_switch
 .ends phases
 
 * DRIVERS AND ANALOG PATH
-.subckt channel_path vdd vss vref in tin out clk clk_buf sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync
-xdrv clk clk_buf az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync_d
+.subckt channel_path vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync
+xdrv clk clk_buf az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
 + az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd vss drivers
 xbias vbn vbp vdd vss bias
 xcore in vref ctia az az_b sum_az sum_az_b rst rst_b t3 vbp vdd vss core
@@ -34,6 +34,6 @@ cw_clk clk_buf vss 10f
 
 * CHANNEL
 .subckt channel vdd vss vref in tin out clk rst_n mode1 mode0 sync
-xseq clk_buf rst_n mode1 mode0 sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d phases
-xpath vdd vss vref in tin out clk clk_buf sync_d az_d sum_d rst_d sh_d t1_d t2_d t3_d frc_d sync channel_path
+xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
 .ends channel

@@ -4,7 +4,7 @@
 .include reset.spice
 
 .subckt core in vref out az az_b sum_az sum_az_b rst rst_b cc vbp vdd vss
-xota vref inm out az rst cc vbp vdd vss ota
+xota vref inm out az az_b rst cc vbp vdd vss ota
 xaz in inm out vref az az_b sum_az sum_az_b vdd vss autozero
 xrst in out rst rst_b vdd vss reset
 

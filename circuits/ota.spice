@@ -1,15 +1,22 @@
 * Two-stage Miller OTA with split compensation
-.subckt ota inp inm out az rst cc vbp vdd vss
+.subckt ota inp inm out az az_b rst cc vbp vdd vss
+
+* HELD BIAS
+* The bias reference is sampled in auto-zero and held through integration. Its noise then
+* stays frozen while the pair's gate capacitance would carry tail-node noise into SUM.
+* The long switch and 5 pF also filter it near 15 kHz while it is sampled.
+xbias_sw vbp az_b vbp_h vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xbias_hold vbp_h vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * TAIL AND INPUT PAIR
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
+xtail tail vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
 * pair n-well on the common source, so Vsg stays low at the 0.70 V input
 xin1 x1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ gm1 near 60 uS, cgg 1 pF
 xin2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ same as xin1
 
 * MIRROR
-xld1 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion for low noise
-xld2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xld1
+xld1 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strong inversion, large area against 1/f noise
+xld2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xld1
 
 * SECOND STAGE
 * The driver is five times wider than a copy at the mirror's density. In weak inversion it
@@ -21,10 +28,15 @@ xsrc out src_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=8 ad=162 as=162 pd
 * SOURCE GATE BIAS
 * The load runs at a quarter of the bias diode's current density, so it stays saturated
 * down to 0.3 V across it and the gain holds at the top of the swing at 1.62 V.
-xref_copy bias_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the bias diode, about 0.65 uA
+xref_copy bias_n vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the bias diode, about 0.65 uA
 xref_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for matching
-xref_sink src_gate bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xref_diode
-xsrc_diode src_gate src_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ same L as xsrc
+xref_sink src_ref bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xref_diode
+xsrc_diode src_ref src_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ same L as xsrc
+
+* The source gate is held and filtered like the tail's, because the 14-fold mirror
+* multiplies the reference branch's noise current
+xsrc_sw src_ref az_b src_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * COMPENSATION
 * Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane
@@ -33,13 +45,17 @@ xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
 * to 0.005: 1 pF keeps the velocity error of the tester's ramps near 0.5 %
 xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Cc3 joins Cc1 in normal integration, where the sampled noise goes as 1/Cc
-* and in reset, where it sets a loop time constant near 0.1 us, so the S/H kick at
-* cycle 23 is gone before S_rst opens
-xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xsw_rst ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* Cc2 30 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample
-xcc2 cc2 out sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Cc4 joins Cc1 and Cc3 in reset: 12 pF in all sets a loop time constant near 0.2 us
+* with margin, so the S/H kick at cycle 23 is gone before S_rst opens
+xcc4 cc4 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xsw_rst4 ccn rst cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Cc2 90 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample,
+* which reaches the output about 50-fold through Rj
+xcc2a cc2 out sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xcc2b cc2 out sky130_fd_pr__cap_mim_m3_2 w=150 l=150
 xsw_az ccn az cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 cw_x2 x2 vss 10f
 .ends ota

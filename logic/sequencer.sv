@@ -6,14 +6,14 @@ module sequencer (
     input  logic       rst_n,
     input  logic [1:0] mode,
     output logic       sync,
-    output logic       az,
-    output logic       sum,
+    output logic       az_n,    // the four _n outputs are low while their switch is closed
+    output logic       sum_n,
     output logic       rst,
     output logic       sh,
     output logic       t1,
     output logic       t2,
-    output logic       t3,
-    output logic       frc
+    output logic       t3_n,
+    output logic       frc_n
 );
 
     localparam logic [1:0] MODE_INJECT = 2'b01;
@@ -65,34 +65,36 @@ module sequencer (
     // Outputs are decoded from the next cycle and registered, so each phase
     // changes on the clock edge that starts its cycle and never glitches.
     // The reset state is the auto-zero state with S_t3 and S_frc also closed,
-    // which gives every node of the channel a DC path.
+    // which gives every node of the channel a DC path. It is the all-zero
+    // output word, so the channel also sits in it before the first clock edge
+    // and at a simulator's operating point.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sync <= 1'b0;
-            az   <= 1'b1;
-            sum  <= 1'b1;
-            rst  <= 1'b0;
-            sh   <= 1'b0;
-            t1   <= 1'b0;
-            t2   <= 1'b0;
-            t3   <= 1'b1;
-            frc  <= 1'b1;
+            sync  <= 1'b0;
+            az_n  <= 1'b0;
+            sum_n <= 1'b0;
+            rst   <= 1'b0;
+            sh    <= 1'b0;
+            t1    <= 1'b0;
+            t2    <= 1'b0;
+            t3_n  <= 1'b0;
+            frc_n <= 1'b0;
         end else begin
-            sync <= (next_cycle == 11'd0);
-            az   <= force_hold || (next_cycle <= AZ_LAST);
-            sum  <= force_hold || (next_cycle <= SUM_LAST);
-            rst  <= !force_hold && (next_cycle >= RST_FIRST) && (next_cycle <= RST_LAST);
+            sync  <= (next_cycle == 11'd0);
+            az_n  <= !(force_hold || (next_cycle <= AZ_LAST));
+            sum_n <= !(force_hold || (next_cycle <= SUM_LAST));
+            rst   <= !force_hold && (next_cycle >= RST_FIRST) && (next_cycle <= RST_LAST);
             if (inject)
-                sh <= (next_cycle >= SH_R_FIRST) && (next_cycle <= SH_TEST_LAST);
+                sh   <= (next_cycle >= SH_R_FIRST) && (next_cycle <= SH_TEST_LAST);
             else if (force_hold)
-                sh <= 1'b0;
+                sh   <= 1'b0;
             else
-                sh <= ((next_cycle >= SH_R_FIRST) && (next_cycle <= SH_R_LAST))
-                   || ((next_cycle >= SH_S_FIRST) && (next_cycle <= SH_S_LAST));
-            t1   <= inject;
-            t2   <= inject;
-            t3   <= !inject;
-            frc  <= force_hold;
+                sh   <= ((next_cycle >= SH_R_FIRST) && (next_cycle <= SH_R_LAST))
+                     || ((next_cycle >= SH_S_FIRST) && (next_cycle <= SH_S_LAST));
+            t1    <= inject;
+            t2    <= inject;
+            t3_n  <= inject;
+            frc_n <= !force_hold;
         end
     end
 

@@ -13,15 +13,15 @@ module reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic [1:0] mode;
-    logic       sync, az, sum, rst, sh, t1, t2, t3, frc;
+    logic       sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n;
 
     int unknown_outputs = 0;
     int checks          = 0;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .mode(mode),
-        .sync(sync), .az(az), .sum(sum), .rst(rst), .sh(sh),
-        .t1(t1), .t2(t2), .t3(t3), .frc(frc)
+        .sync(sync), .az_n(az_n), .sum_n(sum_n), .rst(rst), .sh(sh),
+        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -32,7 +32,7 @@ module reset_tb;
         logic [8:0] outputs;
         string      names [9] = '{"frc", "t3", "t2", "t1", "sh", "rst", "sum", "az", "sync"};
 
-        outputs = {sync, az, sum, rst, sh, t1, t2, t3, frc};
+        outputs = {sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n};
         checks++;
         for (int bit_index = 0; bit_index < 9; bit_index++) begin
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin

@@ -54,3 +54,34 @@ The stability bench showed the integrator output drifting at about 0.36 pA befor
 Leakage on INM counts as dark current too, because INM is held by the loop and the charge must pass through Caz.
 S_az went back to W = 1 um, which the 90 dB OTA's margin allows, and the PMOS diffusion on SUM, INM and HOLD of every switch is drawn large enough (0.6 um2 and 5.5 um for a 0.42 um switch) to cancel its NMOS partner at 70 C, measured on single diffusions at ff and ss.
 The drift at ff_hot is now under 0.01 pA.
+
+## Operating point with every switch open
+
+With the reset state defined in the sequencer, the benches still found an operating point with every switch open, because ngspice's XSPICE bridges hand the analog side an all-zero output word until the first clock edge.
+HOLD, the test mux's mid node and the OTA output then floated at the operating point and converged only through gmin stepping or the transient fallback.
+The four switches that are closed in reset (S_az, S_sum, S_t3, S_frc) now come from active-low sequencer outputs, so the all-zero word is the reset state, and their gate drivers take the switch-gate cell's two outputs the other way round.
+The operating point now has the OTA output on INM, HOLD and mid at Vref.
+
+## S/H kick left on the integrator at V_R
+
+The residual bench (a full-swing step on C_H in either direction) gave 0.60 mV at tt for V_R, with S_sh closed at cycle 23 inside reset.
+The reset loop settled the output within 10 uV, but that residual sat on SUM, and when S_rst opened it reached the output multiplied by 1 + C_SUM/Cint (about 70).
+With Cc2 in, the reset loop's time constant was about 0.6 us. Cc2 now serves auto-zero alone, and reset runs with Cc1, Cc3 and its own Cc4 (12 pF, time constant near 0.2 us).
+At ss_cold a second residual of 0.36 mV came from S_sum: the minimum TG near 0.7 V and the larger Caz left a 6 us time constant on SUM at the end of auto-zero, so the previous frame's level leaked into the stored offset. S_sum went to W = 1 um, and the worst residual is now 0.021 mV (ss_cold).
+
+## Output noise far over the limit
+
+The first noise bench run gave 7.07 mV at ff_hot and 4.61 mV at tt against the 2.0 mV limit (1.6 mV target).
+The bias block's noise was 90 % of the integration term: noise on vbp moves the tail node, and the input pair's 1 pF of gate capacitance carries that charge into SUM, about 50-fold at the output. The plan's budget had no term for it.
+We made three recorded attempts (noise bench at ff_hot, schematic):
+
+| Attempt | Change | az_sample | integration | total |
+|---|---|---|---|---|
+| 0 | first cut | 2.45 mV | 6.56 mV | 7.07 mV |
+| 1 | tail and source-gate bias sampled in auto-zero and held in integration, Cc2 90 pF, mirror W/L 8/16 | 2.71 mV | 1.49 mV | 3.13 mV |
+| 2 | long hold switches with 5 pF, filtering the bias near 15 kHz while sampled, Cc2 45 pF | 1.78 mV | 1.49 mV | 2.37 mV |
+| 3 | Caz 50 pF, Cc2 90 pF, Cc3 3 pF, mirror W/L 10/20, S_sum 1 um | 1.37 mV | 1.25 mV | 1.90 mV |
+
+The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a larger Cc2 does not reduce, and by S_sum, where a stronger switch lets more of the output noise across Caz.
+The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
+The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays in signoff/pending.
