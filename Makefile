@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame test clean
+.PHONY: all logic logic-bench sizing frame gds test clean
 
 all: logic
 
@@ -18,6 +18,12 @@ logic-bench:
 
 sizing:
 	$(PYTHON) sizing/tables.py
+
+# the drawn core, for signoff/core.toml
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
 
 # one frame at the typical corner, plotted to doc/frame_tt.png
 frame: logic $(VENV)/bin/python

@@ -2,9 +2,10 @@
 .subckt autozero sum inm out vref az az_b sum_az sum_az_b vdd vss
 
 * CAZ, 25 pF stacked MIM
-* 25 pF keeps the sampled kT/C near 14 uV rms at 70 C
+* 25 pF keeps the sampled kT/C near 14 uV rms at 70 C. The met4 between the two
+* plates is SUM, so the upper capacitor's top plate (met5) is INM.
 xcaz1 sum inm sky130_fd_pr__cap_mim_m3_1 w=79 l=79
-xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=79 l=79
+xcaz2 inm sum sky130_fd_pr__cap_mim_m3_2 w=79 l=79
 
 * S_AZ, OUT TO INM
 * small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the

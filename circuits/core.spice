@@ -11,9 +11,4 @@ xrst in out rst rst_b vdd vss reset
 * CINT
 * one plate drawn for 20.5 fF, 17 to 24 fF over the cap corners
 xcint in out sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-
-* WIRING ESTIMATES
-cw_in in vss 4f
-cw_inm inm vss 3f
-cw_out out vss 15f
 .ends core

@@ -41,5 +41,4 @@ xcc2 cc2 out sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 * two switches in parallel: Cc2 is in whenever az or rst is high
 xsw_az ccn az cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsw_rst ccn rst cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-cw_x2 x2 vss 10f
 .ends ota
