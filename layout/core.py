@@ -9,14 +9,14 @@ import gdstk
 # SIZES
 # Transistors as in circuits/ota.spice, autozero.spice and reset.spice: model, total W, L (um), fingers
 MOS = {
-    "xtail": ("pfet_01v8_lvt", 40, 2, 20),
+    "xtail": ("pfet_01v8_lvt", 40, 2, 4),
     "xref_copy": ("pfet_01v8_lvt", 2, 2, 1),
     "xin1": ("pfet_01v8_lvt", 80, 4, 4),
     "xin2": ("pfet_01v8_lvt", 80, 4, 4),
-    "xld1": ("nfet_01v8", 4, 8, 4),
-    "xld2": ("nfet_01v8", 4, 8, 4),
-    "xref_diode": ("nfet_01v8", 2, 8, 2),
-    "xref_sink": ("nfet_01v8", 2, 8, 2),
+    "xld1": ("nfet_01v8", 4, 8, 1),
+    "xld2": ("nfet_01v8", 4, 8, 1),
+    "xref_diode": ("nfet_01v8", 2, 8, 1),
+    "xref_sink": ("nfet_01v8", 2, 8, 1),
     "xdrv": ("nfet_01v8", 40, 8, 4),
     "xsrc": ("pfet_01v8_lvt", 560, 8, 28),
     "xsrc_diode": ("pfet_01v8_lvt", 40, 8, 2),
@@ -156,15 +156,6 @@ def via(d, x, y, lower, upper):
         d.box("li", x - 85, y - 165, x + 85, y + 165)  # li area
 
 
-def wire(d, layer, x0, y0, x1, y1, width=WIRE):
-    """A straight wire between two points on one axis."""
-    half = width // 2
-    if y0 == y1:
-        d.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-    else:
-        d.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-
-
 # TRANSISTOR ROWS
 
 class Finger:
@@ -209,10 +200,13 @@ def orient(fingers):
 class Row:
     """Fingers on one line of diffusion, broken where neighbours share no net. Gate bars run on li above the
     diffusion, sources and drains drop on met1 to met2 straps below it, and the well or substrate tap runs above
-    the bars. Every net leaves at the left end on met2 (exits)."""
+    the bars. Every net leaves at the left end on met2. In a split row only the held net (outer) keeps its strap
+    below; the others cross the bars and the tap to straps beyond them."""
 
-    def __init__(self, fingers, kind, lvt=False, body=None, held=None, dummy_length=None, tap=True, outer=None):
-        self.fingers, self.kind, self.lvt = fingers, kind, lvt
+    def __init__(self, fingers, kind, lvt=False, body=None, held=None, dummy_length=None, outer=None, split=False):
+        self.fingers, self.kind, self.lvt, self.body = fingers, kind, lvt, body
+        self.held = held or {}
+        self.outer, self.split = outer, split
         for finger in fingers:
             if not finger.device:
                 finger.length = dummy_length
@@ -220,22 +214,21 @@ class Row:
         for finger in fingers:
             if not finger.device:
                 finger.width = max(f.width for f in fingers if f.device)
-        self.body = body
-        self.held = held or {}
-        self.tap = tap
-        self.outer = outer  # net whose strap lies farthest from the diffusion
 
     def draw(self, d, x0, y0, flip=False):
-        """Draws the row with its left end at x0 and the bottom of its diffusion at y0 (or its top, flipped).
-        Returns {net: [(x, y), ...]}, the met2 exits at the left end, and the row's bounding box."""
+        """Draws the row with its left end at x0 and the bottom of its diffusion at y0 (its top, flipped).
+        Returns {net: [(x, y), ...]}, the met2 exits at the left end; sets self.box."""
         sign = -1 if flip else 1
-        self._x0, self._y0, self._sign = x0, y0, sign
 
         def box(layer, a, b, c, e):
             d.box(layer, x0 + a, y0 + sign * b, x0 + c, y0 + sign * e)
 
+        exits = {}
+
+        def leave(net, y):
+            exits.setdefault(net, []).append((x0, y0 + sign * y))
+
         fingers = self.fingers
-        # diffusion segments
         segments, current = [], [fingers[0]]
         for before, finger in zip(fingers, fingers[1:]):
             if before.right == finger.left and before.width == finger.width:
@@ -245,8 +238,12 @@ class Row:
                 current = [finger]
         segments.append(current)
 
-        exit_x = 0
-        x = 1500 + 400 * len(set(f.gate for f in fingers if f.device))
+        # diffusion, regions and gates from left to right
+        bars = []
+        for finger in fingers:
+            if finger.device and finger.gate not in bars:
+                bars.append(finger.gate)
+        x = 1500 + 400 * len(bars)
         regions, gates, starts = [], [], []
         for segment in segments:
             width = segment[0].width
@@ -263,8 +260,7 @@ class Row:
             for index, finger in enumerate(segment):
                 gates.append((x, x + finger.length, finger, width))
                 x += finger.length
-                last = index == len(segment) - 1
-                extra = self.held.get((finger.device, "right")) if finger.device and last else None
+                extra = self.held.get((finger.device, "right")) if finger.device and index == len(segment) - 1 else None
                 if extra and finger.right == NETS[finger.device][2]:
                     x = self._held(box, x, width, extra, "right", regions, finger.right)
                     end = regions[-1][1]
@@ -275,26 +271,34 @@ class Row:
             starts.append(segment_start)
             x += 400
         right = x - 400
+        left = min(starts)
         top = max(f.width for f in fingers)
 
-        # implants and wells
-        implant = "psdm" if self.kind == "p" else "nsdm"
-        first_diff = min(starts)
-        box(implant, first_diff - IMPLANT_OVER, -IMPLANT_OVER, right + IMPLANT_OVER, top + IMPLANT_OVER)
-        if self.lvt:
-            box("lvtn", first_diff - LVT_OVER, -LVT_OVER, right + LVT_OVER, top + LVT_OVER)
-
-        # sources and drains
-        exits = {}
+        # vertical plan: straps below, then taps, bars and the far straps above
+        inner_tap = self.body and top > 5000
         nets = []
         for _, _, net, _ in regions:
             if net not in nets:
                 nets.append(net)
-        if self.outer in nets:
-            nets.remove(self.outer)
-            nets.append(self.outer)
-        first = -2100 if self.tap and top > 5000 else -900
-        strap_y = {net: first - TRACK * k - (OUTER_GAP if net == self.outer else 0) for k, net in enumerate(nets)}
+        far = [net for net in nets if self.split and net != self.outer]
+        near = [net for net in nets if net not in far]
+        if self.outer in near:
+            near.remove(self.outer)
+            near.append(self.outer)
+        first = -2100 if inner_tap else -900
+        strap_y = {net: first - TRACK * k - (OUTER_GAP if net == self.outer and k else 0) for k, net in enumerate(near)}
+        bar_y = {net: top + 350 + TRACK * k for k, net in enumerate(bars)}
+        tap_low = (max(bar_y.values()) + 170 + 500) if bar_y else top + 600
+        far_first = tap_low + 410 + 600 if self.body else tap_low
+        strap_y.update({net: far_first + TRACK * k for k, net in enumerate(far)})
+
+        # implants and wells
+        implant = "psdm" if self.kind == "p" else "nsdm"
+        box(implant, left - IMPLANT_OVER, -IMPLANT_OVER, right + IMPLANT_OVER, top + IMPLANT_OVER)
+        if self.lvt:
+            box("lvtn", left - LVT_OVER, -LVT_OVER, right + LVT_OVER, top + LVT_OVER)
+
+        # sources and drains, each column on met1 to its strap
         for a, b, net, width in regions:
             centre = (a + b) // 2 if b - a == REGION else self._contact_centre(a, b, regions, gates)
             count = max(1, (width - 120 - 170) // 340 + 1)
@@ -305,24 +309,19 @@ class Row:
             li_low, li_high = low - 80, low + span + 80
             box("li", centre - 85, li_low, centre + 85, li_high)
             count = max(1, (li_high - li_low - 170) // 360 + 1)
-            span_m = 170 + 360 * (count - 1)
-            low_m = (li_low + li_high - span_m) // 2
+            span = 170 + 360 * (count - 1)
+            low = (li_low + li_high - span) // 2
             for k in range(count):
-                box("mcon", centre - 85, low_m + 360 * k, centre + 85, low_m + 360 * k + 170)
+                box("mcon", centre - 85, low + 360 * k, centre + 85, low + 360 * k + 170)
             strap = strap_y[net]
-            box("met1", centre - 115, strap - 160, centre + 115, low_m + span_m + 60)
+            box("met1", centre - 115, min(strap - 160, low - 60), centre + 115, max(strap + 160, low + span + 60))
             box("via1", centre - 75, strap - 75, centre + 75, strap + 75)
             box("met1", centre - 130, strap - 160, centre + 130, strap + 160)
         for net, y in strap_y.items():
-            box("met2", exit_x, y - WIRE // 2, right + 200, y + WIRE // 2)
-            exits.setdefault(net, []).append((x0 + exit_x, y0 + sign * y))
+            box("met2", 0, y - WIRE // 2, right + 200, y + WIRE // 2)
+            leave(net, y)
 
         # gates
-        bars = []
-        for _, _, finger, _ in gates:
-            if finger.device and finger.gate not in bars:
-                bars.append(finger.gate)
-        bar_y = {net: top + 350 + TRACK * k for k, net in enumerate(bars)}
         heads = {net: [] for net in bars}
         for a, b, finger, width in gates:
             box("poly", a, -POLY_END, b, width + POLY_END)
@@ -342,10 +341,10 @@ class Row:
                 box("licon", centre - 85, y, centre + 85, y + 170)
                 box("npc", centre - 185, y - 100, centre + 185, y + 270)
                 outer = regions[0] if a < regions[1][0] else regions[-1]
-                ocentre = (outer[0] + outer[1]) // 2
-                box("li", min(ocentre, centre) - 85 - (80 if centre < ocentre else 0), y,
-                    max(ocentre, centre) + 85 + (80 if centre > ocentre else 0), y + 170)
-                box("li", ocentre - 85, y, ocentre + 85, 400)
+                middle = (outer[0] + outer[1]) // 2
+                box("li", min(middle, centre) - 85 - (80 if centre < middle else 0), y,
+                    max(middle, centre) + 85 + (80 if centre > middle else 0), y + 170)
+                box("li", middle - 85, y, middle + 85, 400)
         for k, net in enumerate(bars):
             y = bar_y[net]
             xs = heads[net]
@@ -353,39 +352,33 @@ class Row:
             for p, q in zip(xs, xs[1:]):
                 if q - p < 700:
                     box("poly", p, y - 80, q, y + 250)
-            pad = exit_x + 500 + 400 * k
+            pad = 500 + 400 * k
             box("li", pad - 85, y, max(xs) + 165, y + 170)
             box("npc", min(xs) - 185, y - 100, max(xs) + 185, y + 270)
             box("mcon", pad - 85, y, pad + 85, y + 170)
             box("li", pad - 85, y - 80, pad + 85, y + 250)
             box("met1", pad - 145, y - 75, pad + 145, y + 245)
             box("via1", pad - 75, y + 10, pad + 75, y + 160)
-            box("met2", exit_x, y + 85 - WIRE // 2, pad + 160, y + 85 + WIRE // 2)
-            exits.setdefault(net, []).append((x0 + exit_x, y0 + sign * (y + 85)))
-        self.bar_y = bar_y
+            box("met2", 0, y + 85 - WIRE // 2, pad + 160, y + 85 + WIRE // 2)
+            leave(net, y + 85)
 
-        # taps, above the bars and below the diffusion; the lower one only for tall fingers
-        inner_tap = self.tap and top > 5000
-        if inner_tap:
-            low = -1300
-            self._tap(box, first_diff, right, low, exits, exit_x, self.body)
-        tap_low = (max(bar_y.values()) + 170 + 500) if bar_y else top + 600
+        # taps; met1 along the upper tap only where no column crosses it
         high = tap_low
-        if self.tap:
-            self._tap(box, first_diff, right, tap_low, exits, exit_x, self.body, met1=True)
+        if self.body:
+            if inner_tap:
+                self._tap(box, leave, left, right, -1300, self.body)
+            self._tap(box, leave, left, right, tap_low, self.body, met1=not far)
             high = tap_low + 410
         if self.kind == "p":
-            box("nwell", first_diff - WELL_OVER, (-1300 if inner_tap else 0) - WELL_OVER, right + WELL_OVER, high + WELL_OVER)
-        bottom = min(strap_y.values()) - 400
-        self.sign, self.x0, self.y0 = sign, x0, y0
-        top_edge = high + WELL_OVER + 100
-        ys = sorted((y0 + sign * bottom, y0 + sign * top_edge))
+            box("nwell", left - WELL_OVER, (-1300 if inner_tap else 0) - WELL_OVER, right + WELL_OVER, high + WELL_OVER)
+        low_edge = min(strap_y.values()) - 400
+        high_edge = max([high + WELL_OVER + 100] + [y + 400 for y in strap_y.values()])
+        ys = sorted((y0 + sign * low_edge, y0 + sign * high_edge))
         self.box = (x0, ys[0], x0 + right + 400, ys[1])
-        self.regions = [(x0 + a, x0 + b, net) for a, b, net, _ in regions]
         return exits
 
-    def _tap(self, box, left, right, low, exits, exit_x, net, met1=False):
-        """A tap strip with its li; above the row it also carries met1, below it the li alone leaves."""
+    def _tap(self, box, leave, left, right, low, net, met1=False):
+        """A tap strip with its li, leaving at the left end; met1 along it where asked."""
         high = low + 410
         box("tap", left, low, right, high)
         box("nsdm" if self.kind == "p" else "psdm", left - IMPLANT_OVER, low - IMPLANT_OVER,
@@ -393,7 +386,7 @@ class Row:
         cy = low + 120
         for cx in range(left + 120, right - 120 - 170 + 1, 510):
             box("licon", cx, cy, cx + 170, cy + 170)
-        pad = exit_x + 500
+        pad = 500
         box("li", pad - 85, cy, right - 40, cy + 170)
         box("mcon", pad - 85, cy, pad + 85, cy + 170)
         box("li", pad - 85, cy - 80, pad + 85, cy + 250)
@@ -403,8 +396,8 @@ class Row:
             box("met1", pad - 145, cy - 60, right - 60, cy + 230)
         box("met1", pad - 145, cy - 75, pad + 145, cy + 245)
         box("via1", pad - 75, cy + 10, pad + 75, cy + 160)
-        box("met2", exit_x, cy + 85 - WIRE // 2, pad + 160, cy + 85 + WIRE // 2)
-        exits.setdefault(net, []).append((self._x0 + exit_x, self._y0 + self._sign * (cy + 85)))
+        box("met2", 0, cy + 85 - WIRE // 2, pad + 160, cy + 85 + WIRE // 2)
+        leave(net, cy + 85)
 
     def _held(self, box, x, width, extra, side, regions, net):
         """A source region drawn to a given area and perimeter: a wide part by the gate and a 0.15 um tail."""
@@ -434,13 +427,8 @@ class Row:
         return (a + b) // 2
 
 
-def fingers(pattern, units=None):
-    """Fingers from a list of device names; a name stands for one finger."""
-    return [Finger(name) if name else Finger(None) for name in pattern]
-
-
 def measure(row, flip=False):
-    """The row's box when drawn at the origin: (left, bottom, right, top) relative to its origin."""
+    """The row's box when drawn at the origin."""
     row.draw(Drawing("scratch"), 0, 0, flip)
     return row.box
 
@@ -450,8 +438,8 @@ def measure(row, flip=False):
 def mim_top(d, x0, y0, w, l, side):
     """A capm top plate with via3 contacts along one side, under a met4 strip. Returns the strip."""
     d.box("capm", x0, y0, x0 + w, y0 + l)
-    if side in ("left", "right"):
-        cx = x0 + 240 if side == "left" else x0 + w - 240
+    if side == "right":
+        cx = x0 + w - 240
         ys = list(range(y0 + 140, y0 + l - 140 - 200 + 1, 400))
         for y in ys:
             d.box("via3", cx - 100, y, cx + 100, y + 200)
@@ -464,6 +452,42 @@ def mim_top(d, x0, y0, w, l, side):
         strip = (xs[0] - 65, cy - 165, xs[-1] + 265, cy + 165)
     d.box("met4", *strip)
     return strip
+
+
+def capacitor(d, name, x0, y0):
+    """Draws MIM[name] from x0 on a met3 bottom plate that the caller draws, bottoms at y0.
+    A stacked pair has its lower top plate and the upper bottom plate on one met4 (the middle net), and its
+    upper top plate (met5) taken down to the bottom plate through an island at x0. Returns the capm box, the
+    box of the met4 that carries the middle net (or the lower top plate) and the right end."""
+    (w1, l1), upper = MIM[name]
+    w1, l1 = nm(w1), nm(l1)
+    if not upper:
+        capm = (x0, y0, x0 + w1, y0 + l1)
+        return capm, mim_top(d, x0, y0, w1, l1, "bottom"), x0 + w1
+    w2, l2 = nm(upper[0]), nm(upper[1])
+    island = (x0, x0 + 1600)
+    cap2m_x0 = island[1] + 1700
+    cap2m_x1 = cap2m_x0 + w2
+    # the lower plate's contacts lie right of the upper plate, never under it
+    capm_x0 = max(cap2m_x1 + 1000 - w1, island[1] + 1500)
+    capm = (capm_x0, y0, capm_x0 + w1, y0 + l1)
+    column = mim_top(d, capm_x0, y0, w1, l1, "right")
+    d.box("cap2m", cap2m_x0, y0, cap2m_x1, y0 + l2)
+    middle = (min(cap2m_x0, capm_x0) - 140, y0 - 140, max(cap2m_x1 + 140, column[2]), y0 + max(l1, l2) + 140)
+    d.box("met4", *middle)
+    vx = cap2m_x0 + 600
+    ys = list(range(y0 + 200, y0 + l2 - 200 - 800 + 1, 1600))
+    for vy in ys:
+        d.box("via4", vx - 400, vy, vx + 400, vy + 800)
+    d.box("met5", vx - 800, ys[0] - 310, vx + 800, ys[-1] + 1110)
+    iy = y0 + l2 // 2
+    ix = (island[0] + island[1]) // 2
+    d.box("met5", island[0], iy - 800, vx, iy + 800)
+    d.box("met4", island[0], iy - 800, island[1], iy + 800)
+    d.box("via4", ix - 400, iy - 400, ix + 400, iy + 400)
+    for k in (-1, 1):
+        d.box("via3", ix - 100, iy + k * 550 - 100, ix + 100, iy + k * 550 + 100)
+    return capm, middle, max(capm[2], middle[2])
 
 
 def resistor(d, x0, y):
@@ -489,6 +513,9 @@ def resistor(d, x0, y):
 
 
 # FLOORPLAN
+# From the bottom: transistor rows fed by a met3 bus on the left, a met2 channel, the switch strip and the
+# capacitors. Caz sits on the left over the INM line, the out plate with Cint and the compensation
+# capacitors on the right, and SUM comes down between them.
 
 def build():
     d = Drawing("core")
@@ -496,50 +523,41 @@ def build():
     def row(names, kind, **options):
         return Row([Finger(name) for name in names], kind, **options)
 
-
     drv = row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")
-    mirror = row([None] + ["xref_diode"] * MOS["xref_diode"][3] + ["xref_sink"] * MOS["xref_sink"][3]
-                 + centroid("xld1", "xld2") + [None], "n", body="vss", dummy_length=nm(MOS["xld1"][2]))
+    mirror = row(interleave("xref_diode", "xref_sink") + interleave("xld1", "xld2"), "n", body="vss")
     half = MOS["xsrc"][3] // 2
     source = row(["xsrc"] * half + ["xsrc_diode"] * MOS["xsrc_diode"][3] + ["xsrc"] * (MOS["xsrc"][3] - half),
                  "p", lvt=True, body="vdd")
     tail = row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd")
-    pair = row([None] + centroid("xin1", "xin2") + [None], "p", lvt=True, body="tail", dummy_length=nm(MOS["xin1"][2]))
+    pair = row([None] + centroid("xin1", "xin2") + [None], "p", lvt=True, body="tail",
+               dummy_length=nm(MOS["xin1"][2]))
 
-    # bus on the left: INM alone at the edge, then one met3 line a net
+    # BUS
+    # INM alone at the edge, then one met3 line a net
     bus_nets = ["vss", "vdd", "vbp", "vref", "out", "tail", "x1", "x2", "bias_n", "src_gate"]
     inm_x = 500
     bus_x = {net: 1500 + TRACK * k for k, net in enumerate(bus_nets)}
     rows_x = 1500 + TRACK * len(bus_nets) + 700
-    reach = {net: [] for net in bus_nets}  # y of each connection on a bus line
+    reach = {net: [] for net in bus_nets}
 
-    def to_bus(exits, skip=()):
+    def to_bus(exits):
         for net, points in exits.items():
-            if net in skip:
-                continue
             for x, y in points:
-                target = bus_x[net]
+                target = inm_x if net == "inm" else bus_x[net]
                 d.box("met2", target - 185, y - WIRE // 2, x, y + WIRE // 2)
                 via(d, target, y, "met2", "met3")
-                reach[net].append(y)
+                reach.setdefault(net, []).append(y)
 
+    # TRANSISTOR ROWS
     y = 2000
-    for each in (drv, mirror, source, tail):
+    for each in (drv, mirror, source, tail, pair):
         left, bottom, right, top = measure(each)
-        exits = each.draw(d, rows_x, y - bottom)
-        to_bus(exits)
+        to_bus(each.draw(d, rows_x, y - bottom))
         y += top - bottom + 1500
-    left, bottom, right, top = measure(pair)
-    exits = pair.draw(d, rows_x, y - bottom)
-    to_bus(exits, skip=("inm",))
-    (x_inm, y_inm), = exits["inm"]
-    d.box("met2", inm_x - 185, y_inm - WIRE // 2, x_inm, y_inm + WIRE // 2)
-    via(d, inm_x, y_inm, "met2", "met3")
     rows_right = max(r.box[2] for r in (drv, mirror, source, tail, pair))
-    y += top - bottom + 1500
 
-    # channel above the rows
-    channel_nets = ["vss", "vdd", "out", "vref", "x2", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc"]
+    # CHANNEL
+    channel_nets = ["x2", "vref", "out", "vdd", "vss", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc"]
     track_y = {net: y + TRACK * k for k, net in enumerate(channel_nets)}
     track_x = {net: [bus_x[net]] if net in bus_x else [] for net in channel_nets}
     for net in channel_nets:
@@ -548,29 +566,24 @@ def build():
             reach[net].append(track_y[net])
     y = track_y[channel_nets[-1]] + 1500
 
-    # switch strip, drawn upside down: held nodes on top, gates towards the channel
+    # SWITCH STRIP
+    # Drawn upside down: the held node's strap on top, gates and other terminals towards the channel.
     held = {(name, "left"): HELD[name] for name in HELD}
-    az_n = row(["xaz_n"], "n", body="vss", outer="inm")
-    az_p = row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held)
-    rst_n = row(["xrst_n"], "n", body="vss", outer="in")
-    rst_p = row(["xrst_p"], "p", lvt=True, body="vdd", outer="in", held=held)
-    sum_p = row(["xsum_p"], "p", lvt=True, body="vdd", outer="in", held=held)
-    sum_n = row(["xsum_n"], "n", body="vss", outer="in")
+    az_n = row(["xaz_n"], "n", body="vss", outer="inm", split=True)
+    az_p = row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held, split=True)
+    cluster = [row(["xrst_n"], "n", body="vss", outer="in", split=True),
+               row(["xrst_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
+               row(["xsum_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
+               row(["xsum_n"], "n", body="vss", outer="in", split=True)]
     comp = row(["xsw_cc", "xsw_az", "xsw_rst"], "n", body="vss", outer="ccn")
-    strip = [az_n, az_p, rst_n, rst_p, sum_p, sum_n, comp]
-    boxes = {id(r): measure(r, flip=True) for r in strip}
-    depth = max(-boxes[id(r)][1] for r in strip)
-    strip_y = y + depth
-    jumpers = []  # (x, top y, net)
+    strip = [az_n, az_p, *cluster, comp]
+    strip_y = y + max(-measure(r, flip=True)[1] for r in strip)
+    jumpers = []
 
-    def place(r, x):
-        """Draws a strip row with its jumper margin starting at x; returns the x after it."""
-        exits = r.draw(d, x, 0, flip=True)  # to count exits
-        return exits
-
-    def strip_row(r, x, keep=()):
-        scratch = Drawing("scratch")
-        exits = r.draw(scratch, 0, strip_y, flip=True)
+    def strip_row(r, x, keep):
+        """Draws a strip row after a margin for its jumpers, which take every exit but those kept down
+        to the channel. Returns the kept exits and the row's right end."""
+        exits = r.draw(Drawing("scratch"), 0, strip_y, flip=True)
         down = sorted(((py, net) for net, points in exits.items() if net not in keep for _, py in points), reverse=True)
         x_row = x + 600 + TRACK * len(down)
         exits = r.draw(d, x_row, strip_y, flip=True)
@@ -579,37 +592,32 @@ def build():
             d.box("met2", jx - 185, py - WIRE // 2, x_row, py + WIRE // 2)
             via(d, jx, py, "met2", "met3")
             jumpers.append((jx, py, net))
-        return exits, r.box[2]
+        return {net: exits[net] for net in keep}, r.box[2]
 
-    # Caz position fixes where SUM comes down
-    (caz_w, caz_l), stacked = MIM["caz"]
-    caz_w, caz_l = nm(caz_w), nm(caz_l)
-    plate_x0 = 200
-    island = (plate_x0, plate_x0 + 1600)
-    cap2m_x0 = island[1] + 1700
-    capm_x0 = cap2m_x0 + 1000
-    inm_plate_x1 = capm_x0 + caz_w + 140
-    sum_x = inm_plate_x1 + 1500
-    out_x0 = sum_x + 6000
+    # Caz's size sets where SUM comes down
+    caz_x0 = 200
+    scratch = Drawing("scratch")
+    _, caz_middle, caz_x1 = capacitor(scratch, "caz", caz_x0, 0)
+    sum_x = caz_x1 + 140 + 1500
+    out_x0 = sum_x + 14000  # far from INM, which sees out through Caz as lost gain
 
     x = bus_x[bus_nets[-1]] + 1500
-    exits, x = strip_row(az_n, x, keep=("inm",))
-    az_inm = [exits["inm"][0]]
-    exits, x = strip_row(az_p, x + 1500, keep=("inm",))
-    az_inm.append(exits["inm"][0])
-    x += 1500
-    cluster = [rst_n, rst_p, sum_p, sum_n]
-    sum_points = []
-    out_points = []
-    for r in cluster:
-        exits, x = strip_row(r, x, keep=("in",))
-        sum_points += exits["in"]
+    az_inm = []
+    for r in (az_n, az_p):
+        kept, x = strip_row(r, x, ("inm",))
+        az_inm += kept["inm"]
         x += 1500
-    cluster_right = x
-    out_tab_x = max(cluster_right + 500, out_x0 + 1500)
+    widths = [r.box[2] - r.box[0] for r in cluster]
+    x = max(x, sum_x - sum(widths) - 1500 * (len(cluster) - 1) - 3000)
+    sum_points = []
+    for r in cluster:
+        kept, x = strip_row(r, x, ("in",))
+        sum_points += kept["in"]
+        x += 1500
+    out_tab_x = max(x, out_x0 + 1500)
     comp_x = out_tab_x + 1500
-    exits, comp_right = strip_row(comp, comp_x, keep=("ccn", "cc2", "cc3"))
-    comp_straps = {net: exits[net][0][1] for net in ("ccn", "cc2", "cc3")}
+    comp_straps, comp_right = strip_row(comp, comp_x, ("ccn", "cc2", "cc3"))
+    comp_straps = {net: points[0][1] for net, points in comp_straps.items()}
     rz_x = comp_right + 2000
     rz_ends = resistor(d, rz_x, strip_y - 600)
     strip_top = max(r.box[3] for r in strip)
@@ -618,72 +626,57 @@ def build():
     for px, py in az_inm:
         d.box("met2", inm_x - 185, py - WIRE // 2, px, py + WIRE // 2)
         via(d, inm_x, py, "met2", "met3")
-    inm_top = max(py for _, py in az_inm)
 
-    # SUM line over the cluster
+    # SUM over the cluster's held straps
     sum_y = sum_points[0][1]
-    assert all(py == sum_y for _, py in sum_points)
-    d.box("met2", min(min(px for px, _ in sum_points), sum_x - 300), sum_y - WIRE // 2,
+    d.box("met2", min(px for px, _ in sum_points), sum_y - WIRE // 2,
           max(max(px for px, _ in sum_points) + 1000, sum_x + 300), sum_y + WIRE // 2)
 
     # CAPACITORS
     band_y0 = strip_top + 3000
-    # Caz: cap_mim_m3_1 under cap_mim_m3_2, INM on met3 and met5, SUM on the met4 between
-    d.box("met3", plate_x0, band_y0 - 140, inm_plate_x1, band_y0 + caz_l + 140)
-    sum_plate = mim_top(d, capm_x0, band_y0, caz_w, caz_l, "right")
-    if stacked:
-        w2, l2 = nm(stacked[0]), nm(stacked[1])
-        d.box("cap2m", cap2m_x0, band_y0, cap2m_x0 + w2, band_y0 + l2)
-        d.box("met4", cap2m_x0 - 140, band_y0 - 140, max(cap2m_x0 + w2 + 140, sum_plate[2]), band_y0 + max(l2, caz_l) + 140)
-        vx = cap2m_x0 + 600
-        ys = list(range(band_y0 + 200, band_y0 + l2 - 200 - 800 + 1, 1600))
-        for vy in ys:
-            d.box("via4", vx - 400, vy, vx + 400, vy + 800)
-        d.box("met5", vx - 800, ys[0] - 310, vx + 800, ys[-1] + 1110)
-        # INM top plate down to the bottom plate beside the stack
-        iy = band_y0 + l2 // 2
-        d.box("met5", island[0], iy - 800, vx, iy + 800)
-        d.box("met4", island[0], iy - 800, island[1], iy + 800)
-        d.box("via4", (island[0] + island[1]) // 2 - 400, iy - 400, (island[0] + island[1]) // 2 + 400, iy + 400)
-        for k in (-1, 1):
-            vx3 = (island[0] + island[1]) // 2
-            d.box("via3", vx3 - 100, iy + k * 550 - 100, vx3 + 100, iy + k * 550 + 100)
-    # INM line down the left edge
-    d.box("met3", inm_x - 150, min(y_inm, inm_top) - 185, inm_x + 150, band_y0)
+    caz_capm, caz_middle, caz_x1 = capacitor(d, "caz", caz_x0, band_y0)
+    d.box("met3", caz_x0, band_y0 - 140, caz_x1 + 140, caz_capm[3] + 140)
+    d.box("met3", inm_x - 150, min(reach["inm"]) - 185, inm_x + 150, band_y0)
+    d.label("met3", "inm", inm_x, min(reach["inm"]))
 
-    # out plate with Cint, Cc1, Cc3, Cc2 on it
-    tops = {}
-    x = out_x0 + 140
+    # out plate: Cint, then Cc1, Cc3 and Cc2
     (w, l), _ = MIM["cint"]
-    cint = mim_top(d, x, band_y0, nm(w), nm(l), "left")
-    x += nm(w) + 1000
+    cint_capm = (out_x0 + 140, band_y0, out_x0 + 140 + nm(w), band_y0 + nm(l))
+    d.box("capm", *cint_capm)
+    cint_y = (cint_capm[1] + cint_capm[3]) // 2
+    for vy in range(cint_capm[1] + 140, cint_capm[3] - 140 - 200 + 1, 400):
+        d.box("via3", cint_capm[0] + 140, vy, cint_capm[0] + 340, vy + 200)
+    d.box("met4", cint_capm[0] + 75, cint_capm[1] + 75, cint_capm[0] + 405, cint_capm[3] - 75)
+    tops, x, plate_top = {}, cint_capm[2] + 1000, cint_capm[3]
     for name in ("cc1", "cc3", "cc2"):
-        (w, l), _ = MIM[name]
-        tops[name] = mim_top(d, x, band_y0, nm(w), nm(l), "bottom")
-        x += nm(w) + 1000
+        capm, tops[name], x = capacitor(d, name, x, band_y0)
+        plate_top = max(plate_top, capm[3], tops[name][3] - 140)
+        x += 1000
     out_x1 = x - 1000 + 140
-    band_top = band_y0 + max(nm(MIM[n][0][1]) for n in MIM) + 140
-    d.box("met3", out_x0, band_y0 - 140, out_x1, band_top)
+    d.box("met3", out_x0, band_y0 - 140, out_x1, plate_top + 140)
+    d.label("met3", "out", out_x0 + 500, band_y0)
 
     # SUM: Caz's met4 to Cint and down to the cluster
-    cint_y = band_y0 + nm(MIM["cint"][0][1]) // 2
-    d.box("met4", sum_plate[0], cint_y - 300, cint[2], cint_y + 300)
+    d.box("met4", caz_middle[2] - 400, cint_y - 300, cint_capm[0] + 405, cint_y + 300)
     d.box("met4", sum_x - 300, sum_y - 300, sum_x + 300, cint_y)
     via(d, sum_x, sum_y, "met2", "met4")
     d.label("met4", "in", sum_x, sum_y + 1000)
 
-    # out: a tab of the plate down to its track
+    # out plate down to its track
     d.box("met3", out_tab_x - 300, track_y["out"] - 185, out_tab_x + 300, band_y0)
     via(d, out_tab_x, track_y["out"], "met2", "met3")
     track_x["out"].append(out_tab_x)
 
-    # compensation capacitors down to their straps
-    for name, net in (("cc1", "ccn"), ("cc3", "cc3"), ("cc2", "cc2")):
-        strip4 = tops[name]
-        tx = max(strip4[0] + 300, comp_x + 1000 + 1200 * ("ccn", "cc3", "cc2").index(net))
-        d.box("met4", tx - 300, comp_straps[net] - 300, tx + 300, strip4[3])
+    # compensation capacitors down to the switches' straps
+    for k, (name, net) in enumerate((("cc1", "ccn"), ("cc3", "cc3"), ("cc2", "cc2"))):
+        top = tops[name]
+        tx = max(top[0] + 300, comp_x + 1000 + 1200 * k)
+        if tx > top[2] - 300:
+            sys.exit(f"the switch row no longer lies under {name}")
+        d.box("met4", tx - 300, comp_straps[net] - 300, tx + 300, top[1] + 330)
         via(d, tx, comp_straps[net], "met2", "met4")
         d.box("met2", comp_x, comp_straps[net] - WIRE // 2, tx + 300, comp_straps[net] + WIRE // 2)
+
     # Rz: one end on ccn, the other down to x2
     (ax, ay), (bx, by) = rz_ends
     d.box("met1", ax - 145, ay - 145, ax + 145, comp_straps["ccn"] + 160)
@@ -692,34 +685,40 @@ def build():
     via(d, bx, by, "met1", "met3")
     jumpers.append((bx, by, "x2"))
 
-    # jumpers down to the channel
+    # JUMPERS AND TRACKS
     for jx, jy, net in jumpers:
         ty = track_y[net]
         d.box("met3", jx - 150, ty - 185, jx + 150, jy + 185)
         via(d, jx, ty, "met2", "met3")
         track_x[net].append(jx)
-
-    # tracks; gate lines run to the right edge, where they are pins
+    # gate lines run to the right edge, where they are pins
     right_edge = max(rows_right, out_x1, rz_x + nm(RZ[1]) + 6000) + 1000
     for net, xs in track_x.items():
-        if not xs:
-            continue
         end = right_edge if net not in bus_x else max(xs) + 185
         d.box("met2", min(xs) - 185, track_y[net] - WIRE // 2, end, track_y[net] + WIRE // 2)
         if net not in bus_x:
             d.label("met2", net, right_edge - 200, track_y[net])
 
-    # bus lines, ports pinned at the bottom edge
-    ports = ("vss", "vdd", "vbp", "vref", "out")
+    # bus lines; ports are pinned at the bottom edge
+    ports = ("vss", "vdd", "vbp", "vref")
     for net in bus_nets:
         low = 0 if net in ports else min(reach[net]) - 185
         d.box("met3", bus_x[net] - 150, low, bus_x[net] + 150, max(reach[net]) + 185)
         if net in ports:
             d.label("met3", net, bus_x[net], 200)
-        else:
-            d.label("met3", INNER.get(net, net), bus_x[net], min(reach[net]))
-    d.label("met3", "inm", inm_x, y_inm)
+        elif net in INNER:
+            d.label("met3", INNER[net], bus_x[net], min(reach[net]))
     return d
+
+
+def interleave(a, b):
+    """Single fingers of two devices that pair, A B B A across the row (A B for one finger each)."""
+    count = MOS[a][3]
+    if MOS[b][3] != count or count > 1 and count % 2:
+        sys.exit(f"{a} and {b} need equal finger counts, one or even")
+    if count == 1:
+        return [a, b]
+    return [name for k in range(count // 2) for name in (a, b, b, a)]
 
 
 def centroid(a, b):
