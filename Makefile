@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame gds test clean
+.PHONY: all logic logic-bench sizing frame gds picture test clean
 
 all: logic
 
@@ -24,6 +24,10 @@ gds: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
+
+# the drawn core, plotted to doc/core_layout.png
+picture: gds
+	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
 # one frame at the typical corner, plotted to doc/frame_tt.png
 frame: logic $(VENV)/bin/python
