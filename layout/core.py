@@ -7,8 +7,11 @@ from pathlib import Path
 import gdstk
 
 # SIZES
-# Transistors as in circuits/ota.spice, autozero.spice and reset.spice: model, total W, L (um), fingers
-MOS = {
+# One row an instance of circuits/ota.spice, autozero.spice, reset.spice and core.spice, in um.
+# Transistors: model, total W, L, fingers, and for a PMOS source on SUM or INM its drawn as and ps.
+# Capacitors: the cap_mim_m3_1's w and l, then those of the cap_mim_m3_2 stacked over it.
+# Fingers stay in the schematic device's model bin (W under 0.55, 1, 3, 5, 7 um, or wider).
+SIZES = {
     "xtail": ("pfet_01v8_lvt", 40, 2, 4),
     "xref_copy": ("pfet_01v8_lvt", 2, 2, 1),
     "xin1": ("pfet_01v8_lvt", 80, 4, 4),
@@ -24,23 +27,22 @@ MOS = {
     "xsw_az": ("nfet_01v8", 2, 0.15, 1),
     "xsw_rst": ("nfet_01v8", 2, 0.15, 1),
     "xaz_n": ("nfet_01v8", 1, 0.15, 1),
-    "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.4, 11),
     "xsum_n": ("nfet_01v8", 0.42, 0.15, 1),
-    "xsum_p": ("pfet_01v8_lvt", 0.42, 0.35, 1),
+    "xsum_p": ("pfet_01v8_lvt", 0.42, 0.35, 1, 0.6, 5.5),
     "xrst_n": ("nfet_01v8", 0.42, 0.15, 1),
-    "xrst_p": ("pfet_01v8_lvt", 0.42, 0.35, 1),
+    "xrst_p": ("pfet_01v8_lvt", 0.42, 0.35, 1, 0.6, 5.5),
+    "xcaz": ("mim", 79, 79, 79, 79),  # xcaz1 under xcaz2
+    "xcint": ("mim", 3.05, 3.05),
+    "xcc1": ("mim", 22.2, 22.2),
+    "xcc3": ("mim", 31.4, 31.4),
+    "xcc2": ("mim", 122, 122),
+    "xrz": ("res_high_po", 0.35, 11),
 }
-# PMOS diffusion on SUM or INM, drawn to the schematic's as and ps (um2, um)
-HELD = {"xaz_p": (1.4, 11), "xsum_p": (0.6, 5.5), "xrst_p": (0.6, 5.5)}
-# MIM plates, w and l (um): cap_mim_m3_1, then cap_mim_m3_2 stacked over it (or None)
-MIM = {
-    "caz": ((79, 79), (79, 79)),
-    "cint": ((3.05, 3.05), None),
-    "cc1": ((22.2, 22.2), None),
-    "cc3": ((31.4, 31.4), None),
-    "cc2": ((122, 122), None),
-}
-RZ = (0.35, 11)  # res_high_po w, l (um)
+MOS = {name: row[:4] for name, row in SIZES.items() if "fet" in row[0]}
+HELD = {name: row[4:] for name, row in SIZES.items() if len(row) == 6}
+MIM = {name[1:]: (row[1:3], row[3:5] or None) for name, row in SIZES.items() if row[0] == "mim"}
+RZ = SIZES["xrz"][1:]
 
 # CONNECTIONS
 # drain, gate, source, body; nets of the core, with the OTA's inner nets under their flat names
