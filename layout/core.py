@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws cell core (OTA, auto-zero, reset switch and Cint) and writes build/gds/core.gds."""
 
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws a GDS cell's main layers to a PNG: python3 layout/picture.py build/gds/core.gds doc/core_layout.png"""
 
 import sys
 
