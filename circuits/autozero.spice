@@ -3,9 +3,10 @@
 
 * CAZ, 50 PF STACKED MIM
 * The OTA's output noise in auto-zero is filtered on Caz, and its sample reaches the
-* output about 50-fold through Rj
+* output about 50-fold through Rj. The met4 between the two plates is SUM, so the upper
+* capacitor's top plate (met5) is INM.
 xcaz1 sum inm sky130_fd_pr__cap_mim_m3_1 w=112 l=112
-xcaz2 sum inm sky130_fd_pr__cap_mim_m3_2 w=112 l=112
+xcaz2 inm sum sky130_fd_pr__cap_mim_m3_2 w=112 l=112
 
 * S_AZ, OUT TO INM
 * small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the

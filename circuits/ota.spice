@@ -53,9 +53,9 @@ xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xcc4 cc4 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xsw_rst4 ccn rst cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc2 90 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample,
-* which reaches the output about 50-fold through Rj
+* which reaches the output about 50-fold through Rj. Stacked like Caz, with cc2 on the
+* shared met4.
 xcc2a cc2 out sky130_fd_pr__cap_mim_m3_1 w=150 l=150
-xcc2b cc2 out sky130_fd_pr__cap_mim_m3_2 w=150 l=150
+xcc2b out cc2 sky130_fd_pr__cap_mim_m3_2 w=150 l=150
 xsw_az ccn az cc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-cw_x2 x2 vss 10f
 .ends ota
