@@ -7,7 +7,7 @@ vref_src vref_s 0 0.7
 rref vref_s vref 50
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
+vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
 rrst rst_s rst_n 1k
 vmode mode_s 0 0
 rmode mode_s mode 1k
@@ -16,8 +16,10 @@ rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * SHARED SEQUENCER
-* one clock input serves the column, so the other channels' clock buffers idle
-xseq clk_buf rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+* The bench clock drives the sequencer's input directly and every channel's clock buffer
+* idles. The buffer's sharp edges would set most of the time points of a frame, and the
+* power bench and the whole-channel benches run it.
+xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
 
 * DETECTOR CHANNEL, DARK
 vdd_d0 vdd_d0 0 {vdd}
@@ -27,9 +29,8 @@ rj_d0 in_d0 vref 1g
 cl_d0 out_d0 0 5p
 
 * DETECTOR CHANNEL, 5 PA
-* its clock buffer feeds the sequencer
 vdd_d5 vdd_d5 0 {vdd}
-xd5 vdd_d5 0 vref in_d5 tin out_d5 clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d5 channel_path
+xd5 vdd_d5 0 vref in_d5 tin out_d5 0 clk_d5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d5 channel_path
 cj_d5 in_d5 vref 1p
 rj_d5 in_d5 vref 1g
 iph_d5 in_d5 vref pwl(0 0 1u {iph})
@@ -47,9 +48,15 @@ cl_i5 out_i5 0 5p
 
 .csparam vsup={vdd}
 
+* GMIN
+* The configuration sets gmin; the gmin check reruns the bench a hundred times lower
+.param gmin_run=1e-15
+.csparam gmin_run={gmin_run}
+
 .control
+option gmin=$&gmin_run
 save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(xd5.xcore.xota.tail)
-tran 20n 1.115m 0 200n
+tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_d5)=$&vhalf rise=1
 let tr = t0 + 1000u

@@ -6,7 +6,7 @@ vref_src vref_s 0 0.7
 rref vref_s vref 50
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
+vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
 rrst rst_s rst_n 1k
 vmode mode_s 0 0
 rmode mode_s mode 1k
@@ -15,8 +15,10 @@ rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * SHARED SEQUENCER
-* one clock input serves the column, so the other channels' clock buffers idle
-xseq clk_buf rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+* The bench clock drives the sequencer's input directly and every channel's clock buffer
+* idles. The buffer's sharp edges would set most of the time points of a frame, and the
+* power bench and the whole-channel benches run it.
+xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
 
 * DETECTOR CHANNEL, 0 PA
 vdd_p0 vdd_p0 0 {vdd}
@@ -51,7 +53,7 @@ iph_p9 in_p9 vref pwl(0 0 1u 9p)
 
 * DETECTOR CHANNEL, 12 PA
 vdd_p12 vdd_p12 0 {vdd}
-xp12 vdd_p12 0 vref in_p12 tin out_p12 clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p12 channel_path
+xp12 vdd_p12 0 vref in_p12 tin out_p12 0 clk_p12 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p12 channel_path
 cj_p12 in_p12 vref 1p
 rj_p12 in_p12 vref 1g
 cl_p12 out_p12 0 5p
@@ -61,7 +63,7 @@ csync sync_p12 0 5p
 
 .control
 save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(xp12.xcore.xota.tail)
-tran 20n 1.115m 0 200n
+tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_p12)=$&vhalf rise=1
 let tr = t0 + 1000u

@@ -23,8 +23,8 @@ cw_ctia ctia 0 10f
 laz ctia xcore.inm 1e20
 lsum in vref 1e20
 lsh ctia hold 1e20
-lbias vbp xcore.xota.vbp_h 1e20
-lsrc xcore.xota.src_ref xcore.xota.src_gate 1e20
+lbias xcore.xota.vbp_f xcore.xota.vbp_h 1e20
+lsrc xcore.xota.src_f xcore.xota.src_gate 1e20
 .ends held_path
 
 * BENCH SOURCES

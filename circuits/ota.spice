@@ -4,8 +4,11 @@
 * HELD BIAS
 * The bias reference is sampled in auto-zero and held through integration. Its noise then
 * stays frozen while the pair's gate capacitance would carry tail-node noise into SUM.
-* The long switch and 5 pF also filter it near 15 kHz while it is sampled.
-xbias_sw vbp az_b vbp_h vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* A long always-on PMOS and the 5 pF hold filter it near 15 kHz while it is sampled, and
+* the short switch keeps the step it injects on opening near 0.1 mV, because a tail step
+* at the auto-zero edge moves the stored offset.
+xbias_rf vbp vss vbp_f vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xbias_sw vbp_f az_b vbp_h vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xbias_hold vbp_h vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * TAIL AND INPUT PAIR
@@ -35,7 +38,8 @@ xsrc_diode src_ref src_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 
 
 * The source gate is held and filtered like the tail's, because the 14-fold mirror
 * multiplies the reference branch's noise current
-xsrc_sw src_ref az_b src_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsrc_rf src_ref vss src_f vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xsrc_sw src_f az_b src_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * COMPENSATION
