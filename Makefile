@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame gds picture test clean
+.PHONY: all logic logic-bench sizing frame gds picture test clean sweeps crossings mismatch frames gmin
 
 all: logic
 
@@ -29,10 +29,40 @@ build/gds/core.gds: layout/core.py
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
-# one frame at the typical corner, plotted to doc/frame_tt.png
+# one channel's frame at the typical corner, plotted to doc/frame_tt.png
 frame: logic $(VENV)/bin/python
-	signoff sim signoff/elkray.toml frame --corner tt
-	$(VENV)/bin/python doc/plot_frame.py build/signoff/elkray.sim.frame doc/frame_tt.png
+	signoff sim signoff/elkray.toml power --corner tt --out build/sweeps/frame
+	$(VENV)/bin/python doc/plot_frame.py build/sweeps/frame doc/frame_tt.png
+
+# RUNS OUTSIDE CI
+# Each run keeps what signoff printed in build/sweeps/NAME.txt; sweeps/table.py turns
+# them into doc/sweeps.md.
+SWEEP = sh sweeps/run.sh
+CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
+
+crossings: logic
+	for corner in $(CROSSINGS); do \
+	    for bench in startup residual stability testmode ota; do \
+	        $(SWEEP) crossing_$${bench}_$$corner $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+	$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
+
+mismatch: logic
+	$(SWEEP) mismatch_tt bias --corner tt --samples 300
+	$(SWEEP) mismatch_ss_cold bias --corner ss_cold --samples 300
+
+frames: logic
+	$(SWEEP) two_frames_tt two_frames --corner tt
+
+gmin: logic
+	$(SWEEP) gmin_frame_ff_hot frame --corner ff_hot --at gmin_run=1e-17
+	$(SWEEP) gmin_bias_ff_hot bias --corner ff_hot --samples 0 --at gmin_run=1e-17
+	$(SWEEP) base_frame_ff_hot frame --corner ff_hot
+	$(SWEEP) base_bias_ff_hot bias --corner ff_hot --samples 0
+
+sweeps: crossings mismatch frames gmin
+	$(PYTHON) sweeps/table.py build/sweeps doc/sweeps.md
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)

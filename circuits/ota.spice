@@ -45,11 +45,11 @@ xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 * COMPENSATION
 * Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane
 xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
-* Cc1 alone only in test-inject integration, where the 2 pF pad cuts the feedback factor
-* to 0.005: 1 pF keeps the velocity error of the tester's ramps near 0.5 %
-xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Cc1 alone only in test-inject integration, where the pad cuts the feedback factor to
+* 0.005 or less: 0.5 pF keeps the velocity error of the tester's ramps near 0.3 %
+xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * Cc3 joins Cc1 in normal integration, where the sampled noise goes as 1/Cc
-xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc4 joins Cc1 and Cc3 in reset: 12 pF in all sets a loop time constant near 0.2 us

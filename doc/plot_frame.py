@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 folder, target = Path(sys.argv[1]), Path(sys.argv[2])
-found = sorted(folder.glob("spec/frame/tt/frame.dat")) or sorted(folder.glob("spec/frame/*/frame.dat"))
+found = sorted(folder.glob("spec/*/tt/frame.dat"))
 if not found:
     sys.exit(f"no frame.dat under {folder}; run the frame bench first")
 lines = found[0].read_text().split("\n")
