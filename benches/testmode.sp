@@ -3,10 +3,12 @@ Elkray test mode: three inject frames and a force-mode Vref sweep
 
 * BENCH SOURCES
 * frames start at 60.5, 140.5, 220.5 and 300.5 us; TIN steps 10, 20 and 30 mV
-* below Vref in the auto-zero of the inject frames, Vref sweeps in the force frame
+* below Vref in the auto-zero of the inject frames
 vdd_s vdd 0 {vdd}
-vref_src vref_s 0 pwl(0 0.7 302.5u 0.7 302.52u 0.8 312.5u 0.8 312.52u 0.9 322.5u 0.9 322.52u 1.0
-+ 332.5u 1.0 332.52u 1.1 342.5u 1.1 342.52u 1.2 352.5u 1.2 352.52u 1.3)
+* Vref holds 0.70 V for the first sample of the force frame and then rises 0.1 V at
+* cycle 12.25 and every 10 cycles after, midway between clock edges
+vref_src vref_s 0 pwl(0 0.7 312.75u 0.7 312.77u 0.8 322.75u 0.8 322.77u 0.9 332.75u 0.9 332.77u 1.0
++ 342.75u 1.0 342.77u 1.1 352.75u 1.1 352.77u 1.2 362.75u 1.2 362.77u 1.3)
 rref vref_s vref 50
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k

@@ -9,17 +9,47 @@ from . import tester
 
 RESISTANCE = 150e6          # bench resistor on TIN
 CYCLE = 1e-6
-INJECT_SAMPLES = [47 + 2 * n for n in range(15)]   # tester samples, cycles from frame start
-FORCE_SAMPLES = [11 + 10 * n for n in range(7)]    # 9 us after each Vref step of the bench
+FRAME = 80                  # cycles of a test frame
+COLUMNS = ("time", "sync", "mode0", "mode1", "out", "tin_level", "vref", "sum", "ctia", "hold",
+           "i_test", "i_detector", "i_caz")
+INJECT_SAMPLES = [47 + 2 * n for n in range(15)]      # tester samples, cycles from frame start
+FORCE_SAMPLES = [9.75 + 10 * n for n in range(7)]     # one a Vref level, 2.5 cycles before the next step
+FORCE_LEVELS = [0.70 + 0.10 * n for n in range(7)]
+
+# FORCE SAMPLE CHECKS
+LEVEL_TOLERANCE = 5e-3      # sampled Vref against its nominal level, V
+FLAT_BEFORE = 2e-6          # Vref must hold this long before a sample
+FLAT_AFTER = 1e-6           # and this long after it
+FLAT_LIMIT = 1e-3           # peak to peak of Vref over that span, V
+SETTLE_SPAN = 1e-6
+SETTLE_LIMIT = 0.1e-3       # change of OUT over the last microsecond, V
 
 
 def load(path):
-    lines = Path(path).read_text().split("\n")
+    text = Path(path).read_text()
+    lines = [line for line in text.split("\n") if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty")
     names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected {len(names)} columns and a transient, got {data.shape}")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a column name repeats")
+    if len(lines) < 101:
+        raise ValueError(f"{path}: {len(lines) - 1} rows, expected a transient")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable row ({error})") from None
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[1]} values a row under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    wave = {name: data[:, column] for column, name in enumerate(names)}
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return wave
 
 
 def frame_starts(wave):
@@ -33,25 +63,46 @@ def at(wave, name, times):
     return np.interp(times, wave["time"], wave[name])
 
 
+def span(wave, name, start, stop):
+    keep = (wave["time"] >= start) & (wave["time"] <= stop)
+    values = np.concatenate([wave[name][keep], at(wave, name, [start, stop])])
+    return values.max() - values.min()
+
+
 def window_slope(wave, x_name, y_name, start, stop):
     keep = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise ValueError(f"fewer than 3 points between {start:.6g} and {stop:.6g} s")
     return np.polyfit(wave[x_name][keep], wave[y_name][keep], 1)[0]
 
 
-def main(folder):
-    wave = load(Path(folder) / "testmode.dat")
+def check_force_samples(wave, times):
+    levels = at(wave, "vref", times)
+    for time, level, nominal in zip(times, levels, FORCE_LEVELS):
+        if abs(level - nominal) > LEVEL_TOLERANCE:
+            raise ValueError(f"force sample at {time:.6g} s reads Vref {level:.4f} V, expected {nominal:.2f} V")
+        if span(wave, "vref", time - FLAT_BEFORE, time + FLAT_AFTER) > FLAT_LIMIT:
+            raise ValueError(f"force sample at {time:.6g} s is too near a Vref step")
+        settling = abs(at(wave, "out", time) - at(wave, "out", time - SETTLE_SPAN))
+        if settling > SETTLE_LIMIT:
+            raise ValueError(f"OUT still moves {settling * 1e3:.3g} mV a microsecond before the force sample at {time:.6g} s")
+
+
+def figures(wave, folder=None):
     # Charge through the feedback: the bench ammeter's, less what Cj, Rj, the pad and
     # Caz gave up, so charge still settling into the summing node is left out
     feedback = wave["i_test"] + wave["i_detector"] + wave["i_caz"]
-    wave["q_feedback"] = np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (feedback[1:] + feedback[:-1]))])
+    q_feedback = np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (feedback[1:] + feedback[:-1]))])
+    wave = dict(wave, q_feedback=q_feedback)
 
     # TESTER RECORDS
     lines = ["record,level_v,time_s,out_v"]
     inject, force = [], []
+    logic_high = 0.5 * wave["sync"].max()
     for start in frame_starts(wave):
-        if start + 80 * CYCLE > wave["time"][-1]:
+        if start + FRAME * CYCLE > wave["time"][-1]:
             continue
-        mode0, mode1 = at(wave, "mode0", start) > 0.5 * wave["sync"].max(), at(wave, "mode1", start) > 0.5 * wave["sync"].max()
+        mode0, mode1 = at(wave, "mode0", start) > logic_high, at(wave, "mode1", start) > logic_high
         if mode0 and not mode1:
             times = start + np.array(INJECT_SAMPLES) * CYCLE
             step = float(np.mean(at(wave, "tin_level", times) - at(wave, "vref", times)))
@@ -59,11 +110,13 @@ def main(folder):
             inject.append((start, times[0], times[-1]))
         elif mode1 and not mode0:
             times = start + np.array(FORCE_SAMPLES) * CYCLE
+            check_force_samples(wave, times)
             lines += [f"force,{vref:.9g},,{out:.9g}" for vref, out in zip(at(wave, "vref", times), at(wave, "out", times))]
             force.append(start)
-    if len(inject) < 3 or not force:
+    if len(inject) != 3 or len(force) != 1:
         raise ValueError(f"expected three inject frames and a force frame, found {len(inject)} and {len(force)}")
-    Path(folder, "tester_records.csv").write_text("\n".join(lines) + "\n")
+    if folder is not None:
+        Path(folder, "tester_records.csv").write_text("\n".join(lines) + "\n")
 
     records = tester.parse_records(lines)
     gain = tester.follower_gain(*records.force_levels())
@@ -72,13 +125,25 @@ def main(folder):
     # BENCH REFERENCES
     cint_ref = np.mean([window_slope(wave, "ctia", "q_feedback", first, last) for _, first, last in inject])
     gain_ref = np.mean([window_slope(wave, "hold", "out", first, last) for _, first, last in inject])
+    if not cint_ref > 0:
+        raise ValueError(f"reference Cint came out non-positive ({cint_ref:.4g} F)")
+    if not gain_ref > 0:
+        raise ValueError(f"reference gain came out non-positive ({gain_ref:.4g})")
 
-    print(f"cint_ff = {cint * 1e15:.5g}")
-    print(f"cint_reference_ff = {cint_ref * 1e15:.5g}")
-    print(f"gain = {gain:.6g}")
-    print(f"gain_reference = {gain_ref:.6g}")
-    print(f"cint_error_pct = {100 * abs(cint - cint_ref) / cint_ref:.4g}")
-    print(f"gain_error_pct = {100 * abs(gain - gain_ref) / gain_ref:.4g}")
+    return {
+        "cint_ff": cint * 1e15,
+        "cint_reference_ff": cint_ref * 1e15,
+        "gain": gain,
+        "gain_reference": gain_ref,
+        "cint_error_pct": 100 * abs(cint - cint_ref) / cint_ref,
+        "gain_error_pct": 100 * abs(gain - gain_ref) / gain_ref,
+    }
+
+
+def main(folder):
+    results = figures(load(Path(folder) / "testmode.dat"), folder)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
