@@ -19,7 +19,7 @@ xhold out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * DC FEEDBACK, AC DRIVE
 * The inductor closes the loop at DC only, so OUT sits at Vref plus the shift and the
-* offset. The capacitor holds INM on the AC source at every frequency above a few uHz.
+* offset, and the capacitor ties INM to the AC source at the 1 Hz of the measurement.
 vshift out fb 0
 lfb fb inm 1e12
 cin inm drive 1e3

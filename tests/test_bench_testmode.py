@@ -25,7 +25,7 @@ INJECT_STARTS = (60.5e-6, 140.5e-6, 220.5e-6)
 FORCE_START = 300.5e-6
 FORCE_STEPS = tuple(FORCE_START + (12.25 + 10 * n) * 1e-6 for n in range(6))
 STOP = 382e-6
-STEP = 50e-9
+GRID = 50e-9
 LOGIC = 1.8
 
 
@@ -35,7 +35,7 @@ def waveform(cint=CINT, gain=GAIN, force_gain=None, steps=STEPS, charge_scale=(1
              ramp_sign=1.0, tin_sign=1.0, force_steps=FORCE_STEPS):
     """Columns of testmode.dat for three inject frames and a force frame, on a 50 ns grid."""
     force_gain = gain if force_gain is None else force_gain
-    time = np.arange(round(STOP / STEP) + 1) * STEP
+    time = np.arange(round(STOP / GRID) + 1) * GRID
     wave = {name: np.zeros_like(time) for name in bench_testmode.COLUMNS}
     wave["time"] = time
     wave["vref"][:] = VREF
