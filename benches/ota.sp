@@ -8,9 +8,10 @@ vref_src vref_s 0 0.7
 rref vref_s vref 50
 
 * OTA IN NORMAL INTEGRATION
-* S_az and the Cc2 switches open, Cc3 in
+* S_az and the Cc2 switch open, Cc3 in. The bias hold switches (gate az_b) stay closed,
+* so the held bias nodes have a DC path; their state does not change the gain.
 vcc cc 0 {vdd}
-xota vref inm out 0 0 cc vbp vdd 0 ota
+xota vref inm out 0 0 0 cc vbp vdd 0 ota
 
 * LOAD
 * Cint to the virtual ground and C_H behind the closed S_sh

@@ -52,9 +52,10 @@ xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* Cc4 joins Cc1 and Cc3 in reset: 12 pF in all sets a loop time constant near 0.2 us
-* with margin, so the S/H kick at cycle 23 is gone before S_rst opens
-xcc4 cc4 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* Cc4 joins Cc1 and Cc3 in reset: 16 pF in all sets a loop time constant near 0.3 us
+* with margin against the pole of S_rst and the test pad, so the S/H kick at cycle 23
+* is gone before S_rst opens
+xcc4 cc4 out sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 xsw_rst4 ccn rst cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc2 90 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample,
 * which reaches the output about 50-fold through Rj. Stacked like Caz, with cc2 on the
