@@ -6,7 +6,7 @@
 * stays frozen while the pair's gate capacitance would carry tail-node noise into SUM.
 * The long switch and 5 pF also filter it near 15 kHz while it is sampled.
 xbias_sw vbp az_b vbp_h vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xbias_hold vbp_h vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xbias_hold vdd vbp_h sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 
 * TAIL AND INPUT PAIR
 xtail tail vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
@@ -36,21 +36,21 @@ xsrc_diode src_ref src_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 
 * The source gate is held and filtered like the tail's, because the 14-fold mirror
 * multiplies the reference branch's noise current
 xsrc_sw src_ref az_b src_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ 5 pF
 
 * COMPENSATION
 * Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane
 xrz x2 ccn vss sky130_fd_pr__res_high_po w=0.35 l=11
 * Cc1 alone only in test-inject integration, where the 2 pF pad cuts the feedback factor
 * to 0.005: 1 pF keeps the velocity error of the tester's ramps near 0.5 %
-xcc1 ccn out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcc1 out ccn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Cc3 joins Cc1 in normal integration, where the sampled noise goes as 1/Cc
-xcc3 cc3 out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xcc3 out cc3 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 xsw_cc ccn cc cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc4 joins Cc1 and Cc3 in reset: 12 pF in all sets a loop time constant near 0.2 us
 * with margin, so the S/H kick at cycle 23 is gone before S_rst opens
-xcc4 cc4 out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcc4 cc4 out sky130_fd_pr__cap_mim_m3_2 w=63 l=63
 xsw_rst4 ccn rst cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc2 90 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample,
 * which reaches the output about 50-fold through Rj. Stacked like Caz, with cc2 on the

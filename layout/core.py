@@ -5,61 +5,88 @@ from pathlib import Path
 
 import gdstk
 
+GRID = 5
+
+
+def nm(value):
+    return int(round(value * 1000 / GRID)) * GRID
+
+
 # SIZES
 # One row an instance of circuits/ota.spice, autozero.spice, reset.spice and core.spice, in um.
 # Transistors: model, total W, L, fingers, and for a PMOS source on SUM or INM its drawn as and ps.
-# Capacitors: the cap_mim_m3_1's w and l, then those of the cap_mim_m3_2 stacked over it.
+# Capacitors: w and l of one plate.
 # Fingers stay in the schematic device's model bin (W under 0.55, 1, 3, 5, 7 um, or wider).
 SIZES = {
     "xtail": ("pfet_01v8_lvt", 40, 2, 4),
     "xref_copy": ("pfet_01v8_lvt", 2, 2, 1),
+    "xbias_sw": ("pfet_01v8_lvt", 0.42, 20, 1),
+    "xsrc_sw": ("pfet_01v8_lvt", 0.42, 20, 1),
     "xin1": ("pfet_01v8_lvt", 80, 4, 4),
     "xin2": ("pfet_01v8_lvt", 80, 4, 4),
-    "xld1": ("nfet_01v8", 4, 8, 1),
-    "xld2": ("nfet_01v8", 4, 8, 1),
+    "xld1": ("nfet_01v8", 10, 20, 1),
+    "xld2": ("nfet_01v8", 10, 20, 1),
     "xref_diode": ("nfet_01v8", 2, 8, 1),
     "xref_sink": ("nfet_01v8", 2, 8, 1),
     "xdrv": ("nfet_01v8", 40, 8, 4),
     "xsrc": ("pfet_01v8_lvt", 560, 8, 28),
     "xsrc_diode": ("pfet_01v8_lvt", 40, 8, 2),
     "xsw_cc": ("nfet_01v8", 2, 0.15, 1),
+    "xsw_rst3": ("nfet_01v8", 2, 0.15, 1),
+    "xsw_rst4": ("nfet_01v8", 2, 0.15, 1),
     "xsw_az": ("nfet_01v8", 2, 0.15, 1),
-    "xsw_rst": ("nfet_01v8", 2, 0.15, 1),
     "xaz_n": ("nfet_01v8", 1, 0.15, 1),
     "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.4, 11),
-    "xsum_n": ("nfet_01v8", 0.42, 0.15, 1),
-    "xsum_p": ("pfet_01v8_lvt", 0.42, 0.35, 1, 0.6, 5.5),
+    "xsum_n": ("nfet_01v8", 1, 0.15, 1),
+    "xsum_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.43, 13.1),
     "xrst_n": ("nfet_01v8", 0.42, 0.15, 1),
     "xrst_p": ("pfet_01v8_lvt", 0.42, 0.35, 1, 0.6, 5.5),
-    "xcaz": ("mim", 79, 79, 79, 79),  # xcaz1 under xcaz2
-    "xcint": ("mim", 3.05, 3.05),
+    "xcaz1": ("mim", 112, 112),
+    "xcaz2": ("mim", 112, 112),
+    "xcc2a": ("mim", 150, 150),
+    "xcc2b": ("mim", 150, 150),
+    "xbias_hold": ("mim", 50, 50),
+    "xsrc_hold": ("mim", 50, 50),
     "xcc1": ("mim", 22.2, 22.2),
-    "xcc3": ("mim", 31.4, 31.4),
-    "xcc2": ("mim", 122, 122),
+    "xcc3": ("mim", 38.6, 38.6),
+    "xcc4": ("mim", 63, 63),
+    "xcint": ("mim", 3.05, 3.05),
     "xrz": ("res_high_po", 0.35, 11),
 }
 MOS = {name: row[:4] for name, row in SIZES.items() if "fet" in row[0]}
 HELD = {name: row[4:] for name, row in SIZES.items() if len(row) == 6}
-MIM = {name[1:]: (row[1:3], row[3:5] or None) for name, row in SIZES.items() if row[0] == "mim"}
+MIM = {name: (nm(row[1]), nm(row[2])) for name, row in SIZES.items() if row[0] == "mim"}
 RZ = SIZES["xrz"][1:]
+
+# STACKS
+# cap_mim_m3_2 plate over the cap_mim_m3_1 plates below it (bottom up), sharing one met4
+STACKS = {
+    "caz": ("xcaz2", ["xcaz1"]),  # SUM on met4, INM on met3 and met5
+    "cc2": ("xcc2b", ["xcc2a"]),  # cc2 on met4, out on met3 and met5
+    "hold": ("xsrc_hold", ["xbias_hold"]),  # vdd on met4, vbp_h on met3, src_gate on met5
+    "comp": ("xcc4", ["xcc3", "xcc1"]),  # out on met4, cc3 and ccn on met3, cc4 on met5
+}
 
 # CONNECTIONS
 # drain, gate, source, body; nets of the core, with the OTA's inner nets under their flat names
 NETS = {
-    "xtail": ("tail", "vbp", "vdd", "vdd"),
-    "xref_copy": ("bias_n", "vbp", "vdd", "vdd"),
+    "xtail": ("tail", "vbp_h", "vdd", "vdd"),
+    "xref_copy": ("bias_n", "vbp_h", "vdd", "vdd"),
+    "xbias_sw": ("vbp", "az_b", "vbp_h", "vdd"),
+    "xsrc_sw": ("src_ref", "az_b", "src_gate", "vdd"),
     "xin1": ("x1", "inm", "tail", "tail"),
     "xin2": ("x2", "vref", "tail", "tail"),
     "xld1": ("x1", "x1", "vss", "vss"),
     "xld2": ("x2", "x1", "vss", "vss"),
     "xref_diode": ("bias_n", "bias_n", "vss", "vss"),
-    "xref_sink": ("src_gate", "bias_n", "vss", "vss"),
+    "xref_sink": ("src_ref", "bias_n", "vss", "vss"),
     "xdrv": ("out", "x2", "vss", "vss"),
     "xsrc": ("out", "src_gate", "vdd", "vdd"),
-    "xsrc_diode": ("src_gate", "src_gate", "vdd", "vdd"),
+    "xsrc_diode": ("src_ref", "src_ref", "vdd", "vdd"),
     "xsw_cc": ("ccn", "cc", "cc3", "vss"),
+    "xsw_rst3": ("ccn", "rst", "cc3", "vss"),
+    "xsw_rst4": ("ccn", "rst", "cc4", "vss"),
     "xsw_az": ("ccn", "az", "cc2", "vss"),
-    "xsw_rst": ("ccn", "rst", "cc2", "vss"),
     "xaz_n": ("out", "az", "inm", "vss"),
     "xaz_p": ("out", "az_b", "inm", "vdd"),
     "xsum_n": ("vref", "sum_az", "in", "vss"),
@@ -68,7 +95,7 @@ NETS = {
     "xrst_p": ("out", "rst_b", "in", "vdd"),
 }
 # labels of the OTA's inner nets, as the extracted netlist names them
-INNER = {"tail": "xota_tail", "x1": "xota_x1", "x2": "xota_x2"}
+INNER = {net: "xota_" + net for net in ("tail", "x1", "x2", "vbp_h", "src_ref", "src_gate")}
 
 # LAYERS
 LAYER = {
@@ -82,7 +109,6 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4"
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # RULES, nm
-GRID = 5
 REGION = 290        # contacted source or drain between gates
 POLY_END = 130      # gate past diffusion
 WELL_OVER = 180     # n-well around p+ diffusion and n-tap
@@ -91,10 +117,6 @@ LVT_OVER = 180
 TRACK = 800         # pitch of straps, gate bars and bus lines
 WIRE = 300          # width of straps and bus lines
 OUTER_GAP = 2000    # extra room between a held node's strap and its neighbours
-
-
-def nm(value):
-    return int(round(value * 1000 / GRID)) * GRID
 
 
 def snap(value):
@@ -455,40 +477,62 @@ def mim_top(d, x0, y0, w, l, side):
     return strip
 
 
-def capacitor(d, name, x0, y0):
-    """Draws MIM[name] from x0 on a met3 bottom plate that the caller draws, bottoms at y0.
-    A stacked pair has its lower top plate and the upper bottom plate on one met4 (the middle net), and its
-    upper top plate (met5) taken down to the bottom plate through an island at x0. Returns the capm box, the
-    box of the met4 that carries the middle net (or the lower top plate) and the right end."""
-    (w1, l1), upper = MIM[name]
-    w1, l1 = nm(w1), nm(l1)
-    if not upper:
-        capm = (x0, y0, x0 + w1, y0 + l1)
-        return capm, mim_top(d, x0, y0, w1, l1, "bottom"), x0 + w1
-    w2, l2 = nm(upper[0]), nm(upper[1])
-    island = (x0, x0 + 1600)
-    cap2m_x0 = island[1] + 1700
-    cap2m_x1 = cap2m_x0 + w2
-    # the lower plate's contacts lie right of the upper plate, never under it
-    capm_x0 = max(cap2m_x1 + 1000 - w1, island[1] + 1500)
-    capm = (capm_x0, y0, capm_x0 + w1, y0 + l1)
-    column = mim_top(d, capm_x0, y0, w1, l1, "right")
-    d.box("cap2m", cap2m_x0, y0, cap2m_x1, y0 + l2)
-    middle = (min(cap2m_x0, capm_x0) - 140, y0 - 140, max(cap2m_x1 + 140, column[2]), y0 + max(l1, l2) + 140)
+def stack(d, name, x0, y0, island=True):
+    """Draws STACKS[name] from x0 with its bottom at y0: the upper plate with its via4 column on the left, and the
+    lower plates stacked against its right edge, their contacts just beyond it. With island, the upper plate's
+    met5 comes down at x0 to met4 and met3 islands halfway up. Returns the boxes that the caller wires to."""
+    upper, lowers = STACKS[name]
+    w2, l2 = MIM[upper]
+    cap2m_x0 = x0 + (3300 if island else 140)
+    cap2m = (cap2m_x0, y0, cap2m_x0 + w2, y0 + l2)
+    d.box("cap2m", *cap2m)
+    right = cap2m[2] + 1000
+    plates, columns, y = [], [], y0
+    for lower in lowers:
+        w1, l1 = MIM[lower]
+        columns.append(mim_top(d, right - w1, y, w1, l1, "right"))
+        plates.append((right - w1 - 140, y - 140, right + 140, y + l1 + 140))
+        d.box("met3", *plates[-1])
+        y += l1 + 1500
+    top = max(y0 + l2, y - 1500)
+    middle = (min(cap2m[0], min(plate[0] for plate in plates) + 140) - 140, y0 - 140,
+              max(cap2m[2] + 140, max(column[2] for column in columns)), top + 140)
     d.box("met4", *middle)
-    vx = cap2m_x0 + 600
+    vx = cap2m[0] + 600
     ys = list(range(y0 + 200, y0 + l2 - 200 - 800 + 1, 1600))
     for vy in ys:
         d.box("via4", vx - 400, vy, vx + 400, vy + 800)
     d.box("met5", vx - 800, ys[0] - 310, vx + 800, ys[-1] + 1110)
-    iy = y0 + l2 // 2
-    ix = (island[0] + island[1]) // 2
-    d.box("met5", island[0], iy - 800, vx, iy + 800)
-    d.box("met4", island[0], iy - 800, island[1], iy + 800)
-    d.box("via4", ix - 400, iy - 400, ix + 400, iy + 400)
+    found = {"plates": plates, "middle": middle, "cap2m": cap2m, "right": right, "vx": vx,
+             "box": (x0, y0 - 140, right + 140, top + 140)}
+    if island:
+        found["island"] = top_plate(d, x0, y0 + l2 // 2, vx)
+    return found
+
+
+def top_plate(d, x, y, vx):
+    """met5 from the via4 column at vx to an island at x, taken down to met3 there. Returns the met3 island."""
+    ix = x + 800
+    d.box("met5", min(x, vx - 800), y - 800, max(x + 1600, vx + 800), y + 800)
+    d.box("met4", x, y - 800, x + 1600, y + 800)
+    d.box("via4", ix - 400, y - 400, ix + 400, y + 400)
     for k in (-1, 1):
-        d.box("via3", ix - 100, iy + k * 550 - 100, ix + 100, iy + k * 550 + 100)
-    return capm, middle, max(capm[2], middle[2])
+        d.box("via3", ix - 100, y + k * 550 - 100, ix + 100, y + k * 550 + 100)
+    d.box("met3", x, y - 800, x + 1600, y + 800)
+    return (x, y - 800, x + 1600, y + 800)
+
+
+def single(d, x0, y0):
+    """Cint: one cap_mim_m3_1 plate with its via3 column on the left. Returns the capm and the met4 strip."""
+    w, l = MIM["xcint"]
+    capm = (x0, y0, x0 + w, y0 + l)
+    d.box("capm", *capm)
+    for vy in range(y0 + 140, y0 + l - 140 - 200 + 1, 400):
+        d.box("via3", x0 + 140, vy, x0 + 340, vy + 200)
+    strip = (x0 + 75, y0 + 75, x0 + 405, y0 + l - 75)
+    d.box("met4", *strip)
+    d.box("met3", x0 - 140, y0 - 140, x0 + w + 140, y0 + l + 140)
+    return capm, strip
 
 
 def resistor(d, x0, y):
@@ -513,202 +557,281 @@ def resistor(d, x0, y):
     return ends
 
 
+# PLACEMENT HELPERS
+
+def place(d, row, x, y, flip=False, mirror=False):
+    """Draws a row with its exits at x: its left end, or its right end when mirrored. Returns the exits."""
+    if not mirror:
+        return row.draw(d, x, y, flip)
+    scratch = Drawing("scratch")
+    exits = row.draw(scratch, 0, y, flip)
+    for layer, x0, y0, x1, y1 in scratch.boxes:
+        d.box(layer, x - x1, y0, x - x0, y1)
+    _, bottom, right, top = row.box
+    row.box = (x - right, bottom, x, top)
+    return {net: [(x, py) for _, py in points] for net, points in exits.items()}
+
+
+def jumpered(d, row, x, y, keep=(), flip=False):
+    """Draws a row after a margin for its jumpers, which take every exit but those kept. Returns the kept exits,
+    the jumpers as (x, y, net) with a via to met3 drawn, and the row's right end."""
+    exits = row.draw(Drawing("scratch"), 0, y, flip)
+    taken = sorted((py, net) for net, points in exits.items() if net not in keep for _, py in points)
+    x_row = x + 600 + TRACK * len(taken)
+    exits = row.draw(d, x_row, y, flip)
+    jumpers = []
+    for k, (py, net) in enumerate(taken):
+        jx = x + 300 + TRACK * k
+        d.box("met2", jx - 185, py - WIRE // 2, x_row, py + WIRE // 2)
+        via(d, jx, py, "met2", "met3")
+        jumpers.append((jx, py, net))
+    return {net: exits[net] for net in keep if net in exits}, jumpers, row.box[2]
+
+
+def line(d, layer, x, y0, y1, half=150):
+    d.box(layer, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+
+
 # FLOORPLAN
-# From the bottom: transistor rows fed by a met3 bus on the left, a met2 channel, the switch strip and the
-# capacitors. Caz sits on the left over the INM line, the out plate with Cint and the compensation
-# capacitors on the right, and SUM comes down between them.
+# Caz and the out plate Cc2 are side by side with the met3 bus between them. Under Caz come the switch strip,
+# its own channel and the input pair. The other transistor rows lie wholly under Cc2's plates, whose bottom
+# plate is out, the drain of xsrc and xdrv. Right of Cc2 a column holds the stacked holds and compensation
+# capacitors over the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2.
+
+BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
+       "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
+PORTS = ["vss", "vdd", "vref", "vbp", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
+STRIP_NETS = ["vss", "vdd", "vref", "out", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b"]
+# risers from the rows below come first, then nets that also come down from the capacitors above
+BAND = ["vbp", "src_ref", "az_b", "x2", "cc", "rst", "az", "vss", "cc2",
+        "vdd", "vbp_h", "src_gate", "ccn", "cc3", "cc4", "out"]
+
 
 def build():
     d = Drawing("core")
+    held = {(name, "left"): HELD[name] for name in HELD}
 
     def row(names, kind, **options):
         return Row([Finger(name) for name in names], kind, **options)
 
-    drv = row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")
-    mirror = row(interleave("xref_diode", "xref_sink") + interleave("xld1", "xld2"), "n", body="vss")
-    half = MOS["xsrc"][3] // 2
-    source = row(["xsrc"] * half + ["xsrc_diode"] * MOS["xsrc_diode"][3] + ["xsrc"] * (MOS["xsrc"][3] - half),
-                 "p", lvt=True, body="vdd")
-    tail = row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd")
     pair = row([None] + centroid("xin1", "xin2") + [None], "p", lvt=True, body="tail",
                dummy_length=nm(MOS["xin1"][2]))
-
-    # BUS
-    # INM alone at the edge, then one met3 line a net
-    bus_nets = ["vss", "vdd", "vbp", "vref", "out", "tail", "x1", "x2", "bias_n", "src_gate"]
-    inm_x = 500
-    bus_x = {net: 1500 + TRACK * k for k, net in enumerate(bus_nets)}
-    rows_x = 1500 + TRACK * len(bus_nets) + 700
-    reach = {net: [] for net in bus_nets}
-
-    def to_bus(exits):
-        for net, points in exits.items():
-            for x, y in points:
-                target = inm_x if net == "inm" else bus_x[net]
-                d.box("met2", target - 185, y - WIRE // 2, x, y + WIRE // 2)
-                via(d, target, y, "met2", "met3")
-                reach.setdefault(net, []).append(y)
-
-    # TRANSISTOR ROWS
-    y = 2000
-    for each in (drv, mirror, source, tail, pair):
-        left, bottom, right, top = measure(each)
-        to_bus(each.draw(d, rows_x, y - bottom))
-        y += top - bottom + 1500
-    rows_right = max(r.box[2] for r in (drv, mirror, source, tail, pair))
-
-    # CHANNEL
-    channel_nets = ["x2", "vref", "out", "vdd", "vss", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc"]
-    track_y = {net: y + TRACK * k for k, net in enumerate(channel_nets)}
-    track_x = {net: [bus_x[net]] if net in bus_x else [] for net in channel_nets}
-    for net in channel_nets:
-        if net in bus_x:
-            via(d, bus_x[net], track_y[net], "met2", "met3")
-            reach[net].append(track_y[net])
-    y = track_y[channel_nets[-1]] + 1500
-
-    # SWITCH STRIP
-    # Drawn upside down: the held node's strap on top, gates and other terminals towards the channel.
-    held = {(name, "left"): HELD[name] for name in HELD}
-    az_n = row(["xaz_n"], "n", body="vss", outer="inm", split=True)
-    az_p = row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held, split=True)
     cluster = [row(["xrst_n"], "n", body="vss", outer="in", split=True),
                row(["xrst_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
                row(["xsum_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
                row(["xsum_n"], "n", body="vss", outer="in", split=True)]
-    comp = row(["xsw_cc", "xsw_az", "xsw_rst"], "n", body="vss", outer="ccn")
-    strip = [az_n, az_p, *cluster, comp]
-    strip_y = y + max(-measure(r, flip=True)[1] for r in strip)
-    jumpers = []
+    az_rows = [row(["xaz_n"], "n", body="vss", outer="inm", split=True),
+               row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held, split=True)]
+    half = MOS["xsrc"][3] // 2
+    under = [row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd"),
+             row(interleave("xref_diode", "xref_sink") + interleave("xld1", "xld2"), "n", body="vss"),
+             row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")]
+    under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd")
+              for _ in range(MOS["xsrc_diode"][3])]
+    switches = row(["xbias_sw", "xsrc_sw"], "p", lvt=True, body="vdd")
+    comp = row(["xsw_cc", "xsw_rst3", "xsw_rst4", "xsw_az"], "n", body="vss")
 
-    def strip_row(r, x, keep):
-        """Draws a strip row after a margin for its jumpers, which take every exit but those kept down
-        to the channel. Returns the kept exits and the row's right end."""
-        exits = r.draw(Drawing("scratch"), 0, strip_y, flip=True)
-        down = sorted(((py, net) for net, points in exits.items() if net not in keep for _, py in points), reverse=True)
-        x_row = x + 600 + TRACK * len(down)
-        exits = r.draw(d, x_row, strip_y, flip=True)
-        for k, (py, net) in enumerate(down):
-            jx = x + 300 + TRACK * k
-            d.box("met2", jx - 185, py - WIRE // 2, x_row, py + WIRE // 2)
-            via(d, jx, py, "met2", "met3")
-            jumpers.append((jx, py, net))
-        return {net: exits[net] for net in keep}, r.box[2]
+    # VERTICAL PLAN, LEFT COLUMN
+    # the pair, the strip's channel, the strip drawn upside down with its held straps on top, then Caz
+    _, bottom, _, top = measure(pair)
+    pair_y = 500 - bottom
+    pair_top = pair_y + top
+    local_y = {net: pair_top + 1000 + TRACK * k for k, net in enumerate(STRIP_NETS)}
+    local_top = local_y[STRIP_NETS[-1]]
+    strip = cluster + az_rows
+    strip_low = max(-measure(r, flip=True)[1] for r in strip)
+    strip_high = max(measure(r, flip=True)[3] for r in strip)
+    strip_y = local_top + 1500 + strip_low
+    held_y = strip_y + 900  # the outer strap of every split row, flipped
+    caz_y0 = max(strip_y + strip_high + 1000, held_y + 1900)
+    w2, l2 = MIM[STACKS["caz"][0]]
+    left_top = caz_y0 + l2 + 140
 
-    # Caz's size sets where SUM comes down
+    # VERTICAL PLAN, UNDER CC2 AND THE RIGHT COLUMN
+    band_y = {net: local_top + 1000 + TRACK * k for k, net in enumerate(BAND)}
+    band_top = band_y[BAND[-1]]
+    under_y, y, exit_top = [], band_top + 1500, 0
+    for r in under:
+        _, bottom, _, top = measure(r)
+        under_y.append(y - bottom)
+        exits = r.draw(Drawing("scratch"), 0, y - bottom)
+        exit_top = max(exit_top, max(py for points in exits.values() for _, py in points))
+        y = y - bottom + top + 1500
+    hold_y0 = band_top + 2500
+    comp_y0 = hold_y0 + MIM[STACKS["hold"][0]][1] + 2000
+    right_top = comp_y0 + MIM[STACKS["comp"][0]][1] + 140
+    cint_l = MIM["xcint"][1]
+    # the bus ends under Cint, which sits at the top of the gap between Caz and Cc2
+    height = max(left_top + 100, right_top + 100, exit_top + 185 + 1600 + 240 + cint_l)
+
+    # HORIZONTAL PLAN
     caz_x0 = 200
-    scratch = Drawing("scratch")
-    _, caz_middle, caz_x1 = capacitor(scratch, "caz", caz_x0, 0)
-    sum_x = caz_x1 + 140 + 1500
-    out_x0 = sum_x + 14000  # far from INM, which sees out through Caz as lost gain
+    caz_right = caz_x0 + 3300 + w2 + 1000 + 140
+    inm_x = caz_right + 1000
+    bus_x = {net: inm_x + TRACK * k for k, net in enumerate(BUS)}
+    out_x = bus_x["out"]
+    cc2_x0 = out_x + 800
+    cc2_y0 = height - 100 - 140 - MIM[STACKS["cc2"][0]][1]
+    reach = {net: [] for net in BUS}
 
-    x = bus_x[bus_nets[-1]] + 1500
-    az_inm = []
-    for r in (az_n, az_p):
-        kept, x = strip_row(r, x, ("inm",))
-        az_inm += kept["inm"]
-        x += 1500
-    widths = [r.box[2] - r.box[0] for r in cluster]
-    x = max(x, sum_x - sum(widths) - 1500 * (len(cluster) - 1) - 3000)
-    sum_points = []
-    for r in cluster:
-        kept, x = strip_row(r, x, ("in",))
-        sum_points += kept["in"]
-        x += 1500
-    out_tab_x = max(x, out_x0 + 1500)
-    comp_x = out_tab_x + 1500
-    comp_straps, comp_right = strip_row(comp, comp_x, ("ccn", "cc2", "cc3"))
-    comp_straps = {net: points[0][1] for net, points in comp_straps.items()}
-    rz_x = comp_right + 2000
-    rz_ends = resistor(d, rz_x, strip_y - 600)
-    strip_top = max(r.box[3] for r in strip)
-
-    # INM from S_az to the INM line
-    for px, py in az_inm:
-        d.box("met2", inm_x - 185, py - WIRE // 2, px, py + WIRE // 2)
-        via(d, inm_x, py, "met2", "met3")
-
-    # SUM over the cluster's held straps
-    sum_y = sum_points[0][1]
-    d.box("met2", min(px for px, _ in sum_points), sum_y - WIRE // 2,
-          max(max(px for px, _ in sum_points) + 1000, sum_x + 300), sum_y + WIRE // 2)
+    def to_bus(exits, side):
+        for net, points in exits.items():
+            for x, py in points:
+                target = bus_x[net]
+                if side == "left":
+                    d.box("met2", x, py - WIRE // 2, target + 185, py + WIRE // 2)
+                else:
+                    d.box("met2", target - 185, py - WIRE // 2, x, py + WIRE // 2)
+                via(d, target, py, "met2", "met3")
+                reach[net].append(py)
 
     # CAPACITORS
-    band_y0 = strip_top + 3000
-    caz_capm, caz_middle, caz_x1 = capacitor(d, "caz", caz_x0, band_y0)
-    d.box("met3", caz_x0, band_y0 - 140, caz_x1 + 140, caz_capm[3] + 140)
-    d.box("met3", inm_x - 150, min(reach["inm"]) - 185, inm_x + 150, band_y0)
-    d.label("met3", "inm", inm_x, min(reach["inm"]))
+    shift = height - 100 - left_top
+    caz = stack(d, "caz", caz_x0, caz_y0 + shift)
+    d.box("met3", caz_x0, caz["plates"][0][1], caz["plates"][0][0] + 200, caz["plates"][0][3])
+    cc2 = stack(d, "cc2", cc2_x0, cc2_y0)
+    d.box("met3", out_x - 150, cc2["plates"][0][1], cc2["plates"][0][0] + 200, cc2["plates"][0][3])
+    capm_x0, capm_x1 = cc2["plates"][0][0] + 140, cc2["plates"][0][2] - 140
+    fr_x0 = capm_x1 + 2500
+    hold = stack(d, "hold", fr_x0, hold_y0, island=False)
+    comp_caps = stack(d, "comp", fr_x0, comp_y0, island=False)
+    cint_x0 = out_x - 4000
+    cint_y0 = height - 100 - 140 - cint_l
+    cint_capm, cint_strip = single(d, cint_x0, cint_y0)
+    d.box("met3", cint_capm[2], cint_y0 - 140, out_x, cint_capm[3] + 140)
 
-    # out plate: Cint, then Cc1, Cc3 and Cc2
-    (w, l), _ = MIM["cint"]
-    cint_capm = (out_x0 + 140, band_y0, out_x0 + 140 + nm(w), band_y0 + nm(l))
-    d.box("capm", *cint_capm)
-    cint_y = (cint_capm[1] + cint_capm[3]) // 2
-    for vy in range(cint_capm[1] + 140, cint_capm[3] - 140 - 200 + 1, 400):
-        d.box("via3", cint_capm[0] + 140, vy, cint_capm[0] + 340, vy + 200)
-    d.box("met4", cint_capm[0] + 75, cint_capm[1] + 75, cint_capm[0] + 405, cint_capm[3] - 75)
-    tops, x, plate_top = {}, cint_capm[2] + 1000, cint_capm[3]
-    for name in ("cc1", "cc3", "cc2"):
-        capm, tops[name], x = capacitor(d, name, x, band_y0)
-        plate_top = max(plate_top, capm[3], tops[name][3] - 140)
-        x += 1000
-    out_x1 = x - 1000 + 140
-    d.box("met3", out_x0, band_y0 - 140, out_x1, plate_top + 140)
-    d.label("met3", "out", out_x0 + 500, band_y0)
+    # PAIR
+    to_bus(place(d, pair, caz_right, pair_y, mirror=True), "left")
 
-    # SUM: Caz's met4 to Cint and down to the cluster
-    d.box("met4", caz_middle[2] - 400, cint_y - 300, cint_capm[0] + 405, cint_y + 300)
-    d.box("met4", sum_x - 300, sum_y - 300, sum_x + 300, cint_y)
-    via(d, sum_x, sum_y, "met2", "met4")
-    d.label("met4", "in", sum_x, sum_y + 1000)
+    # SWITCH STRIP
+    strip_y += shift
+    held_y += shift
+    tracks = {net: [bus_x[net]] for net in STRIP_NETS}
+    x, sum_points, inm_points = caz_x0, [], []
+    for r in cluster:
+        kept, jumpers, x = jumpered(d, r, x, strip_y, keep=("in",), flip=True)
+        sum_points += kept["in"]
+        for jx, py, net in jumpers:
+            line(d, "met3", jx, py, local_y[net])
+            via(d, jx, local_y[net], "met2", "met3")
+            tracks[net].append(jx)
+        x += 1500
+    sum_x = x
+    x += 1500
+    for r in az_rows:
+        kept, jumpers, x = jumpered(d, r, x, strip_y, keep=("inm",), flip=True)
+        inm_points += kept["inm"]
+        for jx, py, net in jumpers:
+            line(d, "met3", jx, py, local_y[net])
+            via(d, jx, local_y[net], "met2", "met3")
+            tracks[net].append(jx)
+        x += 1500
+    if x > caz_right:
+        sys.exit("the switch strip is wider than Caz")
+    for net, xs in tracks.items():
+        d.box("met2", min(xs) - 185, local_y[net] - WIRE // 2, max(xs) + 185, local_y[net] + WIRE // 2)
+        via(d, bus_x[net], local_y[net], "met2", "met3")
+        reach[net].append(local_y[net])
 
-    # out plate down to its track
-    d.box("met3", out_tab_x - 300, track_y["out"] - 185, out_tab_x + 300, band_y0)
-    via(d, out_tab_x, track_y["out"], "met2", "met3")
-    track_x["out"].append(out_tab_x)
+    # SUM: the cluster's held straps up to Caz's met4, and across to Cint
+    d.box("met2", min(px for px, _ in sum_points), held_y - WIRE // 2, sum_x + 185, held_y + WIRE // 2)
+    via(d, sum_x, held_y, "met2", "met4")
+    d.box("met4", sum_x - 300, held_y - 300, sum_x + 300, caz["middle"][1] + 300)
+    d.label("met4", "in", sum_x, held_y + 1000)
+    sum_y = (cint_capm[1] + cint_capm[3]) // 2
+    d.box("met4", caz["middle"][2] - 400, sum_y - 300, cint_strip[2], sum_y + 300)
 
-    # compensation capacitors down to the switches' straps
-    for k, (name, net) in enumerate((("cc1", "ccn"), ("cc3", "cc3"), ("cc2", "cc2"))):
-        top = tops[name]
-        tx = max(top[0] + 300, comp_x + 1000 + 1200 * k)
-        if tx > top[2] - 300:
-            sys.exit(f"the switch row no longer lies under {name}")
-        d.box("met4", tx - 300, comp_straps[net] - 300, tx + 300, top[1] + 330)
-        via(d, tx, comp_straps[net], "met2", "met4")
-        d.box("met2", comp_x, comp_straps[net] - WIRE // 2, tx + 300, comp_straps[net] + WIRE // 2)
+    # INM: S_az and the pair's gate line up to Caz's bottom plate
+    d.box("met2", min(px for px, _ in inm_points), held_y - WIRE // 2, inm_x + 185, held_y + WIRE // 2)
+    via(d, inm_x, held_y, "met2", "met3")
+    reach["inm"].append(held_y)
+    plate = caz["plates"][0]
+    d.box("met3", plate[2] - 500, plate[1], inm_x + 150, plate[1] + 1000)
+    reach["inm"].append(plate[1] + 500)
 
-    # Rz: one end on ccn, the other down to x2
-    (ax, ay), (bx, by) = rz_ends
-    d.box("met1", ax - 145, ay - 145, ax + 145, comp_straps["ccn"] + 160)
-    via(d, ax, comp_straps["ccn"], "met1", "met2")
-    d.box("met2", comp_x, comp_straps["ccn"] - WIRE // 2, ax + 185, comp_straps["ccn"] + WIRE // 2)
-    via(d, bx, by, "met1", "met3")
-    jumpers.append((bx, by, "x2"))
+    # ROWS UNDER CC2
+    for r, ry in zip(under, under_y):
+        to_bus(place(d, r, capm_x0 + 600, ry), "right")
+        box = r.box
+        if box[2] > capm_x1 - 600 or box[1] < cc2_y0 + 500 or box[3] > cc2_y0 + MIM["xcc2a"][1] - 500:
+            sys.exit("a row under Cc2 reaches past its plate")
 
-    # JUMPERS AND TRACKS
-    for jx, jy, net in jumpers:
-        ty = track_y[net]
-        d.box("met3", jx - 150, ty - 185, jx + 150, jy + 185)
-        via(d, jx, ty, "met2", "met3")
-        track_x[net].append(jx)
-    # gate lines run to the right edge, where they are pins
-    right_edge = max(rows_right, out_x1, rz_x + nm(RZ[1]) + 6000) + 1000
-    for net, xs in track_x.items():
-        end = right_edge if net not in bus_x else max(xs) + 185
-        d.box("met2", min(xs) - 185, track_y[net] - WIRE // 2, end, track_y[net] + WIRE // 2)
-        if net not in bus_x:
-            d.label("met2", net, right_edge - 200, track_y[net])
+    # RIGHT COLUMN ROWS
+    band = {net: [] for net in BAND}
+    risers = []
+    kept, jumpers, end = jumpered(d, switches, fr_x0, 1500)
+    risers += jumpers
+    kept, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), 1500 + 9000)
+    risers += jumpers
+    rz_ends = resistor(d, end_comp + 2000, 1500 + 20000)
+    for (rx, ry), net in zip(rz_ends, ("x2", "ccn")):
+        via(d, rx, ry, "met1", "met3")
+        risers.append((rx, ry, net))
+    for jx, py, net in risers:
+        line(d, "met3", jx, py, band_y[net])
+        band[net].append(jx)
 
-    # bus lines; ports are pinned at the bottom edge
-    ports = ("vss", "vdd", "vbp", "vref")
-    for net in bus_nets:
-        low = 0 if net in ports else min(reach[net]) - 185
-        d.box("met3", bus_x[net] - 150, low, bus_x[net] + 150, max(reach[net]) + 185)
-        if net in ports:
+    # CAPACITORS IN THE RIGHT COLUMN DOWN TO THE BAND
+    drops = []
+    plate = hold["plates"][0]
+    drops.append((plate[2] - 1140, plate[1], "vbp_h"))
+    vx = plate[2] - 3140
+    d.box("met4", vx - 400, hold["middle"][1] - 2100, vx + 400, hold["middle"][1] + 300)
+    via(d, vx, hold["middle"][1] - 1800, "met3", "met4")
+    drops.append((vx, hold["middle"][1] - 1800, "vdd"))
+    island = top_plate(d, plate[2] + 1260, hold_y0 + 800, hold["vx"])
+    drops.append((island[0] + 800, island[1], "src_gate"))
+
+    right = comp_caps["right"]
+    x_out_c, x_cc3, x_ccn = right + 1700, right + 2500, right + 3300
+    bottom = comp_caps["middle"][1]
+    d.box("met4", right - 600, bottom - 2100, x_out_c + 300, bottom + 300)
+    via(d, x_out_c, bottom - 1800, "met3", "met4")
+    drops.append((x_out_c, bottom - 1800, "out"))
+    for plate, net, x in zip(comp_caps["plates"], ("cc3", "ccn"), (x_cc3, x_ccn)):
+        mid = (plate[1] + plate[3]) // 2
+        d.box("met3", plate[2] - 200, mid - 300, x + 150, mid + 300)
+        drops.append((x, mid, net))
+    island = top_plate(d, x_ccn + 450, comp_caps["cap2m"][3] - 800, comp_caps["vx"])
+    drops.append((island[0] + 800, island[1], "cc4"))
+    for x, y, net in drops:
+        line(d, "met3", x, y, band_y[net])
+        band[net].append(x)
+
+    # cc2 from Cc2's met4 down to its track
+    cy = band_y["cc2"]
+    d.box("met4", capm_x1 - 600, cy - 300, capm_x1 + 2000, cy + 300)
+    via(d, capm_x1 + 1700, cy, "met2", "met4")
+    band["cc2"].append(capm_x1 + 1700)
+
+    # BAND
+    for net, xs in band.items():
+        ty = band_y[net]
+        for x in xs:
+            if net != "cc2" or x != capm_x1 + 1700:
+                via(d, x, ty, "met2", "met3")
+        if net in bus_x:
+            xs = xs + [bus_x[net]]
+            via(d, bus_x[net], ty, "met2", "met3")
+            reach[net].append(ty)
+        d.box("met2", min(xs) - 185, ty - WIRE // 2, max(xs) + 185, ty + WIRE // 2)
+
+    # BUS
+    for net in BUS:
+        if not reach[net]:
+            continue
+        low = 0 if net in PORTS else min(reach[net]) - 185
+        high = max(reach[net]) + 185
+        if net == "out":
+            high = cc2["plates"][0][1]
+        elif high > cint_y0 - 1600:
+            sys.exit(f"the bus line {net} runs into Cint")
+        d.box("met3", bus_x[net] - 150, low, bus_x[net] + 150, high)
+        if net in PORTS:
             d.label("met3", net, bus_x[net], 200)
         elif net in INNER:
             d.label("met3", INNER[net], bus_x[net], min(reach[net]))
+    d.label("met3", "inm", inm_x, min(reach["inm"]))
     return d
 
 
