@@ -226,8 +226,9 @@ class Row:
     the bars. Every net leaves at the left end on met2. In a split row only the held net (outer) keeps its strap
     below; the others cross the bars and the tap to straps beyond them."""
 
-    def __init__(self, fingers, kind, lvt=False, body=None, held=None, dummy_length=None, outer=None, split=False):
-        self.fingers, self.kind, self.lvt, self.body = fingers, kind, lvt, body
+    def __init__(self, fingers, kind, lvt=False, body=None, held=None, dummy_length=None, outer=None, split=False,
+                 shield=False):
+        self.fingers, self.kind, self.lvt, self.body, self.shield = fingers, kind, lvt, body, shield
         self.held = held or {}
         self.outer, self.split = outer, split
         for finger in fingers:
@@ -394,6 +395,14 @@ class Row:
             high = tap_low + 410
         if self.kind == "p":
             box("nwell", left - WELL_OVER, (-1300 if inner_tap else 0) - WELL_OVER, right + WELL_OVER, high + WELL_OVER)
+
+        # met2 on the body net over the gates and bars, tied to the upper tap's met1
+        if self.shield:
+            x_low = 1100 + 400 * len(bars)
+            cy = tap_low + 120
+            for cx in range(x_low + 200, right - 400, 1000):
+                box("via1", cx, cy + 10, cx + 150, cy + 160)
+            box("met2", x_low, max(strap_y.values()) + 450, right + 200, high + 200)
         low_edge = min(strap_y.values()) - 400
         high_edge = max([high + WELL_OVER + 100] + [y + 400 for y in strap_y.values()])
         ys = sorted((y0 + sign * low_edge, y0 + sign * high_edge))
@@ -603,8 +612,10 @@ BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "bias_n", "vbp_h", "src_
 PORTS = ["vss", "vdd", "vref", "vbp", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
 STRIP_NETS = ["vss", "vdd", "vref", "out", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b"]
 # risers from the rows below come first, then nets that also come down from the capacitors above
-BAND = ["vbp", "src_ref", "az_b", "x2", "cc", "rst", "az", "vss", "cc2",
-        "vdd", "vbp_h", "src_gate", "ccn", "cc3", "cc4", "out"]
+BAND = ["vbp", "src_ref", "az_b", "x2", "cc", "rst", "az", "vss", "cc2", "vdd", "ccn", "cc3", "cc4", "out"]
+# The held bias nets keep clear of out: any coupling from out into them acts at DC, where a few fF of it
+# moves the integrator's gain. They run below Cc2, and the rows whose gates they drive are shielded.
+HELD_TRACKS = {"src_gate": 1000, "vbp_h": 1800}
 
 
 def build():
@@ -623,11 +634,12 @@ def build():
     az_rows = [row(["xaz_n"], "n", body="vss", outer="inm", split=True),
                row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held, split=True)]
     half = MOS["xsrc"][3] // 2
-    under = [row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd"),
+    under = [row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd",
+                 shield=True),
              row(interleave("xref_diode", "xref_sink") + interleave("xld1", "xld2"), "n", body="vss"),
              row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")]
-    under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd")
-              for _ in range(MOS["xsrc_diode"][3])]
+    under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd",
+                  shield=True) for _ in range(MOS["xsrc_diode"][3])]
     switches = row(["xbias_sw", "xsrc_sw"], "p", lvt=True, body="vdd")
     comp = row(["xsw_cc", "xsw_rst3", "xsw_rst4", "xsw_az"], "n", body="vss")
 
@@ -693,7 +705,7 @@ def build():
     d.box("met3", out_x - 150, cc2["plates"][0][1], cc2["plates"][0][0] + 200, cc2["plates"][0][3])
     capm_x0, capm_x1 = cc2["plates"][0][0] + 140, cc2["plates"][0][2] - 140
     fr_x0 = capm_x1 + 2500
-    hold = stack(d, "hold", fr_x0, hold_y0, island=False)
+    hold = stack(d, "hold", fr_x0 + 4000, hold_y0, island=False)
     comp_caps = stack(d, "comp", fr_x0, comp_y0, island=False)
     cint_x0 = out_x - 4000
     cint_y0 = height - 100 - 140 - cint_l
@@ -759,17 +771,26 @@ def build():
     # RIGHT COLUMN ROWS
     band = {net: [] for net in BAND}
     risers = []
-    kept, jumpers, end = jumpered(d, switches, fr_x0, 1500)
+    y = max(HELD_TRACKS.values()) + 1000 - measure(switches)[1]
+    kept, jumpers, end = jumpered(d, switches, fr_x0, y)
     risers += jumpers
-    kept, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), 1500 + 9000)
+    y = switches.box[3] + 1000 - measure(comp)[1]
+    kept, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), y)
     risers += jumpers
-    rz_ends = resistor(d, end_comp + 2000, 1500 + 20000)
+    rz_ends = resistor(d, end_comp + 2000, comp.box[3] + 1500)
+    if comp.box[3] + 2500 > band_y[BAND[0]]:
+        sys.exit("the Cc switches reach into the band")
     for (rx, ry), net in zip(rz_ends, ("x2", "ccn")):
         via(d, rx, ry, "met1", "met3")
         risers.append((rx, ry, net))
+    held_tracks = {net: [bus_x[net]] for net in HELD_TRACKS}
     for jx, py, net in risers:
-        line(d, "met3", jx, py, band_y[net])
-        band[net].append(jx)
+        if net in HELD_TRACKS:
+            line(d, "met3", jx, py, HELD_TRACKS[net])
+            held_tracks[net].append(jx)
+        else:
+            line(d, "met3", jx, py, band_y[net])
+            band[net].append(jx)
 
     # CAPACITORS IN THE RIGHT COLUMN DOWN TO THE BAND
     drops = []
@@ -795,8 +816,18 @@ def build():
     island = top_plate(d, x_ccn + 450, comp_caps["cap2m"][3] - 800, comp_caps["vx"])
     drops.append((island[0] + 800, island[1], "cc4"))
     for x, y, net in drops:
-        line(d, "met3", x, y, band_y[net])
-        band[net].append(x)
+        if net in HELD_TRACKS:
+            line(d, "met3", x, y, HELD_TRACKS[net])
+            held_tracks[net].append(x)
+        else:
+            line(d, "met3", x, y, band_y[net])
+            band[net].append(x)
+    for net, xs in held_tracks.items():
+        ty = HELD_TRACKS[net]
+        for x in xs:
+            via(d, x, ty, "met2", "met3")
+        d.box("met2", min(xs) - 185, ty - WIRE // 2, max(xs) + 185, ty + WIRE // 2)
+        reach[net].append(ty)
 
     # cc2 from Cc2's met4 down to its track
     cy = band_y["cc2"]
