@@ -602,10 +602,10 @@ def line(d, layer, x, y0, y1, half=150):
 
 
 # FLOORPLAN
-# Caz and the out plate Cc2 are side by side with the met3 bus between them. Under Caz come the switch strip,
-# its own channel and the input pair. The other transistor rows lie wholly under Cc2's plates, whose bottom
-# plate is out, the drain of xsrc and xdrv. Right of Cc2 a column holds the stacked holds and compensation
-# capacitors over the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2.
+# Caz and the out plate Cc2 sit side by side with the met3 bus between them. Under Caz come the switch strip,
+# its own channel and the input pair. The other OTA rows lie wholly inside Cc2's capm, so no plate edge
+# crosses a device (capm.10). Right of Cc2 a column holds the stacked holds and compensation capacitors over
+# the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2.
 
 BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
        "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
@@ -772,10 +772,10 @@ def build():
     band = {net: [] for net in BAND}
     risers = []
     y = max(HELD_TRACKS.values()) + 1000 - measure(switches)[1]
-    kept, jumpers, end = jumpered(d, switches, fr_x0, y)
+    _, jumpers, _ = jumpered(d, switches, fr_x0, y)
     risers += jumpers
     y = switches.box[3] + 1000 - measure(comp)[1]
-    kept, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), y)
+    _, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), y)
     risers += jumpers
     rz_ends = resistor(d, end_comp + 2000, comp.box[3] + 1500)
     if comp.box[3] + 2500 > band_y[BAND[0]]:
