@@ -20,8 +20,10 @@ def nm(value):
 SIZES = {
     "xtail": ("pfet_01v8_lvt", 40, 2, 4),
     "xref_copy": ("pfet_01v8_lvt", 2, 2, 1),
-    "xbias_sw": ("pfet_01v8_lvt", 0.42, 20, 1),
-    "xsrc_sw": ("pfet_01v8_lvt", 0.42, 20, 1),
+    "xbias_rf": ("pfet_01v8_lvt", 0.42, 20, 1),
+    "xbias_sw": ("pfet_01v8_lvt", 0.42, 0.35, 1),
+    "xsrc_rf": ("pfet_01v8_lvt", 0.42, 20, 1),
+    "xsrc_sw": ("pfet_01v8_lvt", 0.42, 0.35, 1),
     "xin1": ("pfet_01v8_lvt", 80, 4, 4),
     "xin2": ("pfet_01v8_lvt", 80, 4, 4),
     "xld1": ("nfet_01v8", 10, 20, 1),
@@ -39,17 +41,17 @@ SIZES = {
     "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.4, 11),
     "xsum_n": ("nfet_01v8", 1, 0.15, 1),
     "xsum_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.43, 13.1),
-    "xrst_n": ("nfet_01v8", 0.42, 0.15, 1),
-    "xrst_p": ("pfet_01v8_lvt", 0.42, 0.35, 1, 0.6, 5.5),
+    "xrst_n": ("nfet_01v8", 1, 0.15, 1),
+    "xrst_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.43, 13.1),
     "xcaz1": ("mim", 112, 112),
     "xcaz2": ("mim", 112, 112),
     "xcc2a": ("mim", 150, 150),
     "xcc2b": ("mim", 150, 150),
     "xbias_hold": ("mim", 50, 50),
     "xsrc_hold": ("mim", 50, 50),
-    "xcc1": ("mim", 22.2, 22.2),
-    "xcc3": ("mim", 38.6, 38.6),
-    "xcc4": ("mim", 63, 63),
+    "xcc1": ("mim", 15.7, 15.7),
+    "xcc3": ("mim", 41.7, 41.7),
+    "xcc4": ("mim", 77, 77),
     "xcint": ("mim", 3.05, 3.05),
     "xrz": ("res_high_po", 0.35, 11),
 }
@@ -72,8 +74,10 @@ STACKS = {
 NETS = {
     "xtail": ("tail", "vbp_h", "vdd", "vdd"),
     "xref_copy": ("bias_n", "vbp_h", "vdd", "vdd"),
-    "xbias_sw": ("vbp", "az_b", "vbp_h", "vdd"),
-    "xsrc_sw": ("src_ref", "az_b", "src_gate", "vdd"),
+    "xbias_rf": ("vbp", "vss", "vbp_f", "vdd"),
+    "xbias_sw": ("vbp_f", "az_b", "vbp_h", "vdd"),
+    "xsrc_rf": ("src_ref", "vss", "src_f", "vdd"),
+    "xsrc_sw": ("src_f", "az_b", "src_gate", "vdd"),
     "xin1": ("x1", "inm", "tail", "tail"),
     "xin2": ("x2", "vref", "tail", "tail"),
     "xld1": ("x1", "x1", "vss", "vss"),
@@ -95,7 +99,7 @@ NETS = {
     "xrst_p": ("out", "rst_b", "in", "vdd"),
 }
 # labels of the OTA's inner nets, as the extracted netlist names them
-INNER = {net: "xota_" + net for net in ("tail", "x1", "x2", "vbp_h", "src_ref", "src_gate")}
+INNER = {net: "xota_" + net for net in ("tail", "x1", "x2", "vbp_h", "src_ref", "src_gate", "vbp_f", "src_f")}
 
 # LAYERS
 LAYER = {
@@ -640,7 +644,7 @@ def build():
              row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")]
     under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd",
                   shield=True) for _ in range(MOS["xsrc_diode"][3])]
-    switches = row(["xbias_sw", "xsrc_sw"], "p", lvt=True, body="vdd")
+    switches = row(["xbias_rf", "xbias_sw", "xsrc_rf", "xsrc_sw"], "p", lvt=True, body="vdd")
     comp = row(["xsw_cc", "xsw_rst3", "xsw_rst4", "xsw_az"], "n", body="vss")
 
     # VERTICAL PLAN, LEFT COLUMN
@@ -772,7 +776,9 @@ def build():
     band = {net: [] for net in BAND}
     risers = []
     y = max(HELD_TRACKS.values()) + 1000 - measure(switches)[1]
-    _, jumpers, _ = jumpered(d, switches, fr_x0, y)
+    kept, jumpers, _ = jumpered(d, switches, fr_x0, y, keep=("vbp_f", "src_f"))
+    for net, points in kept.items():
+        d.label("met2", INNER[net], points[0][0] + 400, points[0][1])
     risers += jumpers
     y = switches.box[3] + 1000 - measure(comp)[1]
     _, jumpers, end_comp = jumpered(d, comp, fr_x0 + 300 + TRACK * len(jumpers), y)
