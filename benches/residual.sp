@@ -94,8 +94,14 @@ let t3 = t_close_s + 30u
 meas tran kick_1 find diff_s at=$&t1
 meas tran kick_2 find diff_s at=$&t2
 meas tran kick_3 find diff_s at=$&t3
-let residual_s_mv = 1000 * res_s
-let residual_r_mv = 1000 * res_r
+* the integrator must take the full-scale charge, or the residuals mean nothing: this
+* measure fails, and voids the run, when core b's hold node never climbs 0.3 V
+let t_pre = t_close_s - 18u
+meas tran base_b find v(hold_b) at=$&t_pre
+let full_level = base_b + 0.3
+meas tran t_full when v(hold_b)=$&full_level rise=1
+let residual_s_mv = 1000 * res_s + 0 * t_full
+let residual_r_mv = 1000 * res_r + 0 * t_full
 let residual_mv = max(abs(residual_s_mv), abs(residual_r_mv))
 let step_mv = 1000 * step_v
 let kick_10us_mv = 1000 * kick_1
