@@ -48,6 +48,11 @@ cl_i5 out_i5 0 5p
 
 .csparam vsup={vdd}
 
+* HEADROOM PROBE
+* the source carries no current; its line names the tail node the same way for the
+* schematic and for the extracted core
+vtail_probe tail_probe xd5.xcore.xota.tail 0
+
 * GMIN
 * The configuration sets gmin; the gmin check reruns the bench a hundred times lower
 .param gmin_run=1e-15
@@ -55,7 +60,7 @@ cl_i5 out_i5 0 5p
 
 .control
 option gmin=$&gmin_run
-save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(xd5.xcore.xota.tail)
+save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(tail_probe)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_d5)=$&vhalf rise=1
@@ -82,7 +87,7 @@ print efficiency_pct swing_mv
 meas tran ctia_top max v(xd5.ctia) from=$&t0 to=$&te
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_d5) from=$&t_hold to=$&te
-meas tran tail_high max v(xd5.xcore.xota.tail) from=$&t0 to=$&te
+meas tran tail_high max v(tail_probe) from=$&t0 to=$&te
 let top_room_v = vsup - ctia_top
 let out_bottom_v = out_bottom
 let tail_vsd_v = vsup - tail_high

@@ -61,8 +61,13 @@ iph_p12 in_p12 vref pwl(0 0 1u 12p)
 csync sync_p12 0 5p
 .csparam vsup={vdd}
 
+* HEADROOM PROBE
+* the source carries no current; its line names the tail node the same way for the
+* schematic and for the extracted core
+vtail_probe tail_probe xp12.xcore.xota.tail 0
+
 .control
-save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(xp12.xcore.xota.tail)
+save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(tail_probe)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_p12)=$&vhalf rise=1
@@ -96,7 +101,7 @@ print gain swing12_mv inl_pct
 * headroom at 12 pA
 let te = t0 + 1050u
 meas tran ctia_top max v(xp12.ctia) from=$&t0 to=$&te
-meas tran tail_high max v(xp12.xcore.xota.tail) from=$&t0 to=$&te
+meas tran tail_high max v(tail_probe) from=$&t0 to=$&te
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_p12) from=$&t_hold to=$&te
 let top_v = ctia_top

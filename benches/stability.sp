@@ -14,9 +14,9 @@ vmode0 mode0_s 0 pwl(0 {vdd} 110u {vdd} 110.005u 0)
 rmode0 mode0_s mode0 1k
 
 * STEP TIMES
-* cycles 8.3, 23.4 and 40.3 of the inject frame, and 8.3, 23.4, 28.3 and 58.3 of the normal one
-.param t_az_inject=68.8u t_rst_inject=83.9u t_int_inject=100.8u
-.param t_az=148.8u t_rst=163.9u t_track=168.8u t_int=198.8u
+* cycles 8.3, 24.5 and 40.3 of the inject frame, and 8.3, 24.5, 28.3 and 58.3 of the normal one
+.param t_az_inject=68.8u t_rst_inject=85.0u t_int_inject=100.8u
+.param t_az=148.8u t_rst=165.0u t_track=168.8u t_int=198.8u
 
 * SHARED SEQUENCER
 * The bench clock drives the sequencer directly and the channels' clock buffers idle,

@@ -36,7 +36,7 @@ csync sync 0 5p
 
 .control
 save v(out) v(sync) v(mode0) v(mode1) v(tin_s) v(vref) v(in) v(xch.xpath.ctia) v(xch.xpath.hold) i(vamm)
-+ @ctin[i] @cj[i] @c.xch.xpath.xcore.xaz.xcaz1.c1[i] @c.xch.xpath.xcore.xaz.xcaz2.c1[i]
++ @ctin[i] @cj[i]
 tran 20n 382u 0 100n
 let t = time
 let sync = v(sync)
@@ -49,11 +49,10 @@ let hold = v(xch.xpath.hold)
 * currents that leave SUM other than through the feedback
 let i_test = @ctin[i] - i(vamm)
 let i_detector = @cj[i] + (v(in) - v(vref)) / 1g
-let i_caz = @c.xch.xpath.xcore.xaz.xcaz1.c1[i] + @c.xch.xpath.xcore.xaz.xcaz2.c1[i]
 set wr_singlescale
 set wr_vecnames
 let mode0 = v(mode0)
 let mode1 = v(mode1)
-wrdata testmode.dat sync mode0 mode1 out tin_level vref sum ctia hold i_test i_detector i_caz
+wrdata testmode.dat sync mode0 mode1 out tin_level vref sum ctia hold i_test i_detector
 .endc
 .end

@@ -11,7 +11,7 @@ RESISTANCE = 150e6          # bench resistor on TIN
 CYCLE = 1e-6
 FRAME = 80                  # cycles of a test frame
 COLUMNS = ("time", "sync", "mode0", "mode1", "out", "tin_level", "vref", "sum", "ctia", "hold",
-           "i_test", "i_detector", "i_caz")
+           "i_test", "i_detector")
 INJECT_SAMPLES = [47 + 2 * n for n in range(15)]      # tester samples, cycles from frame start
 FORCE_SAMPLES = [9.75 + 10 * n for n in range(7)]     # one a Vref level, 2.5 cycles before the next step
 FORCE_LEVELS = [0.70 + 0.10 * n for n in range(7)]
@@ -89,9 +89,11 @@ def check_force_samples(wave, times):
 
 
 def figures(wave, folder=None):
-    # Charge through the feedback: the bench ammeter's, less what Cj, Rj, the pad and
-    # Caz gave up, so charge still settling into the summing node is left out
-    feedback = wave["i_test"] + wave["i_detector"] + wave["i_caz"]
+    # Charge through the feedback: the bench ammeter's, less what Cj, Rj and the pad gave
+    # up, so charge still settling into the summing node is left out. Caz passes on only
+    # what INM's own capacitance takes as INM follows the output over the gain, well under
+    # 1 fA in the fit window.
+    feedback = wave["i_test"] + wave["i_detector"]
     q_feedback = np.concatenate([[0.0], np.cumsum(np.diff(wave["time"]) * 0.5 * (feedback[1:] + feedback[:-1]))])
     wave = dict(wave, q_feedback=q_feedback)
 

@@ -61,11 +61,10 @@ def waveform(cint=CINT, gain=GAIN, force_gain=None, steps=STEPS, charge_scale=(1
         wave["hold"][tracking] = wave["ctia"][tracking]
         held = (time >= start + 77e-6) & (time < start + 80e-6)
         wave["hold"][held] = VREF + ramp_sign * current / cint * 50e-6
-        # the pad current splits among the three columns that the reference adds up
+        # the pad current splits between the two columns that the reference adds up
         integrating = frame & (time >= start + 27e-6)
-        wave["i_test"][integrating] = 0.6 * scale * current
+        wave["i_test"][integrating] = 0.7 * scale * current
         wave["i_detector"][integrating] = 0.3 * scale * current
-        wave["i_caz"][integrating] = 0.1 * scale * current
 
     # force frame: Vref steps 0.1 V, OUT follows with a 50 ns lag
     force = time >= FORCE_START
@@ -127,9 +126,9 @@ class KnownAnswerTest(unittest.TestCase):
 
     def test_reference_adds_every_current(self):
         wave = waveform()
-        wave["i_caz"][:] = 0.0
+        wave["i_detector"][:] = 0.0
         figures, _ = run(wave)
-        self.assertAlmostEqual(figures["cint_reference_ff"] / (CINT * 1e15), 0.9, delta=1e-3)
+        self.assertAlmostEqual(figures["cint_reference_ff"] / (CINT * 1e15), 0.7, delta=1e-3)
 
 
 # SWAPPED SIGNS
@@ -151,7 +150,7 @@ class SwappedSignTest(unittest.TestCase):
 
     def test_reversed_ammeter_fails(self):
         wave = waveform()
-        for name in ("i_test", "i_detector", "i_caz"):
+        for name in ("i_test", "i_detector"):
             wave[name] = -wave[name]
         with self.assertRaises(ValueError):
             run(wave)
@@ -238,13 +237,13 @@ class BrokenInputTest(unittest.TestCase):
         self.assertNotIn("=", result.stdout)
 
     def test_missing_column_exits_nonzero(self):
-        names = tuple(column for column in bench_testmode.COLUMNS if column != "i_caz")
+        names = tuple(column for column in bench_testmode.COLUMNS if column != "i_detector")
         with tempfile.TemporaryDirectory() as folder:
             write(folder, waveform(), names)
             result = subprocess.run([sys.executable, "-m", "elkray.bench_testmode", folder], cwd=ROOT,
                                     capture_output=True, text=True, env=ENVIRONMENT)
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("i_caz", result.stderr)
+        self.assertIn("i_detector", result.stderr)
         self.assertNotIn("=", result.stdout)
 
     def test_missing_frame_fails(self):
