@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
 A second review of the plan added cases S1 to S3.
+A review of the first cut, its netlists, benches and CI waveforms, added C1 to C9, and a review of the planned fixes added P1 to P4.
 The table keeps each finding, what was changed and the run that covers it.
 
 .. list-table::
@@ -23,9 +24,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - The pad current flows through the whole test-inject mode. S_sh tracks during the
        50 us integration and the tester fits OUT over cycles 47 to 76.
        Cint = -Av/(R dk/dV_TIN) over three TIN steps.
-     - testmode bench at every corner. With a 5 pF pad the tester's Cint moves by 2.5 %
-       at tt (`signoff sim signoff/elkray.toml testmode --corner tt --at cpad=5p`),
-       against the 0.5 % wanted, so it stays in signoff/pending.
+     - testmode bench at every corner, and the project's row cint_recovery_pad_5pf,
+       which holds the tester's Cint within 2 % with a 5 pF pad at tt and ff_hot.
    * - R2
      - A Cint reference taken as mean charge over step keeps offset charge, 3 to 4 % at
        the 10 mV step.
@@ -39,31 +39,30 @@ The table keeps each finding, what was changed and the run that covers it.
        ss, 0 C, cap-low crossing.
      - blocks function_corners
      - Cint is one 3.05 um plate, 20.5 fF typical. The frame window is 180 to 310 mV.
-     - frame at every corner. The cap-low crossing at ss, 0 C is not run yet and is
-       listed in signoff/pending.
+     - frame at every corner, and the 12 pA frame at ss, 0 C with low passives in
+       `make crossings` (doc/sweeps.md).
    * - R4
      - The noise budget was set at 27 C with nominal capacitors; at ff_hot it came to
        2.02 to 2.27 mV.
      - blocks noise
-     - Caz is 25 pF of stacked MIM. Cc1 + Cc2 is 31 pF in auto-zero and reset.
-     - The model and its noise run are not built yet (signoff/pending).
+     - Caz is 50 pF and Cc2 90 pF of stacked MIM (see C2).
+     - noise bench at every corner; the model's noise row comes with the model.
    * - R5
      - The efficiency figure subtracted a dark frame from the detector channel only, and
        the default gmin adds about 1 pA per junction.
      - blocks injection_efficiency
      - Efficiency = (S_det(5 pA) - S_det(0))/(S_ideal(5 pA) - S_ideal(0)).
        The configuration sets gmin = 1e-15 for every bench.
-     - frame at every corner, with both dark channels in the same deck. The stability
-       and bias benches were also run by hand at ff, 70 C, 1.98 V (typical passives)
-       with gmin at 1e-15 and at 1e-17: the dark drift before the charge step moved by
-       0.01 pA, the integrator step by 0.005 % and the bias error by 0.4 % of itself.
+     - frame at every corner, with both dark channels in the same deck, and `make gmin`,
+       which reruns the frame and bias benches at ff_hot with gmin a hundred times
+       lower (doc/sweeps.md).
    * - R6
      - INL follows how the gain changes over the swing, not its floor.
      - blocks inl
      - The OTA should hold 86 dB at mid-swing and stay within 3 dB of it up to
-       Vref + 0.6 V. The OTA gives 90 to 91.5 dB at mid-swing and stays within 2.4 dB of
-       it up to 1.3 V at every corner (DC sweeps of the OTA, doc/failures.md).
-     - inl at every corner
+       Vref + 0.6 V.
+     - inl at every corner, and the ota bench, which prints the open-loop gain over the
+       swing at every corner
    * - R7
      - pfet_01v8_lvt has \|Vt\| near 0.62 V at ss and 0 C, so the OTA's input
        common-mode limit is about 0.80 V.
@@ -85,9 +84,10 @@ The table keeps each finding, what was changed and the run that covers it.
        summing-node capacitance so that the integrator lags by about 11 us. A reference
        built from the same lagging output shares the error.
      - blocks cint_recovery
-     - Cc1 was cut to 1.5 pF, which gives about 4 us with the pad at tt. The reference
-       is the charge that reached the feedback (ammeter charge less the charge given up
-       by Cj, Rj, the pad and Caz) against the integrator output.
+     - Cc1 alone compensates test-inject integration and is 0.5 pF. The reference is the
+       charge that reached the feedback (ammeter charge less the charge given up by Cj,
+       Rj and the pad) against the integrator output. Caz passes on only what INM's own
+       capacitance takes, well under 1 fA in the fit window.
      - testmode at every corner
    * - S2
      - In test inject S_sh closed on the edge that opens S_rst, so a few ns of skew let
@@ -103,3 +103,93 @@ The table keeps each finding, what was changed and the run that covers it.
      - The start-up branch is static. The bench runs a 10 us and a 10 ms ramp from zero
        with gmin = 1e-15, and the figure is the worse of the two.
      - startup at every corner, and the planted fault tests/faults/bias_startup.patch
+   * - C1
+     - C_H started from its previous level and S_sh closed only 3 cycles before it
+       opened, so 2.5 mV of the kick was left at ss_cold.
+     - blocks model_agreement
+     - S_sh closes at cycle 23 inside reset for V_R and at cycle 1002 for V_S, with the
+       opening edges kept at 42 and 1042. Reset runs with Cc1, Cc3 and Cc4 (16 pF), so
+       the kick is gone before S_rst opens. The integrator's time constant after the
+       kick is about 3.5 us, so the 40-cycle window is over ten time constants.
+     - the residual bench and the project's row sample_residual, at most 0.1 mV at every
+       corner for a full-swing step on C_H in either direction
+   * - C2
+     - The input pair's gate capacitance on SUM raised the noise gain to about 118.
+     - blocks noise
+     - The noise bench found the bias block's noise coupled through the tail node to be
+       the largest term. The OTA's bias references are sampled in auto-zero and held in
+       integration, Caz is 50 pF, Cc2 90 pF, and the mirror larger (doc/failures.md).
+     - noise bench at every corner and the stretch row noise_estimate; the 1.6 mV target
+       is missed and listed in signoff/pending
+   * - C3
+     - The tester's Cint read 1.1 to 1.8 % high, and a 5 pF pad moved it by 2.5 %.
+     - erodes cint_recovery
+     - Cc1 alone is 0.5 pF in test inject, while normal integration adds Cc3 for noise.
+     - testmode at every corner and the row cint_recovery_pad_5pf at tt and ff_hot
+   * - C4
+     - Every transient bench found its operating point only through the transient
+       fallback, because HOLD and the test mux's mid node floated in reset.
+     - erodes every transient figure
+     - The reset state closes S_t3 and S_frc as well, and is the all-zero word of the
+       sequencer's outputs (S_az, S_sum, S_t3 and S_frc come active low), which is what
+       the bridges give at the operating point.
+     - logic bench (reset state checked), and no run.log of the CI run says "Transient op"
+   * - C5
+     - Several figures could not fail: a clamped overshoot, an unsigned swing, the
+       largest tail Vsd, a force sweep without 0.70 V, a bias window on an S_sh edge,
+       untested test-inject loops and an untested post script.
+     - erodes every row these figures judge
+     - Each loop of the stability bench must cross a level in the right direction, test
+       inject is stepped with the pad and C_H, the swing is signed, the tail Vsd is the
+       smallest, the force sweep samples 0.70 V and the bias window ends before cycle 42.
+     - the benches' own output, and tests/test_bench_testmode.py
+   * - C6
+     - The gmin check and the OTA's gain over the swing rested on hand runs.
+     - erodes two claims
+     - `make gmin` reruns the frame and bias benches at ff_hot with gmin at 1e-17, and
+       the ota bench prints the open-loop gain over the swing.
+     - doc/sweeps.md, and the ota bench at every corner
+   * - C7
+     - CI took 144 CPU-minutes, inl and frame most of it.
+     - blocks a 2-core machine
+     - About 70 % of a frame's time points followed the clock buffer's edges. The frame,
+       INL, bias and stability benches clock the shared sequencer from the bench, the
+       power bench and the test-mode bench keep the whole channel, and the benches
+       leave reset after 5 us.
+     - CPU-minutes of the clean-clone CI run, in the README
+   * - C8
+     - Only the first frame after reset was ever measured.
+     - erodes every frame figure
+     - C1 and C4 make the first frame start from defined levels.
+     - `make frames`, two consecutive frames at tt (doc/sweeps.md)
+   * - C9
+     - A machine path in sizing/tables.py, mode 11 untested, the 128-channel column on no
+       list, and documents cited by file name.
+     - cosmetic
+     - sizing/tables.py reads $PDK_ROOT, the logic bench runs mode 11 frames, the column
+       is later work in signoff/pending, and documents are cited by title.
+     - logic bench
+   * - P1
+     - A reset state closing S_frc only left the test mux's mid node floating.
+     - erodes the operating point
+     - The reset state closes S_t3 and S_frc.
+     - logic bench
+   * - P2
+     - A 150 CPU-minute budget was already spent by the first cut's benches.
+     - blocks a 2-core machine
+     - 180 CPU-minutes for the whole CI, with the power row on a one-channel bench at tt.
+     - CPU-minutes of the clean-clone CI run, in the README
+   * - P3
+     - A hundredfold slip in C_H adds about 0.9 mV of noise and would pass once the noise
+       is under 1.6 mV, so it is no fault.
+     - erodes the planted faults
+     - The model's fault must move a model figure and fail a row through a block that
+       is still a schematic.
+     - comes with the model (signoff/pending)
+   * - P4
+     - Fifteen cycles of V_S tracking hold only with the first cut's compensation, and
+       cap low swings 0.71 V.
+     - blocks model_agreement
+     - S_sh tracks for 40 cycles, measured against the time constant after the resize,
+       and the residual bench steps C_H by the corner's own full swing.
+     - residual bench at every corner

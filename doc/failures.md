@@ -85,3 +85,46 @@ We made three recorded attempts (noise bench at ff_hot, schematic):
 The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a larger Cc2 does not reduce, and by S_sum, where a stronger switch lets more of the output noise across Caz.
 The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
 The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays in signoff/pending.
+
+## Bias error from the held bias's own switch
+
+With the bias references held, the bias bench gave 0.35 mV at ff_hot, against 0.02 mV before.
+The first hold switch was a long PMOS (L = 20 um), chosen to filter the bias while it was sampled, and its channel charge moved the held tail gate by 6.5 mV when it opened at cycle 20.
+The tail current stepped by 0.5 % on the auto-zero edge, and the OTA's offset moved after Caz had stored it.
+The filter is now a long always-on PMOS ahead of a short switch, so the step is near 0.1 mV and the bias error is 0.002 mV at ff_hot.
+
+## Reset loop ringing with the test pad
+
+The stability bench's test-inject reset step overshot by 9.8 % at ss_hot.
+With the 2 pF pad on SUM, the minimum S_rst and C_SUM made a pole near the reset loop's crossover once Cc2 had left reset.
+S_rst went to W = 1 um and Cc4 to 12 pF, and the overshoot is now under 0.3 % at every corner.
+
+## Tester's Cint with a 5 pF pad at ff_hot
+
+With Cc1 at 1 pF the tester's Cint was 2.27 % high at ff_hot with a 5 pF pad.
+The velocity error (Cc1/(gm1 Cint R)) and the finite gain with 7 pF on SUM add up.
+Cc1 alone, which compensates only test-inject integration, went to 0.5 pF, and the error is now 1.8 % there.
+
+## Simulation time set by the clock buffer
+
+A one-channel frame took 112 time points a microsecond, and a 300 us run took 34,000 points with the channel's clock buffer and 9,300 when the bench clock drove the sequencer directly.
+The buffer's 0.2 ns edges set the time step twice a microsecond for the whole matrix.
+The frame, INL, bias and stability benches now clock the shared sequencer from the bench, and the power and test-mode benches keep the whole channel with its buffer. The frame bench went from about 11 to about 2.5 CPU-minutes a corner.
+
+## Figures the extracted core broke
+
+The first run on the extracted core voided the frame and INL benches, because the control section's probe of the OTA tail kept the schematic's hierarchical name, which the flat extracted netlist does not have. The tail is now probed through a zero-current source whose element line signoff renames.
+The test-mode bench lost its Caz current, a device current inside the core. That term had read zero on the schematic too, because ngspice gives no current for that element, and it is left out (Caz passes on well under 1 fA in the fit window).
+The stability bench's test-inject reset step at ss_cold came 0.4 us after S_sh closed, while the channel was still settling from the kick, so its step read 1.4 mV and missed its own threshold. The reset steps are now at cycle 24.5.
+
+## Coupling into the held bias nodes
+
+The first draw of the resized core read 100.10 % efficiency and a 360 mV swing at ff_hot.
+The rows and tracks under Cc2 coupled 14.5 fF from the output to the held tail gate and 141 fF to the held source gate. Those nodes float during integration, so the coupling fed back around the 90 dB loop.
+The rows they gate now carry a met2 VDD shield and their tracks run below Cc2, which leaves 2 fF and 53 fF.
+The extracted core also found no operating point at ss_cold until a 1 fS shunt was put on every node (`rshunt` in the configurations), which moves no other corner's figures beyond the fifth digit.
+
+## A residual that could not fail
+
+On the extracted core without the shunt, the residual bench ran at ss_cold with the integrator at its rail and printed 0.0007 mV.
+The bench now fails its run when the reference core's hold node does not climb 0.3 V with the full-scale charge.
