@@ -28,6 +28,7 @@ vdrive drive 0 dc 0 ac 1
 
 .control
 set lowest = 1e3
+set lowest_swing = 1e3
 foreach shift_mv 0 100 200 300 400 500 600 720
   let shift = $shift_mv / 1000
   alter vshift dc = $&shift
@@ -46,9 +47,16 @@ foreach shift_mv 0 100 200 300 400 500 600 720
   if gain lt $lowest
     set lowest = "$&gain"
   end
+  if $shift_mv le 600
+    if gain lt $lowest_swing
+      set lowest_swing = "$&gain"
+    end
+  end
 end
 let gain_lowest_db = $lowest
 let drop_db = $at_vref - gain_lowest_db
-print gain_lowest_db drop_db
+* the plan's 0.6 V swing, Vref to Vref + 0.6 V
+let gain_swing_db = $lowest_swing
+print gain_lowest_db drop_db gain_swing_db
 .endc
 .end

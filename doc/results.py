@@ -100,7 +100,7 @@ def cell(entry):
 
 
 def table(runs, schematic_folder):
-    lines = ["| Row | Limit | Schematic | Extracted core | Status |", "|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Status |", "|---|---|---|---|---|"]
     schematic = read_values(schematic_folder)
     for config, folder in runs:
         rows = spec_rows(config)
@@ -124,8 +124,11 @@ def main(extracted="build/signoff/elkray", core="build/signoff/core", schematic=
     if BEGIN not in text or END not in text:
         raise ResultsError(f"{readme}: no results markers")
     body = table([(CONFIGS[0], extracted), (CONFIGS[1], core)], schematic)
+    core_report, _ = statuses(core)
+    area = core_report["figures"]["core.area_um2"]
     note = (f"Generated at commit {commit()} from `signoff run` of both configurations ({extracted}, {core}) "
-            f"and `signoff sim --schematic` of the same benches ({schematic}); each run's inputs were checked against the tree.")
+            f"and `signoff sim --schematic` of the same benches ({schematic}); each run's inputs were checked against the tree. "
+            f"The drawn core is {area:,.0f} um2. An empty cell is a row that the run could not judge on that netlist.")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     Path(readme).write_text(f"{head}{BEGIN}\n{note}\n\n{body}\n{END}{tail}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import datetime
 import sys
 from pathlib import Path
 
@@ -151,7 +152,8 @@ class Drawing:
             for shape in gdstk.boolean(shapes, [], "or", precision=1e-4, layer=number, datatype=kind):
                 self.cell.add(shape)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.library.write_gds(path)
+        # a fixed date keeps the file the same on every build, so a run can be tied to it
+        self.library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
 
 
 # CONTACTS AND VIAS

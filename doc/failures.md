@@ -85,6 +85,7 @@ We made three recorded attempts (noise bench at ff_hot, schematic):
 The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a larger Cc2 does not reduce, and by S_sum, where a stronger switch lets more of the output noise across Caz.
 The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
 The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays in signoff/pending.
+On the extracted core, after the reset-loop changes below, the same bench reads 1.85 mV at ff_hot.
 
 ## Bias error from the held bias's own switch
 
