@@ -40,10 +40,11 @@ frame: logic $(VENV)/bin/python
 SWEEP = sh sweeps/run.sh
 CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 
+# a crossing that misses a row is recorded like the others, and the target goes on
 crossings: logic
 	for corner in $(CROSSINGS); do \
 	    for bench in startup residual stability testmode ota; do \
-	        $(SWEEP) crossing_$${bench}_$$corner $$bench --corner $$corner || exit 1; \
+	        $(SWEEP) crossing_$${bench}_$$corner $$bench --corner $$corner; \
 	    done; \
 	done
 	$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p

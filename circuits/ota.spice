@@ -57,6 +57,9 @@ xsw_rst3 ccn rst cc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * is gone before S_rst opens
 xcc4 cc4 out sky130_fd_pr__cap_mim_m3_2 w=77 l=77
 xsw_rst4 ccn rst cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Cc4 is also in during auto-zero, so its free plate is defined in the reset state and
+* meets the first reset of a frame at the level it left
+xsw_az4 ccn az cc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Cc2 90 pF in auto-zero only: it narrows the noise bandwidth of the auto-zero sample,
 * which reaches the output about 50-fold through Rj. Stacked like Caz, with cc2 on the
 * shared met4.

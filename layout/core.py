@@ -37,6 +37,7 @@ SIZES = {
     "xsw_cc": ("nfet_01v8", 2, 0.15, 1),
     "xsw_rst3": ("nfet_01v8", 2, 0.15, 1),
     "xsw_rst4": ("nfet_01v8", 2, 0.15, 1),
+    "xsw_az4": ("nfet_01v8", 2, 0.15, 1),
     "xsw_az": ("nfet_01v8", 2, 0.15, 1),
     "xaz_n": ("nfet_01v8", 1, 0.15, 1),
     "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.4, 11),
@@ -91,6 +92,7 @@ NETS = {
     "xsw_cc": ("ccn", "cc", "cc3", "vss"),
     "xsw_rst3": ("ccn", "rst", "cc3", "vss"),
     "xsw_rst4": ("ccn", "rst", "cc4", "vss"),
+    "xsw_az4": ("ccn", "az", "cc4", "vss"),
     "xsw_az": ("ccn", "az", "cc2", "vss"),
     "xaz_n": ("out", "az", "inm", "vss"),
     "xaz_p": ("out", "az_b", "inm", "vdd"),
@@ -647,7 +649,7 @@ def build():
     under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd",
                   shield=True) for _ in range(MOS["xsrc_diode"][3])]
     switches = row(["xbias_rf", "xbias_sw", "xsrc_rf", "xsrc_sw"], "p", lvt=True, body="vdd")
-    comp = row(["xsw_cc", "xsw_rst3", "xsw_rst4", "xsw_az"], "n", body="vss")
+    comp = row(["xsw_cc", "xsw_rst3", "xsw_rst4", "xsw_az4", "xsw_az"], "n", body="vss")
 
     # VERTICAL PLAN, LEFT COLUMN
     # the pair, the strip's channel, the strip drawn upside down with its held straps on top, then Caz

@@ -14,23 +14,23 @@ class SweepError(ValueError):
 
 
 def read_figures(path):
-    """The figures that signoff sim printed on the first line of a run's log."""
+    """The figures that signoff sim printed on the first line of a run's log, and its row verdicts."""
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise SweepError(f"{path}: empty log")
+    verdicts = [line for line in lines if line.startswith("row ")]
     match = FIGURES.match(lines[0])
     if not match:
         raise SweepError(f"{path}: no figure line: {lines[0][:120]!r}")
+    if any("gave no value" in line for line in verdicts):
+        return match["bench"], match["where"], {}, verdicts
     figures = {}
     for item in match["figures"].split(", "):
         name, separator, value = item.partition("=")
         if not separator:
             raise SweepError(f"{path}: garbled figure {item!r}")
         figures[name.strip()] = value.strip()
-    failed = [line for line in lines if "gave no value" in line or "Error" in line]
-    if failed:
-        raise SweepError(f"{path}: {failed[0][:160]}")
-    return match["bench"], match["where"], figures
+    return match["bench"], match["where"], figures, verdicts
 
 
 def sample_values(path, row):
@@ -61,13 +61,13 @@ def distribution(values):
             "worst": values[worst_sample], "worst_sample": worst_sample}
 
 
-def figure_table(logs, keep=None):
-    lines = ["| Run | Bench | Where | Figures |", "|---|---|---|---|"]
+def figure_table(logs):
+    lines = ["| Run | Bench | Where | Figures | Rows |", "|---|---|---|---|---|"]
     for log in logs:
-        bench, where, figures = read_figures(log)
-        shown = {name: value for name, value in figures.items() if keep is None or name in keep}
-        text = ", ".join(f"{name} = {value}" for name, value in shown.items())
-        lines.append(f"| {log.stem} | {bench} | {where} | {text} |")
+        bench, where, figures, verdicts = read_figures(log)
+        text = ", ".join(f"{name} = {value}" for name, value in figures.items()) or "no figures"
+        rows = "; ".join(verdict.removeprefix("row ") for verdict in verdicts) or "no row"
+        lines.append(f"| {log.stem} | {bench} | {where} | {text} | {rows} |")
     return "\n".join(lines)
 
 

@@ -23,14 +23,21 @@ class SweepTableTest(unittest.TestCase):
 
     def test_figures_of_a_run(self):
         path = self.write("a.txt", "residual ss_cold: step_mv=493.9, residual_mv=0.0015\nNot a sign-off.\n")
-        bench, where, figures = table.read_figures(path)
+        bench, where, figures, verdicts = table.read_figures(path)
         self.assertEqual((bench, where), ("residual", "ss_cold"))
         self.assertEqual(figures, {"step_mv": "493.9", "residual_mv": "0.0015"})
+        self.assertEqual(verdicts, [])
 
-    def test_failed_run_fails(self):
-        path = self.write("b.txt", "power tt: power_uw=50.2\nrow power, not measured: 1 of 1 runs gave no value\n")
-        with self.assertRaises(table.SweepError):
-            table.read_figures(path)
+    def test_failed_run_is_recorded_as_failed(self):
+        path = self.write("b.txt", "power tt: ngspice: Error: x\nrow power, not measured: 1 of 1 runs gave no value\n")
+        _, _, figures, verdicts = table.read_figures(path)
+        self.assertEqual(figures, {})
+        self.assertIn("gave no value", verdicts[0])
+        self.assertIn("no figures", table.figure_table([path]))
+
+    def test_missed_row_is_kept(self):
+        path = self.write("d.txt", "testmode x: cint_error_pct=18.2\nrow cint_recovery_pad_5pf, missed on the schematic: 18.2 %\n")
+        self.assertIn("missed", table.figure_table([path]))
 
     def test_garbled_or_empty_log_fails(self):
         for text in ("", "no figures here\n", "power tt: power_uw 50.2\n"):
