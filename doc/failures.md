@@ -129,3 +129,9 @@ The extracted core also found no operating point at ss_cold until a 1 fS shunt w
 
 On the extracted core without the shunt, the residual bench ran at ss_cold with the integrator at its rail and printed 0.0007 mV.
 The bench now fails its run when the reference core's hold node does not climb 0.3 V with the full-scale charge.
+
+## First test-inject frame at the ss, 0 C, low-passives crossing
+
+`make crossings` gave an 18 % Cint error with a 5 pF pad in the first test-inject frame after reset at ss, 0 C, 1.62 V with low passives.
+Cc4's free plate had no DC path in the reset state, so the operating point left it near ground, and when S_rst first closed at cycle 22 the 12 pF dumped its charge into the second stage. SUM swung 170 mV and, with 5 pF of pad on it, had not settled when integration began.
+Cc4 now has a second switch on az, so it is in during auto-zero and in the reset state, and the same crossing reads 1.9 %.
