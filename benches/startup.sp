@@ -44,10 +44,11 @@ let itail = i(vtail)
 let ifinal = itail[last]
 let tvdd = vecmin(time + 1 * (v(vdd) lt 0.9 * vfinal))
 let tlow = vecmax(time * (time ge tvdd) * (itail lt 0.9 * ifinal))
-let tfast = tlow - tvdd
-if tfast lt 0
-  let tfast = 0
+* a tail already above 90 % when VDD reaches 90 % has started at that instant
+if tlow lt tvdd
+  let tlow = tvdd
 end
+let tfast = tlow - tvdd
 if ifinal lt 2u
   let tfast = time[last] - tvdd
 end
@@ -77,10 +78,11 @@ let itail = i(vtail2)
 let ifinal = itail[last]
 let tvdd = vecmin(time + 1 * (v(vdd2) lt 0.9 * vfinal))
 let tlow = vecmax(time * (time ge tvdd) * (itail lt 0.9 * ifinal))
-let tslow = tlow - tvdd
-if tslow lt 0
-  let tslow = 0
+* a tail already above 90 % when VDD reaches 90 % has started at that instant
+if tlow lt tvdd
+  let tlow = tvdd
 end
+let tslow = tlow - tvdd
 if ifinal lt 2u
   let tslow = time[last] - tvdd
 end

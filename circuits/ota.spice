@@ -41,6 +41,13 @@ xsrc_diode src_ref src_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 
 xsrc_rf src_ref vss src_f vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsrc_sw src_f az_b src_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsrc_hold src_gate vdd sky130_fd_pr__cap_mim_m3_2 w=50 l=50 $ 5 pF
+* 20 pF more on the source gate, stacked beside the holds. Coupling from out (about 50 fF)
+* and the switch's own step leave the gate some 0.1 mV from its reference at each
+* auto-zero start. While it relaxes, x2 follows it, and the current that the 100 pF of
+* Miller capacitance draws in auto-zero is stored on Caz as an offset that the first
+* frame after reset does not have. A larger hold makes both the step and its slope smaller.
+xsrc_hold2 src_gate vdd sky130_fd_pr__cap_mim_m3_2 w=50 l=100 $ 10 pF
+xsrc_hold3 vdd src_gate sky130_fd_pr__cap_mim_m3_1 w=50 l=100 $ 10 pF
 
 * COMPENSATION
 * Rz about 11 kOhm, above 1/gm2, moves the Miller zero into the left half plane

@@ -51,6 +51,8 @@ SIZES = {
     "xcc2b": ("mim", 150, 150),
     "xbias_hold": ("mim", 50, 50),
     "xsrc_hold": ("mim", 50, 50),
+    "xsrc_hold2": ("mim", 50, 100),
+    "xsrc_hold3": ("mim", 50, 100),
     "xcc1": ("mim", 15.7, 15.7),
     "xcc3": ("mim", 41.7, 41.7),
     "xcc4": ("mim", 77, 77),
@@ -68,6 +70,7 @@ STACKS = {
     "caz": ("xcaz2", ["xcaz1"]),  # SUM on met4, INM on met3 and met5
     "cc2": ("xcc2b", ["xcc2a"]),  # cc2 on met4, out on met3 and met5
     "hold": ("xsrc_hold", ["xbias_hold"]),  # vdd on met4, vbp_h on met3, src_gate on met5
+    "hold2": ("xsrc_hold2", ["xsrc_hold3"]),  # vdd on met4, src_gate on met3 and met5
     "comp": ("xcc4", ["xcc3", "xcc1"]),  # out on met4, cc3 and ccn on met3, cc4 on met5
 }
 
@@ -613,7 +616,8 @@ def line(d, layer, x, y0, y1, half=150):
 # Caz and the out plate Cc2 sit side by side with the met3 bus between them. Under Caz come the switch strip,
 # its own channel and the input pair. The other OTA rows lie wholly inside Cc2's capm, so no plate edge
 # crosses a device (capm.10). Right of Cc2 a column holds the stacked holds and compensation capacitors over
-# the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2.
+# the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2. The second source-gate hold
+# stands at the right edge.
 
 BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
        "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
@@ -825,6 +829,14 @@ def build():
         drops.append((x, mid, net))
     island = top_plate(d, x_ccn + 450, comp_caps["cap2m"][3] - 800, comp_caps["vx"])
     drops.append((island[0] + 800, island[1], "cc4"))
+
+    # The second source-gate hold stands right of the compensation drops. Its met5 joins the first hold's
+    # at the bottom, and its met4 joins the first hold's vdd plate, so it needs no drop of its own.
+    hold2_x0 = x_ccn + 2500
+    hold2 = stack(d, "hold2", hold2_x0, hold_y0)
+    d.box("met3", hold2_x0, hold2["plates"][0][1], hold2["plates"][0][0] + 200, hold2["plates"][0][3])
+    d.box("met5", hold["vx"] - 800, hold_y0, hold2["vx"] + 800, hold_y0 + 1600)
+    d.box("met4", hold["middle"][2] - 200, hold_y0 + 10000, hold2["middle"][0] + 200, hold_y0 + 10600)
     for x, y, net in drops:
         if net in HELD_TRACKS:
             line(d, "met3", x, y, HELD_TRACKS[net])
