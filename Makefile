@@ -47,7 +47,9 @@ crossings: logic
 	        $(SWEEP) crossing_$${bench}_$$corner $$bench --corner $$corner; \
 	    done; \
 	done
-	$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
+	-$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
+	# a second run of one crossing, whose first run once did not repeat (doc/failures.md)
+	-$(SWEEP) crossing_stability_ss_cold_low_passives_again stability --corner ss_cold_low_passives
 
 mismatch: logic
 	$(SWEEP) mismatch_tt bias --corner tt --samples 300

@@ -49,9 +49,13 @@ cl_i5 out_i5 0 5p
 .csparam vsup={vdd}
 
 * HEADROOM PROBE
-* the source carries no current; its line names the tail node the same way for the
-* schematic and for the extracted core
-vtail_probe tail_probe xd5.xcore.xota.tail 0
+* The OTA's tail is xd5.xcore.xota.tail in the schematic and xd5.xcore.xota_tail in
+* the extracted core, where the inner nets of the cell are named flat. One zero-volt
+* source goes to each name. The one whose node is not in the netlist makes a node of its
+* own that the 1 fS shunt holds at 0 V, so the two add up to the tail voltage, and a sum
+* under 0.5 V means that neither reached the tail and voids the run.
+vtail_probe_s tail_probe_s xd5.xcore.xota.tail 0
+vtail_probe_x tail_probe_x xd5.xcore.xota_tail 0
 
 * GMIN
 * The configuration sets gmin; the gmin check reruns the bench a hundred times lower
@@ -60,7 +64,7 @@ vtail_probe tail_probe xd5.xcore.xota.tail 0
 
 .control
 option gmin=$&gmin_run
-save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(tail_probe)
+save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(sync_d5) v(xd5.ctia) v(in_d5) v(vref) v(tail_probe_s) v(tail_probe_x)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_d5)=$&vhalf rise=1
@@ -87,7 +91,12 @@ print efficiency_pct swing_mv
 meas tran ctia_top max v(xd5.ctia) from=$&t0 to=$&te
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_d5) from=$&t_hold to=$&te
-meas tran tail_high max v(tail_probe) from=$&t0 to=$&te
+let tail_node = v(tail_probe_s) + v(tail_probe_x)
+meas tran tail_high max tail_node from=$&t0 to=$&te
+if tail_high lt 0.5
+  echo "the tail probe reached no node of this netlist"
+  let tail_high = tail_probe_reached_no_node
+end
 let top_room_v = vsup - ctia_top
 let out_bottom_v = out_bottom
 let tail_vsd_v = vsup - tail_high

@@ -62,12 +62,16 @@ csync sync_p12 0 5p
 .csparam vsup={vdd}
 
 * HEADROOM PROBE
-* the source carries no current; its line names the tail node the same way for the
-* schematic and for the extracted core
-vtail_probe tail_probe xp12.xcore.xota.tail 0
+* The OTA's tail is xp12.xcore.xota.tail in the schematic and xp12.xcore.xota_tail in
+* the extracted core, where the inner nets of the cell are named flat. One zero-volt
+* source goes to each name. The one whose node is not in the netlist makes a node of its
+* own that the 1 fS shunt holds at 0 V, so the two add up to the tail voltage, and a sum
+* under 0.5 V means that neither reached the tail and voids the run.
+vtail_probe_s tail_probe_s xp12.xcore.xota.tail 0
+vtail_probe_x tail_probe_x xp12.xcore.xota_tail 0
 
 .control
-save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(tail_probe)
+save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold) v(xp12.ctia) v(tail_probe_s) v(tail_probe_x)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync_p12)=$&vhalf rise=1
@@ -101,7 +105,12 @@ print gain swing12_mv inl_pct
 * headroom at 12 pA
 let te = t0 + 1050u
 meas tran ctia_top max v(xp12.ctia) from=$&t0 to=$&te
-meas tran tail_high max v(tail_probe) from=$&t0 to=$&te
+let tail_node = v(tail_probe_s) + v(tail_probe_x)
+meas tran tail_high max tail_node from=$&t0 to=$&te
+if tail_high lt 0.5
+  echo "the tail probe reached no node of this netlist"
+  let tail_high = tail_probe_reached_no_node
+end
 let t_hold = t0 + 45u
 meas tran out_bottom min v(out_p12) from=$&t_hold to=$&te
 let top_v = ctia_top

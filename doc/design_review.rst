@@ -142,6 +142,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - Each loop of the stability bench must cross a level in the right direction, test
        inject is stepped with the pad and C_H, the swing is signed, the tail Vsd is the
        smallest, the force sweep samples 0.70 V and the bias window ends before cycle 42.
+       On the extracted core the tail probe first reached no node and printed VDD; it now
+       probes the tail under both netlists' names and voids the run when neither reaches it.
      - the benches' own output, and tests/test_bench_testmode.py
    * - C6
      - The gmin check and the OTA's gain over the swing rested on hand runs.
@@ -160,7 +162,9 @@ The table keeps each finding, what was changed and the run that covers it.
    * - C8
      - Only the first frame after reset was ever measured.
      - erodes every frame figure
-     - C1 and C4 make the first frame start from defined levels.
+     - C1 and C4 make the first frame start from defined levels. On the extracted core the
+       held source gate still relaxed inside auto-zero after a frame and left 0.148 %
+       between the frames; a second 20 pF hold on it leaves 0.055 %.
      - `make frames`, two consecutive frames at tt (doc/sweeps.md)
    * - C9
      - A machine path in sizing/tables.py, mode 11 untested, the 128-channel column on no

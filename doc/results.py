@@ -127,7 +127,8 @@ def main(extracted="build/signoff/elkray", core="build/signoff/core", schematic=
     core_report, _ = statuses(core)
     area = core_report["figures"]["core.area_um2"]
     note = (f"Generated at commit {commit()} from `signoff run` of both configurations ({extracted}, {core}) "
-            f"and `signoff sim --schematic` of the same benches ({schematic}); each run's inputs were checked against the tree. "
+            f"with their inputs checked against the tree, and from `signoff sim --schematic` of the same benches ({schematic}), "
+            f"whose inputs this script cannot check, because that run writes no report. "
             f"The drawn core is {area:,.0f} um2. An empty cell is a row that the run could not judge on that netlist.")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)

@@ -114,7 +114,7 @@ The frame, INL, bias and stability benches now clock the shared sequencer from t
 
 ## Figures the extracted core broke
 
-The first run on the extracted core voided the frame and INL benches, because the control section's probe of the OTA tail kept the schematic's hierarchical name, which the flat extracted netlist does not have. The tail is now probed through a zero-current source whose element line signoff renames.
+The first run on the extracted core voided the frame and INL benches, because the control section's probe of the OTA tail kept the schematic's hierarchical name, which the flat extracted netlist does not have. The tail was then probed through a zero-volt source, on the belief that signoff renames element lines; it does not (see the tail probe below).
 The test-mode bench lost its Caz current, a device current inside the core. That term had read zero on the schematic too, because ngspice gives no current for that element, and it is left out (Caz passes on well under 1 fA in the fit window).
 The stability bench's test-inject reset step at ss_cold came 0.4 us after S_sh closed, while the channel was still settling from the kick, so its step read 1.4 mV and missed its own threshold. The reset steps are now at cycle 24.5.
 
@@ -135,3 +135,30 @@ The bench now fails its run when the reference core's hold node does not climb 0
 `make crossings` gave an 18 % Cint error with a 5 pF pad in the first test-inject frame after reset at ss, 0 C, 1.62 V with low passives.
 Cc4's free plate had no DC path in the reset state, so the operating point left it near ground, and when S_rst first closed at cycle 22 the 12 pF dumped its charge into the second stage. SUM swung 170 mV and, with 5 pF of pad on it, had not settled when integration began.
 Cc4 now has a second switch on az, so it is in during auto-zero and in the reset state, and the same crossing reads 1.9 %.
+
+## First frame after reset against the next
+
+`make frames` on the extracted core read the second frame's swing 0.148 % above the first's at tt, over the 0.1 % that two consecutive frames may differ; the schematic read 0.024 %.
+The held source gate of the second stage is the cause. Out couples about 50 fF into it in the drawn core, and the hold's switch steps it as it closes, so at each auto-zero start after a frame it sits some 0.14 mV from its reference, and it relaxes through the long filter PMOS with a time constant near 20 us. The second stage's gate x2 follows it, and the 100 pF of Miller capacitance that auto-zero switches in draws a current that the input pair must supply: 7 uV at INM when S_az opens, which Rj turns into a ramp over the frame. The first frame after reset starts from the operating point, where the hold has nothing to relax.
+Three attempts recorded before the fix, each with `signoff sim` of the two-frame bench at tt on the extracted core:
+
+| Attempt | Difference |
+|---|---|
+| source-gate hold removed, the gate filtered only | 0.711 % |
+| filter PMOS L 20 to 10 um (noise estimate 1.873 mV at ff_hot) | 0.220 % |
+| filter PMOS L 20 to 5 um (noise estimate 1.935 mV at ff_hot) | 0.208 % |
+
+A faster filter let the gate move more within auto-zero, which is what the Miller capacitance converts.
+A second stacked hold of 20 pF on the source gate, drawn at the core's right edge, makes both the step and its slope smaller, and `make frames` now reads 0.055 % (doc/sweeps.md). The core grew from 66,655 to 76,444 um2.
+
+## A tail probe that read no node
+
+The sweeps' frame runs on the extracted core printed a tail Vsd equal to VDD at every corner, and so did the last full sign-off run before it.
+The frame and INL benches probed the tail through a zero-volt source to xcore.xota.tail, the schematic's name. The extracted core names the OTA's inner nets flat (xcore.xota_tail), so the source made a node of its own, which the 1 fS shunt held at 0 V, and the print could not fail.
+Both benches now put a source on each name and add the two, and a sum under 0.5 V voids the run. A copy of the frame bench with both names wrong was run once to see it voided.
+
+## A stability run that did not repeat
+
+One `make crossings` run of the stability bench at ss, 0 C, 1.62 V with low passives found no response to the charge step in test-inject integration and a slow Vref step in reset, as if the channel were still in auto-zero; the row was left unmeasured.
+The same deck and the same extracted netlist, run seven more times by hand, gave 10,298 time points and the normal response (1.61 %) each time, where the failed run had 10,085. The failed run shared the machine with some twenty other ngspice runs; the others ran with the machine lightly loaded. The cause is not found: the sequencer runs in Icarus through d_cosim, and nothing else in the run is known to depend on more than its inputs.
+The failed run stays in doc/sweeps.md as it was printed, with a second run of the same crossing beside it, and the open question is on the pending list.
