@@ -74,7 +74,8 @@ def limit_text(row):
 def statuses(folder):
     report = json.loads((Path(folder) / "report.json").read_text())
     items = report["checks"]["spec"]["items"]
-    return report, {item["name"]: item["status"] for item in items}
+    return report, {item["name"]: "fail, open in signoff/pending" if item["status"] == "fail" and item.get("pending")
+                    else item["status"] for item in items}
 
 
 def check_inputs(report, folder):
@@ -90,6 +91,28 @@ def commit():
     if result.returncode != 0:
         raise ResultsError("git rev-parse failed")
     return result.stdout.strip()
+
+
+EXTRACTED_CORE = "* core, extracted by Magic"
+
+
+def core_extracted(folder, bench):
+    """Whether every run of a bench simulated the core extracted from its layout. signoff labels a figure
+    'schematic' when any block of its bench comes from a SPICE netlist, so the bench's cells are read."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not runs:
+        raise ResultsError(f"{folder}: no run of bench {bench} has its cells")
+    return all(EXTRACTED_CORE in path.read_text() for path in runs)
+
+
+def on_extracted_core(row, values, folder):
+    """The values of a row that come from the extracted core, or None."""
+    if values and all(netlist == "layout" for _, _, netlist in values):
+        return values
+    if values and all(netlist == "schematic" for _, _, netlist in values) and "figure" in row:
+        if core_extracted(folder, row["figure"].split(".")[0]):
+            return values
+    return None
 
 
 def cell(entry):
@@ -108,12 +131,13 @@ def table(runs, schematic_folder):
         check_inputs(report, folder)
         extracted = read_values(folder)
         for name, row in rows.items():
-            judged = extracted.get(name)
+            judged = on_extracted_core(row, extracted.get(name), folder)
             drawn = worst(row, judged) if judged else None
-            if drawn is not None and drawn[2] != "layout":
-                drawn = None
             plain = schematic.get(name) if config == CONFIGS[0] else None
-            state = status.get(name, "not run")
+            if row.get("stretch"):
+                state = "stretch, printed and gating nothing" if judged or plain else "stretch, not measured"
+            else:
+                state = status.get(name, "not run")
             lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {cell(worst(row, plain) if plain else None)} "
                          f"| {cell(drawn)} | {state} |")
     return "\n".join(lines)
@@ -129,6 +153,8 @@ def main(extracted="build/signoff/elkray", core="build/signoff/core", schematic=
     note = (f"Generated at commit {commit()} from `signoff run` of both configurations ({extracted}, {core}) "
             f"with their inputs checked against the tree, and from `signoff sim --schematic` of the same benches ({schematic}), "
             f"whose inputs this script cannot check, because that run writes no report. "
+            f"signoff labels a figure 'schematic' when any block of its bench comes from a SPICE netlist, so a figure "
+            f"goes in the extracted-core column when every run of its bench has the core as extracted by Magic. "
             f"The drawn core is {area:,.0f} um2. An empty cell is a row that the run could not judge on that netlist.")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)

@@ -62,3 +62,51 @@ class ValuesTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ExtractedCoreTest(unittest.TestCase):
+    def folder(self, cells):
+        """A run folder with one bench, frame, whose corners have the given cells files."""
+        folder = Path(tempfile.mkdtemp())
+        for corner, text in cells.items():
+            run = folder / "spec" / "frame" / corner
+            run.mkdir(parents=True)
+            (run / "cells.spice").write_text(text)
+        return folder
+
+    EXTRACTED = "* The cells of bench frame\n* core, extracted by Magic\n.subckt core in out\n.ends\n"
+    SCHEMATIC = "* The cells of bench frame\n* CTIA core\n.subckt core in out\n.ends\n"
+    ROW = {"figure": "frame.efficiency_pct", "min": 98.5}
+    VALUES = [(99.3, "tt", "schematic"), (99.1, "ff_hot", "schematic")]
+
+    def test_every_run_extracted(self):
+        folder = self.folder({"tt": self.EXTRACTED, "ff_hot": self.EXTRACTED})
+        self.assertEqual(results.on_extracted_core(self.ROW, self.VALUES, folder), self.VALUES)
+
+    def test_one_run_from_the_schematic_is_not_extracted(self):
+        folder = self.folder({"tt": self.EXTRACTED, "ff_hot": self.SCHEMATIC})
+        self.assertIsNone(results.on_extracted_core(self.ROW, self.VALUES, folder))
+
+    def test_layout_label_stands(self):
+        values = [(99.3, "tt", "layout")]
+        self.assertEqual(results.on_extracted_core(self.ROW, values, Path(tempfile.mkdtemp())), values)
+
+    def test_bench_without_runs_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.on_extracted_core(self.ROW, self.VALUES, Path(tempfile.mkdtemp()))
+
+    def test_other_labels_and_missing_rows(self):
+        folder = self.folder({"tt": self.EXTRACTED})
+        self.assertIsNone(results.on_extracted_core(self.ROW, [(1.0, "tt", "configured")], folder))
+        self.assertIsNone(results.on_extracted_core(self.ROW, None, folder))
+
+
+class StatusTest(unittest.TestCase):
+    def test_pending_failure_is_marked_open(self):
+        import json
+        folder = Path(tempfile.mkdtemp())
+        items = [{"name": "inl", "status": "pass"}, {"name": "noise", "status": "fail", "pending": "no model"},
+                 {"name": "power", "status": "fail"}]
+        (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+        _, status = results.statuses(folder)
+        self.assertEqual(status, {"inl": "pass", "noise": "fail, open in signoff/pending", "power": "fail"})

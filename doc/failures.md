@@ -6,7 +6,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 The first OTA (input pair L = 2 um, mirror and driver L = 4 um, load L = 2 um) gave 79 dB at tt, 79 dB at ss_cold and 77 dB at ff_hot, in a DC sweep of the open-loop OTA.
 Each stage's gain is set by the output resistance of its devices, which grows with L in weak inversion.
-We doubled every length (pair 4 um, mirror and driver 8 um, load 4 um) at the same W/L, which gave 86, 86 and 81 dB at the same three corners.
+Every length was doubled (pair 4 um, mirror and driver 8 um, load 4 um) at the same W/L, which gave 86, 86 and 81 dB at the same three corners.
 ff_hot still missed the plan's 86 dB, and at ss_cold the gain fell 5 dB at the top of the swing.
 
 The next sweep showed that the input pair, not the mirror, set the first stage's output resistance: at ff_hot x2 sat at the driver's strong-inversion Vgs of about 0.8 V, which left the pair under 0.3 V.
@@ -18,7 +18,7 @@ The open-loop gain is now 91.5, 91.5 and 90.4 dB at tt, ss_cold and ff_hot at mi
 
 The input pair (W = 80 um, L = 4 um) has about 1 pF of gate capacitance on INM, and Caz couples it to SUM, so SUM carries about 4 pF with the test pad instead of 3 pF.
 With the first Cc1 of 2.9 pF the integrator time constant with the pad would have been about 10 us, too long for the tester's fit from cycle 47.
-We cut Cc1 to 1.5 pF, which puts the time constant at about 4 us at tt (measured from the ramp slope of the test-mode bench).
+Cc1 was cut to 1.5 pF, which puts the time constant at about 4 us at tt (measured from the ramp slope of the test-mode bench).
 Cc2 stays switched in during auto-zero and reset, where the feedback factor is near 1.
 
 ## Several Icarus simulations in one ngspice run
@@ -73,7 +73,7 @@ At ss_cold a second residual of 0.36 mV came from S_sum: the minimum TG near 0.7
 
 The first noise bench run gave 7.07 mV at ff_hot and 4.61 mV at tt against the 2.0 mV limit (1.6 mV target).
 The bias block's noise was 90 % of the integration term: noise on vbp moves the tail node, and the input pair's 1 pF of gate capacitance carries that charge into SUM, about 50-fold at the output. The plan's budget had no term for it.
-We made three recorded attempts (noise bench at ff_hot, schematic):
+Three attempts were recorded (noise bench at ff_hot, schematic):
 
 | Attempt | Change | az_sample | integration | total |
 |---|---|---|---|---|
@@ -86,6 +86,7 @@ The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a l
 The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
 The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays in signoff/pending.
 On the extracted core, after the reset-loop changes below, the same bench reads 1.85 mV at ff_hot.
+With the second 20 pF hold on the source gate (the first frame after reset, below), the clean-clone CI run of commit 6af50d8 reads 1.82 mV at ff_hot on the extracted core.
 
 ## Bias error from the held bias's own switch
 
