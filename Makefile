@@ -40,7 +40,9 @@ frame: logic $(VENV)/bin/python
 SWEEP = sh sweeps/run.sh
 CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 
-# a crossing that misses a row is recorded like the others, and the target goes on
+# A crossing that misses a row is recorded like the others, and the target goes on.
+# The stability crossing at ss_cold_low_passives runs a second time, because its first
+# run once did not repeat (doc/failures.md).
 crossings: logic
 	for corner in $(CROSSINGS); do \
 	    for bench in startup residual stability testmode ota; do \
@@ -48,7 +50,6 @@ crossings: logic
 	    done; \
 	done
 	-$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
-	# a second run of one crossing, whose first run once did not repeat (doc/failures.md)
 	-$(SWEEP) crossing_stability_ss_cold_low_passives_again stability --corner ss_cold_low_passives
 
 mismatch: logic

@@ -51,7 +51,7 @@ Generated at commit eab2f6f from `signoff run` of both configurations (build/sig
 | Integrator residual at the S_sh opening edge after a full-swing step on C_H, either direction | at most 0.1 mV | 0.04868 (ss_cold) | 0.04817 (ss_cold) | pass |
 | Cint from the test procedure with a 5 pF pad on TIN | at most 2 % | 1.676 (ff_hot cpad=5p) | 1.259 (ff_hot cpad=5p) | pass |
 | Open-loop OTA gain, lowest from Vref to Vref + 0.6 V (reported against the plan's 86 dB) | at least 86 dB (stretch) | 89.04 (ss_hot) |  | stretch, printed and gating nothing |
-| Output noise after CDS, dark, detector noiseless, from .noise runs of the auto-zero, integration and hold states plus sampled kT/C, a .noise estimate; stands until the model's locked noise row takes over | at most 2 mV (stretch) | 1.866 (ff_hot) | 1.817 (ff_hot) | stretch, printed and gating nothing |
+| Output noise after CDS, dark, detector noiseless, from .noise runs of the auto-zero, integration and hold states plus sampled kT/C, an estimate that stands until the model's locked noise row takes over | at most 2 mV (stretch) | 1.866 (ff_hot) | 1.817 (ff_hot) | stretch, printed and gating nothing |
 | Injection efficiency at 5 pA, share of the photocharge that reaches Cint, on the extracted core alone | at least 98.5 % |  | 99.34 (ss_cold) | pass |
 <!-- results: end -->
 

@@ -151,6 +151,7 @@ Three attempts recorded before the fix, each with `signoff sim` of the two-frame
 
 A faster filter let the gate move more within auto-zero, which is what the Miller capacitance converts.
 A second stacked hold of 20 pF on the source gate, drawn at the core's right edge, makes both the step and its slope smaller, and `make frames` now reads 0.055 % (doc/sweeps.md). The core grew from 66,655 to 76,444 um2.
+The larger hold treats the slope of the relaxation, not its cause: the holds are refreshed for the whole of auto-zero, while the Miller capacitance is in. A refresh phase that ends some cycles before S_az opens would let the loop settle on a still bias and need no extra area; it needs a new sequencer output, driver and core port, and is not built.
 
 ## A tail probe that read no node
 
