@@ -1,4 +1,3 @@
-IVERILOG ?= iverilog
 PYTHON ?= python3
 VENV = build/venv
 
@@ -6,11 +5,17 @@ VENV = build/venv
 
 all: logic
 
-logic: build/logic/sequencer.vvp
+logic: build/logic/sequencer_cosim.so
 
-build/logic/sequencer.vvp: logic/sequencer.sv
+# The sequencer compiled by Verilator into a library that ngspice's d_cosim calls in
+# the simulator's own thread, so that a bench's result depends on its inputs alone
+# (doc/failures.md, a stability run that did not repeat). vlnggen exits 0 when it
+# fails, so the recipe checks for the library.
+build/logic/sequencer_cosim.so: logic/sequencer_cosim.v logic/sequencer.sv
+	rm -rf $@ build/logic/sequencer_cosim_obj_dir
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ $<
+	cd $(@D) && ngspice vlnggen $(CURDIR)/logic/sequencer_cosim.v $(CURDIR)/logic/sequencer.sv > vlnggen.log 2>&1
+	test -f $@ || { cat build/logic/vlnggen.log; false; }
 
 # self-checking sequencer bench and reset test, printing failures and unknown outputs
 logic-bench:

@@ -1,10 +1,12 @@
 * Elkray channel top level
 
 * SEQUENCER AND BRIDGES
-* ngspice runs one Icarus simulation a process, so benches with several channels
-* share one instance of this block, as the channels of a column do
+* the sequencer's RTL compiled by Verilator (make logic) and called by d_cosim in
+* ngspice's own thread; the bridge keeps one copy of the previous outputs a library,
+* so benches with several channels share one instance of this block, as the
+* channels of a column do
 .subckt phases clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"]
+.model seq_rtl d_cosim simulation="$ROOT/build/logic/sequencer_cosim.so"
 * one fixed threshold: adc_bridge takes no parameter expression, and a gap between
 * in_low and in_high gives an unknown level that Verilog counts as a second clock edge
 .model to_logic adc_bridge in_low=0.8 in_high=0.8

@@ -12,7 +12,7 @@ run_bench() {
     log=$build/$name.log
     rm -f "$image" "$log"
 
-    if ! iverilog -g2012 -Wall -o "$image" "tests/logic/$name.sv" logic/sequencer.sv; then
+    if ! iverilog -g2012 -Wall -o "$image" "tests/logic/$name.sv" logic/sequencer.sv logic/sequencer_cosim.v; then
         echo "$name: compile failed" >&2
         return 1
     fi

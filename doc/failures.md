@@ -164,3 +164,8 @@ Both benches now put a source on each name and add the two, and a sum under 0.5 
 One `make crossings` run of the stability bench at ss, 0 C, 1.62 V with low passives found no response to the charge step in test-inject integration and a slow Vref step in reset, as if the channel were still in auto-zero; the row was left unmeasured.
 The same deck and the same extracted netlist, run seven more times by hand, gave 10,298 time points and the normal response (1.61 %) each time, where the failed run had 10,085. The failed run shared the machine with some twenty other ngspice runs; the others ran with the machine lightly loaded. The cause is not found: the sequencer runs in Icarus through d_cosim, and nothing else in the run is known to depend on more than its inputs.
 The failed run stays in doc/sweeps.md as it was printed, with a second run of the same crossing beside it, and the open question is on the pending list.
+
+The same loss came back in a clean-clone CI run on a 2-core machine, at ss, 0 C, 1.62 V: the stability bench's measure int_inject_t50 found nothing, and the run failed.
+Sixty more runs of the ss_cold deck and of the crossing deck, sixteen of them eight at a time on two cores, all repeated the normal response; the loss was never reproduced.
+Both lost runs had the machine loaded, and the only part of a run that depends on more than its inputs is the Icarus bridge of d_cosim: it runs the Verilog simulation in a second thread and passes control between the threads through a mutex and a condition variable, so the order of events can depend on scheduling. That is the suspected cause, not a proven one.
+Fix: the sequencer now runs compiled by Verilator (`make logic`, through ngspice's vlnggen), which d_cosim calls in ngspice's own thread, so no other thread takes part in a run. A wrapper, logic/sequencer_cosim.v, gives it one input and one output vector, and the sequencer bench checks the wrapper's word against the sequencer's at every cycle. The ss_cold stability deck printed the same 52 measures with either bridge, and ran in 26 s in place of 37 s.
