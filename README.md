@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff run signoff/core.toml` checks the drawn core: DRC in Magic and KLayout, LVS, and the injection efficiency of the core alone at every corner.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list in signoff/pending, which CI prints.
 
-The clean-clone CI run of commit eab2f6f (`time .ci/run` with an empty HOME, on this 8-core machine) took 9 min 48 s of wall time and 66.9 CPU-minutes (66.0 user, 0.9 system), within the 180 CPU-minutes that keep CI inside its 120 minutes on a 2-core machine; the run of commit 6af50d8 before it took 11 min 11 s and 74.4 CPU-minutes. Both sign-off runs in it simulate the extracted core; `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/elkray.toml` ended SIGNOFF OPEN, with only the rows listed in signoff/pending failing.
+The clean-clone CI run of commit 24689f3 (`time .ci/run` with an empty HOME, on this 8-core machine) took 8 min 30 s of wall time and 52.9 CPU-minutes (52.3 user, 0.6 system), within the 180 CPU-minutes that keep CI inside its 120 minutes on a 2-core machine; the run of commit eab2f6f before it, with the sequencer in Icarus, took 9 min 48 s and 66.9 CPU-minutes. The run of 24689f3 printed the same figure for every row as the run of eab2f6f that made the table above. Both sign-off runs in it simulate the extracted core; `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/elkray.toml` ended SIGNOFF OPEN, with only the rows listed in signoff/pending failing.
 
 ## Getting started
 
