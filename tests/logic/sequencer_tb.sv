@@ -33,6 +33,23 @@ module sequencer_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // SHORTED HOLDS
+    // Checked on every output change, whatever the table says: S_sh with S_frc ties the
+    // integrator output to Vref through HOLD, S_az with S_rst discharges Caz through
+    // Cint's switch, and S_t2 with S_t3 ties SUM to Vref through the T-switch.
+    int shorts = 0;
+
+    always @(sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n) begin
+        #1ps;
+        if ((sh && !frc_n) || (!az_n && rst) || (t2 && !t3_n)) begin
+            shorts++;
+            failures++;
+            if (failures <= REPORT_LIMIT)
+                $display("SHORT %0t: sh %b frc %b az %b rst %b t2 %b t3 %b", $time,
+                         sh, !frc_n, !az_n, rst, t2, !t3_n);
+        end
+    end
+
     // REFERENCE TIMING TABLE
 
     // Vectors are {sync, az, sum, rst, sh, t1, t2, t3, frc}, 1 = closed.
