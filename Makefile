@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame gds picture test clean sweeps crossings mismatch frames gmin
+.PHONY: all logic logic-bench sizing frame curves gds picture test clean sweeps crossings mismatch frames gmin
 
 all: logic
 
@@ -38,6 +38,10 @@ picture: gds
 frame: logic $(VENV)/bin/python
 	signoff sim signoff/elkray.toml power --corner tt --out build/sweeps/frame
 	$(VENV)/bin/python doc/plot_frame.py build/sweeps/frame doc/frame_tt.png
+
+# the datasheet's curves from the last signoff run of signoff/elkray.toml
+curves: $(VENV)/bin/python
+	$(VENV)/bin/python doc/curves.py build/signoff/elkray doc
 
 # RUNS OUTSIDE CI
 # Each run keeps what signoff printed in build/sweeps/NAME.txt; sweeps/table.py turns

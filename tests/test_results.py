@@ -101,6 +101,20 @@ class ExtractedCoreTest(unittest.TestCase):
         self.assertIsNone(results.on_extracted_core(self.ROW, None, folder))
 
 
+class SourceTest(ExtractedCoreTest):
+    def test_model_and_logic_benches_name_their_source(self):
+        folder = Path(tempfile.mkdtemp())
+        for figure, expected in (("model.noise_mv", "model"), ("paper.max_error_points", "model"),
+                                 ("logic.failures", "RTL"), ("flow.slack_slow_ns", "routed")):
+            with self.subTest(figure=figure):
+                source = results.source({"figure": figure}, [(1.0, "tt", "schematic")], folder)
+                self.assertIn(expected, source)
+
+    def test_extracted_and_schematic_runs(self):
+        self.assertEqual(results.source(self.ROW, self.VALUES, self.folder({"tt": self.EXTRACTED})), "extracted core")
+        self.assertEqual(results.source(self.ROW, self.VALUES, self.folder({"tt": self.SCHEMATIC})), "schematic")
+
+
 class StatusTest(unittest.TestCase):
     def test_pending_failure_is_marked_open(self):
         import json

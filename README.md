@@ -87,6 +87,8 @@ The tester's extraction code is elkray/tester.py, and `python3 -m elkray.tester 
 
 ![The drawn core](doc/core_layout.png)
 
+The datasheet, doc/datasheet.md, gives the pins, the timing of the three modes, the electrical characteristics from the last sign-off run, the typical curves and the production test procedure with a worked example.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 (with its vlnggen script), Verilator 5 and g++, Icarus Verilog 13, Magic, Netgen, KLayout and Python 3.11 with NumPy, SciPy and gdstk.
