@@ -34,9 +34,9 @@ build/gds/core.gds: layout/core.py
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
-# one channel's frame at the typical corner, plotted to doc/frame_tt.png
-frame: logic $(VENV)/bin/python
-	signoff sim signoff/elkray.toml power --corner tt --out build/sweeps/frame
+# one channel's frame at the typical corner, from the model bench, plotted to doc/frame_tt.png
+frame: logic gds $(VENV)/bin/python
+	signoff sim signoff/elkray.toml model --corner tt --out build/sweeps/frame
 	$(VENV)/bin/python doc/plot_frame.py build/sweeps/frame doc/frame_tt.png
 
 # RUNS OUTSIDE CI

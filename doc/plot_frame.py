@@ -1,4 +1,3 @@
-"""Plot OUT and the integrator output of the frame bench's 5 pA detector channel."""
 import sys
 from pathlib import Path
 
@@ -8,9 +7,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 folder, target = Path(sys.argv[1]), Path(sys.argv[2])
-found = sorted(folder.glob("spec/*/tt/frame.dat"))
+found = sorted(folder.glob("spec/model/tt/frame/frame.dat"))
 if not found:
-    sys.exit(f"no frame.dat under {folder}; run the frame bench first")
+    sys.exit(f"no frame.dat under {folder}; run the model bench at tt first")
 lines = found[0].read_text().split("\n")
 names = lines[0].split()
 data = np.loadtxt(lines[1:], ndmin=2)
@@ -21,7 +20,7 @@ axes.plot(wave["time"] * 1e6, wave["ctia"], label="integrator output")
 axes.plot(wave["time"] * 1e6, wave["out"], label="OUT")
 axes.set_xlabel("time (us)")
 axes.set_ylabel("V")
-axes.set_title(f"One frame at 5 pA with the detector, {found[0].parent.name}")
+axes.set_title("One frame at 5 pA with the detector, tt")
 axes.grid(alpha=0.3)
 axes.legend(loc="upper left")
 figure.tight_layout()

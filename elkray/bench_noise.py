@@ -6,15 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-DETECTOR_RESISTANCE = 1e9
-
-# FRAME TIMING
-# times from the frame start: S_az opens, then S_sh opens for V_R and for V_S
-AZ_OPEN = 20e-6
-RESET_SAMPLE = 42e-6
-SIGNAL_SAMPLE = 1042e-6
-INTEGRATION = SIGNAL_SAMPLE - RESET_SAMPLE
+from .model import AZ_OPEN, BOLTZMANN, DETECTOR_RESISTANCE, INTEGRATION, RESET_SAMPLE, SIGNAL_SAMPLE
 
 # INTEGRATION GRID
 # Below SPLIT the transfers are resolved point by point; above it their ripple (period

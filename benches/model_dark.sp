@@ -1,0 +1,48 @@
+Elkray model: detector bias after reset, dark
+.include $ROOT/circuits/channel.spice
+
+* BENCH SOURCES
+vref_src vref_s 0 0.7
+rref vref_s vref 50
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
+rrst rst_s rst_n 1k
+vmode mode_s 0 0
+rmode mode_s mode 1k
+vtin tin_s 0 0.7
+rtin tin_s tin 150meg
+ctin tin 0 2p
+
+* SEQUENCER AND CHANNEL
+xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+vdd_s vdd 0 {vdd}
+xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+cj in vref 1p
+rj in vref 1g
+cl out 0 5p
+csync sync 0 5p
+.csparam vsup={vdd}
+
+.control
+save v(in) v(vref) v(sync) v(xch.ctia)
+tran 20n 80u 0 100n
+let vhalf = vsup / 2
+meas tran t0 when v(sync)=$&vhalf rise=1
+
+* bias and integrator output where S_sh opens for V_R (cycle 42), and once settled
+let t_sample = t0 + 41.9u
+let t_from = t0 + 70u
+let t_to = t0 + 75u
+let vbias = v(in) - v(vref)
+meas tran bias_sample find vbias at=$&t_sample
+meas tran ctia_sample find v(xch.ctia) at=$&t_sample
+meas tran bias_settled avg vbias from=$&t_from to=$&t_to
+meas tran ctia_settled avg v(xch.ctia) from=$&t_from to=$&t_to
+let dark_sample_uv = 1e6 * bias_sample
+let dark_settled_uv = 1e6 * bias_settled
+let dark_sample_v = ctia_sample
+let dark_settled_v = ctia_settled
+print dark_sample_uv dark_settled_uv dark_sample_v dark_settled_v
+.endc
+.end

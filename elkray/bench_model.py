@@ -1,0 +1,351 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_noise, model
+from .model import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = {"frame": "benches/model_frame.sp", "core": "benches/model_core.sp", "follower": "benches/model_follower.sp",
+         "dark": "benches/model_dark.sp", "noise": "benches/noise.sp"}
+PHOTOCURRENT = 5e-12
+GAIN_FREQUENCY = 1.0            # Hz of the open-loop gain run
+UNITY_FREQUENCY = 1e3           # Hz of the roll-off run
+FOLLOWER_FILE = "follower.dat"
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w-]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"measure .*failed|\bfailed!|unable to open", re.I)
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+PATH = re.compile(r"(?<![\w.])(x\w*)((?:\.\w+){2,})", re.I)
+
+
+class BenchError(ValueError):
+    pass
+
+
+# DECKS
+
+def inline(lines, root):
+    """Deck lines with $ROOT set and the project's own includes read in."""
+    result = []
+    for line in lines:
+        line = line.replace("$ROOT", str(root))
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(match[1])
+            if not path.is_absolute() or root not in path.parents:
+                raise BenchError(f"'{line.strip()}': a model deck includes project files alone")
+            result += inline(path.read_text().split("\n"), root)
+        else:
+            result.append(line)
+    return result
+
+
+def subcircuits(text):
+    """Lines of each subcircuit, by lower-case name."""
+    found, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    return found
+
+
+def instance_cells(text):
+    """Subcircuit of each instance name, from lines 'xNAME nodes... CELL [params]'."""
+    cells = {}
+    for line in text.split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0].lower().startswith("x"):
+            cells.setdefault(words[0].lower(), set()).add(words[-1].lower())
+    return cells
+
+
+def map_inner_nets(body, netlist):
+    """Write each path into a cell as the netlist names it.
+
+    An extracted cell is flat, so its node xcore.xota.vbp_f is xcore.xota_vbp_f there.
+    The path is kept where the cell still holds the instance, and a flat name that the
+    cell does not have fails.
+    """
+    cells = subcircuits(netlist)
+    owners = instance_cells(body + "\n" + netlist)
+
+    def mapped(match):
+        instance, rest = match[1], match[2][1:].split(".")
+        cell = owners.get(instance.lower(), set())
+        if len(cell) != 1:
+            return match[0] if not cell else _ambiguous(instance, cell)
+        cell = next(iter(cell))
+        if cell not in cells:
+            inner = PATH.sub(mapped, ".".join(rest))
+            return f"{instance}.{inner}"
+        lines = cells[cell]
+        if any(line.split() and line.split()[0].lower() == rest[0].lower() for line in lines):
+            return match[0]
+        flat = "_".join(rest)
+        if not re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", "\n".join(lines), re.I):
+            raise BenchError(f"{match[0]}: the netlist of {cell} has no node {flat}")
+        return f"{instance}.{flat}"
+
+    return PATH.sub(mapped, body)
+
+
+def _ambiguous(instance, cells):
+    raise BenchError(f"instance {instance} stands for {', '.join(sorted(cells))}, so its inner nets can't be mapped")
+
+
+def compose(deck, header, netlist, root=ROOT):
+    lines = Path(deck).read_text().split("\n")
+    body = "\n".join(inline(lines[1:], Path(root)))
+    body = map_inner_nets(body, Path(netlist).read_text())
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+
+
+# RUNS
+
+def values(text, source="log"):
+    """The 'name = number' lines of a run's log; a name given twice must agree."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError:
+            continue
+        name = match[1].lower()
+        if not math.isfinite(number):
+            raise BenchError(f"{source}: {name} is {match[2]}")
+        if name in found and found[name] != number:
+            raise BenchError(f"{source}: {name} is given as {found[name]:g} and {number:g}")
+        found[name] = number
+    return found
+
+
+def failures(text):
+    return [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+
+
+def need(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source}: no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def start(name, folder, header, netlist):
+    place = Path(folder, name)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(compose(ROOT / DECKS[name], header, netlist))
+    with open(place / "run.log", "w") as log:
+        return place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(place, process):
+    code = process.wait()
+    text = (place / "run.log").read_text(errors="replace")
+    problems = failures(text)
+    if code != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit code {code}"
+        raise BenchError(f"{place.name} run failed: {detail} (see {place / 'run.log'})")
+    return values(text, f"{place.name} run")
+
+
+# PARAMETERS FROM THE RUNS
+
+def shifts(found):
+    found = sorted(int(match[1]) for name in found if (match := re.fullmatch(r"level_(-?\d+)mv_v", name)))
+    if len(found) < 2:
+        raise BenchError("core run: fewer than two output levels")
+    return found
+
+
+def transfer(found, shift, frequency):
+    real, imaginary = need(found, [f"open_{shift}mv_{frequency}_re", f"open_{shift}mv_{frequency}_im"], "core run")
+    return complex(real, imaginary)
+
+
+def amplifier(found):
+    """Gain from SUM over the output levels, and the unity-gain frequency of its roll-off.
+
+    With one pole, -1/H(jw) = 1/A + jw/w_u, so the real part at 1 Hz gives A and the
+    imaginary part at 1 kHz gives w_u.
+    """
+    levels, gains = [], []
+    for shift in shifts(found):
+        inverse = -1 / transfer(found, shift, "1hz")
+        if inverse.real <= 0:
+            raise BenchError(f"core run: no gain at the {shift} mV shift (-1/H = {inverse:.4g})")
+        levels.append(found[f"level_{shift}mv_v"])
+        gains.append(1 / inverse.real)
+    inverse = -1 / transfer(found, 0, "1khz")
+    if inverse.imag <= 0:
+        raise BenchError(f"core run: the 1 kHz transfer lags by no phase (-1/H = {inverse:.4g})")
+    order = np.argsort(levels)
+    try:
+        return model.Amplifier(np.array(levels)[order], np.array(gains)[order],
+                               2 * math.pi * UNITY_FREQUENCY / inverse.imag)
+    except ModelError as error:
+        raise BenchError(f"core run: {error}") from None
+
+
+def capacitances(found):
+    """Cint and the rest of SUM, from the drive admittance with the output free and held.
+
+    Free, Y = jw (C_rest + Cint (1 - H)); held, Y = jw (C_rest + Cint).
+    """
+    names = ["drive_0mv_1hz_re", "drive_0mv_1hz_im", "held_1hz_re", "held_1hz_im"]
+    free_re, free_im, held_re, held_im = need(found, names, "core run")
+    omega = 2 * math.pi * GAIN_FREQUENCY
+    free, held = complex(free_re, free_im), complex(held_re, held_im)
+    cint = ((free - held) / (1j * omega) / -transfer(found, 0, "1hz")).real
+    rest = held.imag / omega - cint
+    if not cint > 0:
+        raise BenchError(f"core run: Cint reads {cint:.4g} F")
+    if not rest >= 0:
+        raise BenchError(f"core run: the capacitance on SUM besides Cint reads {rest:.4g} F")
+    return cint, rest
+
+
+def dark_current(found):
+    """Current out of SUM and INM at zero detector bias; INM's reaches SUM through Caz."""
+    into_sum, into_inm = need(found, ["leak_sum_0mv_a", "leak_inm_0mv_a"], "core run")
+    return -into_sum + into_inm
+
+
+def read_follower(path):
+    try:
+        lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path}: no sweep")
+    names = lines[0].split()
+    if "hold" not in names or "out" not in names:
+        raise BenchError(f"{path}: no hold or out column")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: unreadable number") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: rows and names differ in length")
+    try:
+        return model.Follower(data[:, names.index("hold")], data[:, names.index("out")])
+    except ModelError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def channel(core, dark, follower, noise, temperature, cap_corner):
+    cint, rest = capacitances(core)
+    sample, settled, sample_level, settled_level = need(
+        dark, ["dark_sample_uv", "dark_settled_uv", "dark_sample_v", "dark_settled_v"], "dark run")
+    terms = {item.name: item.variance for item in noise["terms"]}
+    try:
+        return model.Channel(cint=cint, c_chip=rest, amplifier=amplifier(core), follower=follower,
+                             bias=settled * 1e-6, bias_level=settled_level,
+                             sample_bias=sample * 1e-6, sample_level=sample_level,
+                             dark_current=dark_current(core), noise=terms,
+                             temperature=temperature, cap_corner=cap_corner)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
+
+
+# FIGURES
+
+def figures(channel_model, frame, noise):
+    detector = model.Detector()
+    frame_swing, frame_integrator = need(frame, ["frame_swing_mv", "frame_integrator_mv"], "frame run")
+    if frame_swing == 0:
+        raise BenchError("frame run: the swing is zero")
+    reset, signal = model.held_levels(channel_model, detector, PHOTOCURRENT)
+    swing = 1e3 * model.swing(channel_model, detector, PHOTOCURRENT)
+    gain = model.follower_gain(channel_model, detector, PHOTOCURRENT)
+    lowest = model.lowest_gain(channel_model, detector, PHOTOCURRENT)
+    share = model.efficiency(channel_model, detector, PHOTOCURRENT)
+    published = model.published_efficiency(20 * math.log10(lowest), channel_model.cint, model.INTEGRATION,
+                                           detector.rj, detector.cj)
+    terms = channel_model.noise
+    return [
+        ("cint_ff", 1e15 * channel_model.cint),
+        ("cint_closed_loop_ff", 1e15 * noise["cint"]),
+        ("sum_capacitance_ff", 1e15 * channel_model.c_chip),
+        ("gain_frame_low_db", 20 * math.log10(lowest)),
+        ("unity_mhz", channel_model.amplifier.unity / (2 * math.pi) / 1e6),
+        ("dark_current_fa", 1e15 * channel_model.dark_current),
+        ("bias_settled_uv", 1e6 * channel_model.bias),
+        ("bias_at_reset_sample_uv", 1e6 * channel_model.sample_bias),
+        ("follower_gain", gain),
+        ("model_efficiency_pct", 100 * share),
+        ("published_efficiency_pct", 100 * published),
+        ("model_integrator_mv", 1e3 * (signal - reset)),
+        ("frame_integrator_mv", frame_integrator),
+        ("model_swing_mv", swing),
+        ("frame_swing_mv", frame_swing),
+        ("swing_error_pct", 100 * (swing - frame_swing) / frame_swing),
+        ("az_sample_mv", _millivolts(terms["az_sample"])),
+        ("integration_mv", _millivolts(terms["integration"])),
+        ("follower_mv", _millivolts(terms["follower"])),
+        ("flicker_cross_mv", _millivolts(terms["flicker_cross"])),
+        ("noise_mv", 1e3 * model.output_noise(channel_model, detector)),
+        ("detector_noise_mv", 1e3 * model.detector_noise(channel_model, detector, gain)),
+    ]
+
+
+def _millivolts(variance):
+    return 1e3 * math.copysign(math.sqrt(abs(variance)), variance)
+
+
+def noise_estimate(folder, header, netlist, temperature):
+    place = Path(folder, "noise")
+    finish(*start("noise", folder, header, netlist))
+    return bench_noise.estimate(place, temperature)
+
+
+def main(folder, header, netlist, temperature, cap_corner):
+    folder = Path(folder)
+    frame = start("frame", folder, header, netlist)
+    try:
+        core = finish(*start("core", folder, header, netlist))
+        finish(*start("follower", folder, header, netlist))
+        follower = read_follower(folder / "follower" / FOLLOWER_FILE)
+        dark = finish(*start("dark", folder, header, netlist))
+        noise = noise_estimate(folder, header, netlist, temperature)
+    except BaseException:
+        frame[1].kill()
+        raise
+    frame_values = finish(*frame)
+
+    channel_model = channel(core, dark, follower, noise, temperature, cap_corner)
+    (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(channel_model), indent=1) + "\n")
+    print("model figures at OUT: the swing from the node equation with this corner's measured parameters, "
+          "against the transistor frame; noise_mv is a .noise estimate plus sampled kT/C, "
+          "and detector_noise_mv the detector's own noise")
+    for name, value in figures(channel_model, frame_values, noise):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        environment = [os.environ[name] for name in
+                       ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CAP")]
+    except KeyError as error:
+        sys.exit(f"model: {error.args[0]} is not set; run the bench through signoff")
+    directory, header, netlist, temperature, cap_corner = environment
+    try:
+        main(directory, header, netlist, float(temperature), cap_corner)
+    except (OSError, ValueError) as error:
+        sys.exit(f"model: {error}")
