@@ -149,7 +149,7 @@ def noise_terms(measures, where):
     return dict(zip(NOISE_TERMS + ("total_mv",), values))
 
 
-def plot_noise(run, target, plt, bench="noise", log="post.log"):
+def plot_noise(run, target, plt, bench="model", log="command.log"):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     width = 0.8 / len(NOISE_TERMS + ("total_mv",))
     for index, name in enumerate(NOISE_TERMS + ("total_mv",)):

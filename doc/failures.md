@@ -169,3 +169,15 @@ The same loss came back in a clean-clone CI run on a 2-core machine, at ss, 0 C,
 Sixty more runs of the ss_cold deck and of the crossing deck, sixteen of them eight at a time on two cores, all repeated the normal response; the loss was never reproduced.
 Both lost runs had the machine loaded, and the only part of a run that depends on more than its inputs is the Icarus bridge of d_cosim: it runs the Verilog simulation in a second thread and passes control between the threads through a mutex and a condition variable, so the order of events can depend on scheduling. That is the suspected cause, not a proven one.
 Fix: the sequencer now runs compiled by Verilator (`make logic`, through ngspice's vlnggen), which d_cosim calls in ngspice's own thread, so no other thread takes part in a run. A wrapper, logic/sequencer_cosim.v, gives it one input and one output vector, and the sequencer bench checks the wrapper's word against the sequencer's at every cycle. The ss_cold stability deck printed the same 52 measures with either bridge, and ran in 26 s in place of 37 s.
+
+## No operating point for several extracted cores in one deck
+
+The model bench's first open-loop deck held the extracted core at eight output levels and an AC-held copy, with the follower's bias, in one netlist.
+At ss_cold its operating point failed at the 400 mV level: gmin and source stepping failed, and the transient fallback ran out of time step after 12 minutes. Each copy alone converges in under a second.
+Fix: one core a deck, with the output level set by `alter` between operating points and the held case made by altering a capacitor to 1 kF, and the follower in a deck of its own.
+
+## Reset step still settling at the V_R sample
+
+Opening S_rst leaves SUM about 13 uV under its settled bias when V_R is taken at tt. The loop's time constant is 5.7 us against the 15 us from reset to V_R, and the remaining step reaches OUT through Rj as about 1 mV over the frame, 0.4 % of the 5 pA swing.
+The model's first swing missed the transistor frame by more than its share of the 1 % row until it took the bias at the V_R sample from the model bench's dark run. It now does, and the miss is -0.10 to -0.25 % at the four corners.
+What is left is not fully explained: the measured loop time constant implies about 1.74 pF on SUM in closed loop against 1.48 pF from the AC run, and the signal-dependent injection of S_sh gives about -0.07 % at tt.
