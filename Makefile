@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame curves gds picture test clean sweeps crossings mismatch frames gmin
+.PHONY: all logic logic-bench sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames gmin
 
 all: logic
 
@@ -42,6 +42,10 @@ frame: logic gds $(VENV)/bin/python
 # the datasheet's curves from the last signoff run of signoff/elkray.toml
 curves: $(VENV)/bin/python
 	$(VENV)/bin/python doc/curves.py build/signoff/elkray doc
+
+# the README's schematic column: every circuit bench with each block as its schematic
+schematic: logic gds
+	signoff sim signoff/elkray.toml frame inl bias testmode stability ota startup power residual model --schematic -j 4 --out build/signoff/elkray_schematic
 
 # RUNS OUTSIDE CI
 # Each run keeps what signoff printed in build/sweeps/NAME.txt; sweeps/table.py turns
