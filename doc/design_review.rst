@@ -46,7 +46,7 @@ The table keeps each finding, what was changed and the run that covers it.
        2.02 to 2.27 mV.
      - blocks noise
      - Caz is 50 pF and Cc2 90 pF of stacked MIM (see C2).
-     - noise bench at every corner; the model's noise row comes with the model.
+     - the model bench's .noise runs and noise row at every corner.
    * - R5
      - The efficiency figure subtracted a dark frame from the detector channel only, and
        the default gmin adds about 1 pA per junction.
@@ -119,8 +119,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - The noise bench found the bias block's noise coupled through the tail node to be
        the largest term. The OTA's bias references are sampled in auto-zero and held in
        integration, Caz is 50 pF, Cc2 90 pF, and the mirror larger (doc/failures.md).
-     - noise bench at every corner and the stretch row noise_estimate; the 1.6 mV target
-       is missed and listed in signoff/pending
+     - the model bench's noise row at every corner; the 1.6 mV target is missed and
+       listed in signoff/pending
    * - C3
      - The tester's Cint read 1.1 to 1.8 % high, and a 5 pF pad moved it by 2.5 %.
      - erodes cint_recovery
@@ -189,7 +189,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - erodes the planted faults
      - The model's fault must move a model figure and fail a row through a block that
        is still a schematic.
-     - comes with the model (signoff/pending)
+     - the planted fault sh_pmos_gate (the PMOS half of S_sh gated by sh), which moves
+       the model bench's held-state noise and fails model_agreement
    * - P4
      - Fifteen cycles of V_S tracking hold only with the first cut's compensation, and
        cap low swings 0.71 V.
