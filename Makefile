@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench sizing frame gds picture test clean sweeps crossings mismatch frames gmin
+.PHONY: all logic logic-bench flow sizing frame gds picture test clean sweeps crossings mismatch frames gmin
 
 all: logic
 
@@ -20,6 +20,10 @@ build/logic/sequencer_cosim.so: logic/sequencer_cosim.v logic/sequencer.sv
 # self-checking sequencer bench and reset test, printing failures and unknown outputs
 logic-bench:
 	sh tests/logic/run.sh
+
+# the sequencer through OpenROAD-flow-scripts on sky130hd, routed in build/flow
+flow:
+	sh flow/run.sh
 
 sizing:
 	$(PYTHON) sizing/tables.py
