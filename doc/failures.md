@@ -181,3 +181,8 @@ Fix: one core a deck, with the output level set by `alter` between operating poi
 Opening S_rst leaves SUM about 13 uV under its settled bias when V_R is taken at tt. The loop's time constant is 5.7 us against the 15 us from reset to V_R, and the remaining step reaches OUT through Rj as about 1 mV over the frame, 0.4 % of the 5 pA swing.
 The model's first swing missed the transistor frame by more than its share of the 1 % row until it took the bias at the V_R sample from the model bench's dark run. It now does, and the miss is -0.10 to -0.25 % at the four corners.
 What is left is not fully explained: the measured loop time constant implies about 1.74 pF on SUM in closed loop against 1.48 pF from the AC run, and the signal-dependent injection of S_sh gives about -0.07 % at tt.
+
+## The sequencer as kit cells lost the frame
+
+A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt against 50.8 uW with the sequencer in d_cosim, but the same run gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV, so the frame did not run as the RTL does. At ngspice's default trtol of 7 the simulator took time steps long enough to pass over cell transitions, and the trial also took 44 CPU-minutes.
+A run with trtol = 1 was started and had not finished when this was written. The power bench keeps the d_cosim sequencer, and the logic's supply current stays on the pending list.
