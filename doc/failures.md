@@ -184,5 +184,4 @@ What is left is not fully explained: the measured loop time constant implies abo
 
 ## The sequencer as kit cells lost the frame
 
-A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt against 50.8 uW with the sequencer in d_cosim, but the same run gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV, so the frame did not run as the RTL does. At ngspice's default trtol of 7 the simulator took time steps long enough to pass over cell transitions, and the trial also took 44 CPU-minutes.
-A run with trtol = 1 was started and had not finished when this was written. The power bench keeps the d_cosim sequencer, and the logic's supply current stays on the pending list.
+A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt against 50.8 uW with the sequencer in d_cosim, but the same run gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV, so the frame did not run as the RTL does. The trial also took 44 CPU-minutes. The cause of the lost frame was not found before this was written; a second trial with trtol = 1, which makes ngspice's truncation-error control accept shorter time steps, was started and had not finished. The power bench keeps the d_cosim sequencer, and the logic's supply current stays on the pending list.
