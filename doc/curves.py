@@ -145,20 +145,20 @@ def plot_testmode(run, target, plt):
 
 
 def noise_terms(measures, where):
-    values = require(measures, NOISE_TERMS + ("total_mv",), where)
-    return dict(zip(NOISE_TERMS + ("total_mv",), values))
+    values = require(measures, NOISE_TERMS + ("noise_mv",), where)
+    return dict(zip(NOISE_TERMS + ("noise_mv",), values))
 
 
 def plot_noise(run, target, plt, bench="model", log="command.log"):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    width = 0.8 / len(NOISE_TERMS + ("total_mv",))
-    for index, name in enumerate(NOISE_TERMS + ("total_mv",)):
+    width = 0.8 / len(NOISE_TERMS + ("noise_mv",))
+    for index, name in enumerate(NOISE_TERMS + ("noise_mv",)):
         values = []
         for corner in CORNERS:
             path = run / "spec" / bench / corner / log
             values.append(noise_terms(read_measures(path), str(path))[name])
         positions = np.arange(len(CORNERS)) + (index - 2) * width
-        axes.bar(positions, values, width, label=name.removesuffix("_mv").replace("_", " "))
+        axes.bar(positions, values, width, label="total" if name == "noise_mv" else name.removesuffix("_mv").replace("_", " "))
     axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks(np.arange(len(CORNERS)), CORNERS)
     axes.set_ylabel("mV rms at OUT")

@@ -51,16 +51,16 @@ class InlTest(unittest.TestCase):
 class MeasureTest(unittest.TestCase):
     def test_name_printed_twice_with_two_values_fails(self):
         with self.assertRaises(curves.CurveError):
-            measures("total_mv = 1.2\ntotal_mv = 1.3\n")
+            measures("noise_mv = 1.2\nnoise_mv = 1.3\n")
 
     def test_missing_noise_term_fails(self):
-        found = measures("az_sample_mv = 0.8\nintegration_mv = 1.0\ntotal_mv = 1.3\n")
+        found = measures("az_sample_mv = 0.8\nintegration_mv = 1.0\nnoise_mv = 1.3\n")
         with self.assertRaises(curves.CurveError):
             curves.noise_terms(found, "noise")
 
     def test_signed_noise_term_is_kept(self):
         found = measures("az_sample_mv = 0.8\nintegration_mv = 1.0\nfollower_mv = 0.2\n"
-                         "flicker_cross_mv = -0.3\ntotal_mv = 1.3\n")
+                         "flicker_cross_mv = -0.3\nnoise_mv = 1.3\n")
         self.assertEqual(curves.noise_terms(found, "noise")["flicker_cross_mv"], -0.3)
 
 
