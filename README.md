@@ -104,6 +104,8 @@ The clean-clone CI run of commit d2d7996 (`time .ci/run` with an empty HOME, on 
 ```
 make frame    # one channel's frame at the typical corner, plotted to doc/frame_tt.png
 make test     # the tests of the project's own measurement code
+make flow     # the sequencer through OpenROAD-flow-scripts on sky130hd, in build/flow
+make curves   # the datasheet's curves from the last signoff run
 make sweeps   # the runs outside CI, tabulated in doc/sweeps.md
 ```
 
