@@ -97,7 +97,7 @@ Its command benches run the model against the published cases (`paper`), the mod
 `signoff run signoff/core.toml` checks the drawn core: DRC in Magic and KLayout, LVS, and the injection efficiency of the core alone at every corner.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the open list in signoff/pending, which CI prints.
 
-The clean-clone CI run of commit d2d7996 (`time .ci/run` with an empty HOME, on this 8-core machine, which was also running `make schematic` at the time) took 17 min 24 s of wall time and 73.2 CPU-minutes (72.2 user, 1.0 system), within the 180 CPU-minutes that keep CI inside its 120 minutes on a 2-core machine. The run of 24689f3 before the model and the flow were added took 8 min 30 s and 52.9 CPU-minutes. Both sign-off runs of d2d7996 simulate the extracted core where a bench has the core; `signoff run signoff/core.toml` and `signoff run signoff/elkray.toml` both ended SIGNOFF PASS, and the results table above and the datasheet's electrical table come from that run. signoff/pending still lists the project's own open items, among them the sequencer's supply current, which the power row leaves out.
+The clean-clone CI run of commit d2d7996 (`time .ci/run` with an empty HOME, on this 8-core machine, which was also running `make schematic` at the time) took 17 min 24 s of wall time and 73.2 CPU-minutes (72.2 user, 1.0 system), within the 180 CPU-minutes that keep CI inside its 120 minutes on a 2-core machine. A second clean-clone run, of commit 221464c with only documents and their tests changed, on the machine alone, took 10 min 48 s and 64.9 CPU-minutes (64.0 user, 0.8 system), ended SIGNOFF PASS on both configurations and printed the same figures. The run of 24689f3 before the model and the flow were added took 8 min 30 s and 52.9 CPU-minutes. Both sign-off runs of d2d7996 simulate the extracted core where a bench has the core; `signoff run signoff/core.toml` and `signoff run signoff/elkray.toml` both ended SIGNOFF PASS, and the results table above and the datasheet's electrical table come from that run. signoff/pending still lists the project's own open items, among them the sequencer's supply current, which the power row leaves out.
 
 ## Getting started
 
