@@ -109,7 +109,7 @@ Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml 
 
 <!-- electrical: end -->
 
-The power figure leaves out the sequencer's own supply current, because the sequencer runs as RTL inside the benches. A trial with the synthesized sequencer as the kit's cells read 0.7 uW more but lost the frame, so it is not trusted (signoff/pending, sequencer_power).
+The power figure leaves out the sequencer's own supply current, because the sequencer runs as RTL inside the benches. A trial with the synthesized sequencer as the kit's cells read 51.39 uW, 0.58 uW more, and is not yet in the power bench (signoff/pending, sequencer_power).
 
 ## Typical curves
 

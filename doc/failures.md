@@ -184,4 +184,11 @@ What is left is not fully explained: the measured loop time constant implies abo
 
 ## The sequencer as kit cells lost the frame
 
-A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt against 50.8 uW with the sequencer in d_cosim, but the same run gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV, so the frame did not run as the RTL does. The trial also took 44 CPU-minutes. The cause of the lost frame was not found before this was written; a second trial with trtol = 1, which makes ngspice's truncation-error control accept shorter time steps, was started and had not finished. The power bench keeps the d_cosim sequencer, and the logic's supply current stays on the pending list.
+A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt, but gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV: the counter never passed cycle 1, and the channel stayed in auto-zero.
+With no XSPICE device left in the deck, ngspice keeps its default trtol of 7, and it accepted a 0.4 ns step at a clock breakpoint across which a whole flip-flop switched before the clock moved. A lone dfrtp_1 shows the same fault at trtol 7 and works at 1. The d_cosim benches never met it, because ngspice sets trtol to 1 where XSPICE devices are present.
+Fix, on a branch and not yet in the power bench: `.option trtol=1` in the deck. The rerun gave 51.39 uW (0.58 uW for the logic) and a swing of 228.95 mV, and its nine switch states matched a d_cosim run at every one of 53,001 points of a 20 ns grid, a comparison run once and not repeated by any bench. It took 75 CPU-minutes in one run, against 2.6 for the d_cosim deck, so it waits until a clean-clone CI run with it has been timed.
+
+## False routing faults after parasitic extraction
+
+The flow bench's first DRC check of the routed sequencer, `drt::check_drc` in the same OpenROAD session after `extract_parasitics`, reported 516 faults (298 shorts, 140 spacing, 78 minimum area), where the detailed router had ended with none. A fresh session on the final database finds none, and extraction followed by the check in one session gives the 516 again.
+Fix: the check runs in a session of its own (flow/drc.tcl).
