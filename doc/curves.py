@@ -85,8 +85,8 @@ def inl_residuals(measures, where="inl"):
 
 # PLOTS
 
-def plot_frame(run, target, plt):
-    wave = read_wave(run / "spec" / "power" / "tt" / "frame.dat")
+def plot_frame(run, target, plt, frame=Path("spec") / "power" / "tt" / "frame.dat"):
+    wave = read_wave(run / frame)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(wave["time"] * 1e6, wave["ctia"], label="integrator output")
     axes.plot(wave["time"] * 1e6, wave["out"], label="OUT")
