@@ -5,17 +5,24 @@ VENV = build/venv
 
 all: logic
 
-logic: build/logic/sequencer_cosim.so
+logic: build/logic/sequencer_gates.spice
 
-# The sequencer compiled by Verilator into a library that ngspice's d_cosim calls in
-# the simulator's own thread, so that a bench's result depends on its inputs alone
-# (doc/failures.md, a stability run that did not repeat). vlnggen exits 0 when it
-# fails, so the recipe checks for the library.
-build/logic/sequencer_cosim.so: logic/sequencer_cosim.v logic/sequencer.sv
-	rm -rf $@ build/logic/sequencer_cosim_obj_dir
+# The sequencer as the channel benches run it: synthesized by Yosys to simple gates and
+# flip-flops, and written by logic/xspice.py as XSPICE primitives, whose state ngspice
+# saves and restores with the analog time step (doc/failures.md, first-frame switch
+# edges lost in d_cosim). tests/logic/run.sh checks it against the RTL.
+GATES  = read_slang logic/sequencer.sv;
+GATES += synth -flatten -top sequencer;
+GATES += abc -g AND,NAND,OR,NOR,XOR,XNOR;
+GATES += opt_clean -purge;
+GATES += check -assert;
+
+build/logic/sequencer_gates.json: logic/sequencer.sv
 	mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen $(CURDIR)/logic/sequencer_cosim.v $(CURDIR)/logic/sequencer.sv > vlnggen.log 2>&1
-	test -f $@ || { cat build/logic/vlnggen.log; false; }
+	TMPDIR=/tmp yosys -q -l build/logic/gates_yosys.log -p '$(GATES) write_json $@'
+
+build/logic/sequencer_gates.spice: build/logic/sequencer_gates.json logic/xspice.py
+	$(PYTHON) logic/xspice.py $< sequencer $@
 
 # self-checking sequencer bench and reset test, printing failures and unknown outputs
 logic-bench:

@@ -1,18 +1,18 @@
 * Elkray channel top level
 
 * SEQUENCER AND BRIDGES
-* the sequencer's RTL compiled by Verilator (make logic) and called by d_cosim in
-* ngspice's own thread; the bridge keeps one copy of the previous outputs a library,
-* so benches with several channels share one instance of this block, as the
-* channels of a column do
+* the sequencer as Yosys synthesizes it, written as XSPICE gates and flip-flops
+* (make logic), whose state ngspice restores with each rejected time step; benches
+* with several channels share one instance of this block, as the channels of a
+* column share one sequencer
+.include "$ROOT/build/logic/sequencer_gates.spice"
 .subckt phases clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn
-.model seq_rtl d_cosim simulation="$ROOT/build/logic/sequencer_cosim.so"
 * one fixed threshold: adc_bridge takes no parameter expression, and a gap between
-* in_low and in_high gives an unknown level that Verilog counts as a second clock edge
+* in_low and in_high gives an unknown level that a flip-flop would take as a clock edge
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 ain [clk_buf rst_n mode1 mode0] [dclk drst_n dmode1 dmode0] to_logic
-aseq [dclk drst_n dmode1 dmode0] [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] seq_rtl
+xlogic dclk drst_n dmode1 dmode0 dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n sequencer_gates
 aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] [sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn] to_switch
 .ends phases
 

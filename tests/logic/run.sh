@@ -2,7 +2,8 @@
 
 root=$(cd "$(dirname "$0")/../.." && pwd) || exit 1
 cd "$root" || exit 1
-build=build/logic
+# signoff gives each run a folder of its own; by hand the run goes to build/logic/bench
+build=${SIGNOFF_DIR:-$root/build/logic/bench}
 mkdir -p "$build" || exit 1
 
 run_bench() {
@@ -12,7 +13,7 @@ run_bench() {
     log=$build/$name.log
     rm -f "$image" "$log"
 
-    if ! iverilog -g2012 -Wall -o "$image" "tests/logic/$name.sv" logic/sequencer.sv logic/sequencer_cosim.v; then
+    if ! iverilog -g2012 -Wall -o "$image" "tests/logic/$name.sv" logic/sequencer.sv; then
         echo "$name: compile failed" >&2
         return 1
     fi
@@ -39,3 +40,25 @@ run_bench() {
 
 run_bench sequencer_tb failures || exit 1
 run_bench reset_tb unknown_outputs || exit 1
+
+# GATES AGAINST RTL
+# The synthesized gates that the channel benches run (make logic) in ngspice, and the
+# RTL in Icarus, under one stimulus; trace.py counts the samples where they differ.
+gates=build/logic/sequencer_gates.spice
+if [ ! -f "$gates" ]; then
+    echo "gates: $gates is missing; run make logic" >&2
+    exit 1
+fi
+rm -f "$build/gates_trace.dat" "$build/gates.log" "$build/trace_tb.log"
+if ! (cd "$build" && ngspice -b "$root/tests/logic/gates.sp" >gates.log 2>&1) || grep -qi "error" "$build/gates.log"; then
+    cat "$build/gates.log" >&2
+    echo "gates: ngspice failed" >&2
+    exit 1
+fi
+if ! iverilog -g2012 -Wall -o "$build/trace_tb.vvp" tests/logic/trace_tb.sv logic/sequencer.sv ||
+   ! vvp -n "$build/trace_tb.vvp" >"$build/trace_tb.log" 2>&1; then
+    cat "$build/trace_tb.log" >&2
+    echo "gates: RTL trace failed" >&2
+    exit 1
+fi
+python3 tests/logic/trace.py "$build/gates_trace.dat" "$build/trace_tb.log" || exit 1

@@ -25,12 +25,6 @@ module sequencer_tb;
         .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n)
     );
 
-    // The vector wrapper that ngspice's d_cosim runs must give the same word in
-    // its own bit order, {sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n}.
-    logic [8:0] cosim_out;
-
-    sequencer_cosim cosim (.in({clk, rst_n, mode}), .out(cosim_out));
-
     always #(PERIOD / 2) clk = ~clk;
 
     // SHORTED HOLDS
@@ -106,12 +100,6 @@ module sequencer_tb;
 
         got = {sync, ~az_n, ~sum_n, rst, sh, t1, t2, ~t3_n, ~frc_n};
         checks++;
-        if (cosim_out !== {sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n}) begin
-            failures++;
-            if (failures <= REPORT_LIMIT)
-                $display("MISMATCH %0t %s: d_cosim wrapper gave %b, sequencer %b", $time, where,
-                         cosim_out, {sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n});
-        end
         for (int bit_index = 0; bit_index < 9; bit_index++) begin
             if (got[bit_index] !== want[bit_index]) begin
                 failures++;

@@ -168,7 +168,14 @@ The failed run stays in doc/sweeps.md as it was printed, with a second run of th
 The same loss came back in a clean-clone CI run on a 2-core machine, at ss, 0 C, 1.62 V: the stability bench's measure int_inject_t50 found nothing, and the run failed.
 Sixty more runs of the ss_cold deck and of the crossing deck, sixteen of them eight at a time on two cores, all repeated the normal response; the loss was never reproduced.
 Both lost runs had the machine loaded, and the only part of a run that depends on more than its inputs is the Icarus bridge of d_cosim: it runs the Verilog simulation in a second thread and passes control between the threads through a mutex and a condition variable, so the order of events can depend on scheduling. That is the suspected cause, not a proven one.
-Fix: the sequencer now runs compiled by Verilator (`make logic`, through ngspice's vlnggen), which d_cosim calls in ngspice's own thread, so no other thread takes part in a run. A wrapper, logic/sequencer_cosim.v, gives it one input and one output vector, and the sequencer bench checks the wrapper's word against the sequencer's at every cycle. The ss_cold stability deck printed the same 52 measures with either bridge, and ran in 26 s in place of 37 s.
+Fix, which did not hold: the sequencer ran compiled by Verilator (through ngspice's vlnggen), which d_cosim calls in ngspice's own thread, with a wrapper giving it one input and one output vector. The ss_cold stability deck printed the same 52 measures with either bridge.
+
+## Switch edges lost in d_cosim
+
+The next clean-clone CI run, with the Verilator bridge, failed twice: the stability bench's test-inject reset and integration measures found nothing at ss_hot, and bias_error read up to 4.70 mV at ff_hot, against 0.036 mV for the same 30 mismatch samples here. Sample 17 read 4.6998 mV where its stored offset is 4.6926 mV, as if the channel integrated with its offset not taken out; 20 of the 120 samples were outside the limit. Both are the first frame of a run.
+Cause, found with valgrind: ngspice 45's d_cosim keeps the last value it sent on each output in XSPICE event memory that it never sets, and sends an output change only when the new value differs from that memory. valgrind reports 30 reads of uninitialised memory in digital.cm in an 8 us bias run, from memory that ngspice's realloc gave the code model; the gate netlist below gives none. Where that memory happens to hold the word of a strong one, the first rising edge of that output never reaches the channel, so a switch stays as it was for the first frame. What the memory holds depends on the allocations before it, so the loss came and went with the machine, the run folder's path and the load, under either bridge.
+Reproduced on purpose: with a preloaded realloc that fills new memory with the pattern 1, 0, the ff_hot sample 17 bias deck with d_cosim never opened S_az (its measure found no rising edge on az_dn); the same deck with the gates below printed the same figures with and without the preload (error 0.02199 mV, S_az opening 19.9987 us after sync).
+Fix: the channel benches run the sequencer as Yosys synthesizes it, 171 simple gates and flip-flops written by logic/xspice.py as XSPICE primitives (`make logic`), whose state ngspice saves and restores with the analog time step. d_cosim and the Verilator wrapper are gone. The logic bench runs the gates in ngspice beside the RTL in Icarus under one stimulus of five frames (normal, inject, force, the spare mode, normal) and a reset pulse, and counts the microsecond samples where any output differs (logic_gates, 0; a netlist with one NAND changed to AND gives 2,253). The stability bench at tt printed 0.020296 % against 0.020297 % with d_cosim, the power bench 50.80 uW and a swing of 228.66 mV against 50.80 uW and 228.66 mV, and the 30 bias samples at ff_hot the same worst error to 0.1 uV.
 
 ## No operating point for several extracted cores in one deck
 
