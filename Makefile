@@ -5,7 +5,7 @@ VENV = build/venv
 
 all: logic
 
-logic: build/logic/sequencer_gates.spice
+logic: build/logic/sequencer_gates.spice build/logic/sequencer_cells.spice
 
 # The sequencer as the channel benches run it: synthesized by Yosys to simple gates and
 # flip-flops, and written by logic/xspice.py as XSPICE primitives, whose state ngspice
@@ -23,6 +23,28 @@ build/logic/sequencer_gates.json: logic/sequencer.sv
 
 build/logic/sequencer_gates.spice: build/logic/sequencer_gates.json logic/xspice.py
 	$(PYTHON) logic/xspice.py $< sequencer $@
+
+# The sequencer as the kit's transistor-level cells, for the power bench. The Liberty
+# cells are read first so that the netlist knows the direction of a pin left open.
+CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY_TT = $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+DONT_USE = -dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__lpflow_*
+
+SYNTHESIS  = read_liberty -lib $(LIBERTY_TT);
+SYNTHESIS += read_slang logic/sequencer.sv;
+SYNTHESIS += synth -top sequencer;
+SYNTHESIS += dfflibmap $(DONT_USE) -liberty $(LIBERTY_TT);
+SYNTHESIS += abc $(DONT_USE) -liberty $(LIBERTY_TT);
+SYNTHESIS += hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO;
+SYNTHESIS += opt_clean;
+SYNTHESIS += check -assert;
+
+build/logic/sequencer_cells.json: logic/sequencer.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p '$(SYNTHESIS) write_json $@'
+
+build/logic/sequencer_cells.spice: build/logic/sequencer_cells.json logic/cells.py
+	$(PYTHON) logic/cells.py $< sequencer $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 # self-checking sequencer bench and reset test, printing failures and unknown outputs
 logic-bench:

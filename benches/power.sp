@@ -1,5 +1,20 @@
-Elkray power: one channel with its sequencer over a normal frame at 5 pA
+Elkray power: one channel with its sequencer as the kit's cells over a normal frame at 5 pA
 .include $ROOT/circuits/channel.spice
+.include $ROOT/build/logic/sequencer_cells.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* At ngspice's default trtol of 7 the simulator accepted time steps across which the
+* cells' latches flipped, and the counter stuck in auto-zero. Benches with d_cosim run
+* at 1, which ngspice sets itself for XSPICE devices, so this one sets it too.
+* KLU takes about a third off the run with some 1,300 cell transistors.
+.option trtol=1 klu
+
+* CHANNEL WITH THE CELL SEQUENCER
+* The d_cosim sequencer of the channel's own top level draws no supply current.
+.subckt channel_cells vdd vss vref in tin out clk rst_n mode1 mode0 sync
+xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn vdd vss sequencer
+xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+.ends channel_cells
 
 * BENCH SOURCES
 .param iph=5p
@@ -17,7 +32,7 @@ rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * CHANNEL AND DETECTOR
-xch vdd 0 vref in tin out clk rst_n mode mode sync channel
+xch vdd 0 vref in tin out clk rst_n mode mode sync channel_cells
 cj in vref 1p
 rj in vref 1g
 iph in vref pwl(0 0 1u {iph})
@@ -27,6 +42,7 @@ csync sync 0 5p
 
 .control
 save v(sync) v(out) v(xch.xpath.ctia) i(vdd_s)
+save v(xch.sync_d) v(xch.az_dn) v(xch.sum_dn) v(xch.rst_d) v(xch.sh_d) v(xch.t1_d) v(xch.t2_d) v(xch.t3_dn) v(xch.frc_dn)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync)=$&vhalf rise=1
@@ -43,11 +59,19 @@ let top_room_v = vsup - ctia_top
 print power_uw swing_mv top_room_v
 let points = length(time)
 print points
-linearize v(out) v(xch.xpath.ctia)
+linearize v(out) v(xch.xpath.ctia) v(xch.sync_d) v(xch.az_dn) v(xch.sum_dn) v(xch.rst_d) v(xch.sh_d) v(xch.t1_d) v(xch.t2_d) v(xch.t3_dn) v(xch.frc_dn)
 let out = v(out)
 let ctia = v(xch.xpath.ctia)
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat out ctia
+
+* SEQUENCER STATE
+* one word a grid point, sync in bit 8 down to frc_dn in bit 0, to compare with the RTL's
+let high = vsup / 2
+let state = 256 * (v(xch.sync_d) gt high) + 128 * (v(xch.az_dn) gt high) + 64 * (v(xch.sum_dn) gt high)
+let state = state + 32 * (v(xch.rst_d) gt high) + 16 * (v(xch.sh_d) gt high) + 8 * (v(xch.t1_d) gt high)
+let state = state + 4 * (v(xch.t2_d) gt high) + 2 * (v(xch.t3_dn) gt high) + (v(xch.frc_dn) gt high)
+wrdata states.dat state
 .endc
 .end
