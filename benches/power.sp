@@ -4,13 +4,14 @@ Elkray power: one channel with its sequencer as the kit's cells over a normal fr
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * At ngspice's default trtol of 7 the simulator accepted time steps across which the
-* cells' latches flipped, and the counter stuck in auto-zero. Benches with d_cosim run
-* at 1, which ngspice sets itself for XSPICE devices, so this one sets it too.
+* cells' latches flipped, and the counter stuck in auto-zero. The other benches run at 1,
+* which ngspice sets itself where XSPICE devices are present, so this one sets it too.
 * KLU takes about a third off the run with some 1,300 cell transistors.
 .option trtol=1 klu
 
 * CHANNEL WITH THE CELL SEQUENCER
-* The d_cosim sequencer of the channel's own top level draws no supply current.
+* The XSPICE gates of the channel's own top level draw no supply current, so here the
+* sequencer is the kit's cells, synthesized from the same RTL (make logic).
 .subckt channel_cells vdd vss vref in tin out clk rst_n mode1 mode0 sync
 xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn vdd vss sequencer
 xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
@@ -42,7 +43,7 @@ csync sync 0 5p
 
 .control
 save v(sync) v(out) v(xch.xpath.ctia) i(vdd_s)
-save v(xch.sync_d) v(xch.az_dn) v(xch.sum_dn) v(xch.rst_d) v(xch.sh_d) v(xch.t1_d) v(xch.t2_d) v(xch.t3_dn) v(xch.frc_dn)
+save v(xch.az_dn) v(xch.sh_d)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
 meas tran t0 when v(sync)=$&vhalf rise=1
@@ -56,22 +57,34 @@ meas tran vs find v(out) at=$&ts
 let swing_mv = 1000 * (vs - vr)
 meas tran ctia_top max v(xch.xpath.ctia) from=$&t0 to=$&te
 let top_room_v = vsup - ctia_top
-print power_uw swing_mv top_room_v
+print swing_mv top_room_v
+
+* FRAME CHECK
+* The figure stands only for a whole normal frame: the cells' sync comes back after 1050
+* cycles, S_az opens at cycle 20 and S_sh at 42 and 1042, each within 0.1 us.
+meas tran t_next when v(sync)=$&vhalf rise=2
+meas tran az_open when v(xch.az_dn)=$&vhalf rise=1 from=$&t0
+meas tran sh_open_r when v(xch.sh_d)=$&vhalf fall=1 from=$&t0
+meas tran sh_open_s when v(xch.sh_d)=$&vhalf fall=2 from=$&t0
+let err_sync = abs(t_next - t0 - 1050u)
+let err_az = abs(az_open - t0 - 20u)
+let err_r = abs(sh_open_r - t0 - 42u)
+let err_s = abs(sh_open_s - t0 - 1042u)
+let frame_error_us = 1e6 * max(max(err_sync, err_az), max(err_r, err_s))
+print frame_error_us
+if frame_error_us lt 0.1
+  print power_uw
+else
+  echo "power: the cell sequencer's frame is off by $&frame_error_us us, so no figure"
+end
 let points = length(time)
 print points
-linearize v(out) v(xch.xpath.ctia) v(xch.sync_d) v(xch.az_dn) v(xch.sum_dn) v(xch.rst_d) v(xch.sh_d) v(xch.t1_d) v(xch.t2_d) v(xch.t3_dn) v(xch.frc_dn)
+linearize v(out) v(xch.xpath.ctia)
 let out = v(out)
 let ctia = v(xch.xpath.ctia)
 set wr_singlescale
 set wr_vecnames
 wrdata frame.dat out ctia
 
-* SEQUENCER STATE
-* one word a grid point, sync in bit 8 down to frc_dn in bit 0, to compare with the RTL's
-let high = vsup / 2
-let state = 256 * (v(xch.sync_d) gt high) + 128 * (v(xch.az_dn) gt high) + 64 * (v(xch.sum_dn) gt high)
-let state = state + 32 * (v(xch.rst_d) gt high) + 16 * (v(xch.sh_d) gt high) + 8 * (v(xch.t1_d) gt high)
-let state = state + 4 * (v(xch.t2_d) gt high) + 2 * (v(xch.t3_dn) gt high) + (v(xch.frc_dn) gt high)
-wrdata states.dat state
 .endc
 .end
