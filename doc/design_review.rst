@@ -72,8 +72,9 @@ The table keeps each finding, what was changed and the run that covers it.
    * - R8
      - The sequencer runs as RTL and draws no supply current in the frame bench.
      - costs honesty of the power row
-     - The power figure covers the analog channel and its drivers only.
-     - listed in signoff/pending until the routed sequencer runs as kit cells
+     - The power bench runs the sequencer synthesized onto sky130_fd_sc_hd as the kit's
+       transistor-level cells, and prints its figure only for a whole normal frame.
+     - power bench at tt
    * - R9
      - Each fault reruns its row at every corner.
      - cosmetic

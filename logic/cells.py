@@ -1,3 +1,12 @@
+"""Writes the sequencer, synthesized onto sky130_fd_sc_hd, as a SPICE subcircuit of the kit's cells.
+
+Input: the Yosys JSON netlist of `make logic` and the kit's cell SPICE, whose .subckt lines
+give each cell's pin order. Output: one .subckt with the module's ports, the highest bit of
+a vector first, then vdd and vss, for the power bench, so that the supply power includes
+the logic's. A port that synthesis merged onto another port's register is joined to it by
+a zero-volt source.
+"""
+
 import json
 import re
 import sys

@@ -109,7 +109,7 @@ Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml 
 
 <!-- electrical: end -->
 
-The power figure leaves out the sequencer's own supply current, because the sequencer runs as RTL inside the benches. A trial with the synthesized sequencer as the kit's cells read 51.39 uW, 0.58 uW more, and is not yet in the power bench (signoff/pending, sequencer_power).
+The power figure includes the sequencer: the power bench runs it as the kit's transistor-level sky130_fd_sc_hd cells, synthesized from the RTL by Yosys (about 1,300 transistors), and prints the figure only when the cells' frame has its sync period and its S_az and S_sh edges where the timing table puts them. The other transient benches run the sequencer as XSPICE gates, which draw no supply current.
 
 ## Typical curves
 
