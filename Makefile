@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench flow sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames gmin
+.PHONY: all logic logic-bench flow sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames powerup gmin
 
 all: logic
 
@@ -87,8 +87,6 @@ SWEEP = sh sweeps/run.sh
 CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 
 # A crossing that misses a row is recorded like the others, and the target goes on.
-# The stability crossing at ss_cold_low_passives runs a second time, because its first
-# run once did not repeat (doc/failures.md).
 crossings: logic
 	for corner in $(CROSSINGS); do \
 	    for bench in startup residual stability testmode ota; do \
@@ -96,7 +94,6 @@ crossings: logic
 	    done; \
 	done
 	-$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
-	-$(SWEEP) crossing_stability_ss_cold_low_passives_again stability --corner ss_cold_low_passives
 
 mismatch: logic
 	$(SWEEP) mismatch_tt bias --corner tt --samples 300
@@ -105,13 +102,20 @@ mismatch: logic
 frames: logic
 	$(SWEEP) two_frames_tt two_frames --corner tt
 
+# power-up from zero with RST_N held for the datasheet's 1.5 ms, then two frames, at the
+# four corners; and at ss_cold, the slowest to settle, with shorter holds
+powerup: logic
+	for corner in tt ss_cold ss_hot ff_hot; do $(SWEEP) powerup_$$corner powerup --corner $$corner; done
+	$(SWEEP) powerup_ss_cold_hold_0.5ms powerup --corner ss_cold --at t_hold=0.5m
+	$(SWEEP) powerup_ss_cold_hold_1ms powerup --corner ss_cold --at t_hold=1m
+
 gmin: logic
 	$(SWEEP) gmin_frame_ff_hot frame --corner ff_hot --at gmin_run=1e-17
 	$(SWEEP) gmin_bias_ff_hot bias --corner ff_hot --samples 0 --at gmin_run=1e-17
 	$(SWEEP) base_frame_ff_hot frame --corner ff_hot
 	$(SWEEP) base_bias_ff_hot bias --corner ff_hot --samples 0
 
-sweeps: crossings mismatch frames gmin
+sweeps: crossings mismatch frames powerup gmin
 	$(PYTHON) sweeps/table.py build/sweeps doc/sweeps.md
 
 $(VENV)/bin/python:

@@ -9,9 +9,11 @@ inputs first, in the order of the module's ports, the highest bit of a vector fi
 """
 
 import json
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cells import port_bits  # noqa: E402  the same port order as the kit-cell netlist
 
 # Yosys cell: (XSPICE model name, input pins in the order the primitive takes them)
 GATES = {
@@ -46,23 +48,6 @@ MODELS = """\
 
 class NetlistError(Exception):
     pass
-
-
-def node_name(name):
-    return re.sub(r"\W", "_", name.replace("[", "_").replace("]", "")).strip("_").lower()
-
-
-def port_bits(port_name, port):
-    """(node, bit) of each bit of a port, the highest index first."""
-    bits = port["bits"]
-    if len(bits) == 1:
-        return [(node_name(port_name), bits[0])]
-    offset = port.get("offset", 0)
-    indices = range(offset, offset + len(bits))
-    if port.get("upto"):
-        indices = reversed(indices)
-    pairs = sorted(zip(indices, bits), reverse=True)
-    return [(node_name(f"{port_name}_{index}"), bit) for index, bit in pairs]
 
 
 def convert(design, top):

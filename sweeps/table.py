@@ -101,6 +101,7 @@ def main(folder, target):
     sections = {
         "Crossings": sorted(folder.glob("crossing_*.txt")),
         "Two frames": sorted(folder.glob("two_frames_*.txt")),
+        "Power-up": sorted(folder.glob("powerup_*.txt")),
         "Gmin": sorted(folder.glob("gmin_*.txt")) + sorted(folder.glob("base_*.txt")),
     }
     missing = [name for name, logs in sections.items() if not logs] + ([] if list(folder.glob("mismatch_*.txt")) else ["Mismatch"])

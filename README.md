@@ -64,7 +64,7 @@ Generated at commit d2d7996 from `signoff run` of both configurations (build/sig
 | TIN | analog input | Vref - 30 mV to Vref | test pad, 150 MOhm off chip, 2 to 5 pF of pad |
 | OUT | analog output | about 0.2 to 0.9 V, 5 pF | source follower |
 | CLK | digital input | 1 MHz, 5 ns edges | frame clock |
-| RST_N | digital input | CMOS levels | sequencer reset, active low; the channel sits in auto-zero while low. Hold it low for 0.5 ms after power-up: the OTA's held source gate settles through its filter PMOS with a time constant estimated near 0.1 ms (scaled from the 20 us seen with its first 5 pF), which the benches, starting from the operating point, do not show |
+| RST_N | digital input | CMOS levels | sequencer reset, active low; the channel sits in auto-zero while low. Hold it low for 1.5 ms after VDD reaches its level at power-up, while the OTA's held source gate settles through its filter PMOS (time constant near 0.13 ms at ss_cold; a 0.5 ms hold leaves the first frame 1.9 % low there, see the datasheet) |
 | MODE[1:0] | digital input | CMOS levels | 00 normal, 01 test inject, 10 test force, 11 normal; read at each frame start |
 | SYNC | digital output | 5 pF | high in the first cycle of each frame |
 

@@ -43,8 +43,9 @@ The compensation follows the state of the channel (Cc2 in auto-zero, Cc4 in rese
 | MODE[1:0] | digital input | CMOS levels | 00 normal, 01 test inject, 10 test force, 11 normal; read at each frame start |
 | SYNC | digital output | 5 pF | high in the first cycle of each frame |
 
-Hold RST_N low for 0.5 ms after power-up.
-The OTA's held source gate settles through its filter with a time constant estimated near 0.1 ms, which no bench simulates from power-up (signoff/pending, powerup_holds).
+Hold RST_N low for 1.5 ms after VDD reaches its level at power-up.
+The OTA's held source gate settles through its filter PMOS while RST_N is low, with a time constant near 0.13 ms at ss, 1.62 V, 0 C, the slowest corner.
+In the power-up runs of `make powerup` (VDD, Vref and TIN ramped from zero in 10 us, two frames at 5 pA after the hold, doc/sweeps.md), the first frame at ss_cold reads 190.17 mV after a 0.5 ms hold, 193.74 mV after 1 ms and 193.81 mV after 1.5 ms, the swing of a first frame started from the settled operating point.
 
 ## Timing
 

@@ -173,7 +173,7 @@ Fix, which did not hold: the sequencer ran compiled by Verilator (through ngspic
 ## Switch edges lost in d_cosim
 
 The next clean-clone CI run, with the Verilator bridge, failed twice: the stability bench's test-inject reset and integration measures found nothing at ss_hot, and bias_error read up to 4.70 mV at ff_hot, against 0.036 mV for the same 30 mismatch samples here. Sample 17 read 4.6998 mV where its stored offset is 4.6926 mV, as if the channel integrated with its offset not taken out; 20 of the 120 samples were outside the limit. Both are the first frame of a run.
-Cause, found with valgrind: ngspice 45's d_cosim keeps the last value it sent on each output in XSPICE event memory that it never sets, and sends an output change only when the new value differs from that memory. valgrind reports 30 reads of uninitialised memory in digital.cm in an 8 us bias run, from memory that ngspice's realloc gave the code model; the gate netlist below gives none. Where that memory happens to hold the word of a strong one, the first rising edge of that output never reaches the channel, so a switch stays as it was for the first frame. What the memory holds depends on the allocations before it, so the loss came and went with the machine, the run folder's path and the load, under either bridge.
+Cause, found with valgrind and the code model's source: d_cosim (its cfunc.mod, read in ngspice's public repository) keeps the last value it sent on each output in XSPICE event memory that it never sets, and sends an output change only when the new value differs from that memory. valgrind reports 30 decisions on uninitialised memory in digital.cm in an 8 us bias run, from memory that ngspice's realloc gave the code model; the gate netlist below gives none. Where that memory happens to hold the word of a strong one, the first rising edge of that output never reaches the channel, so a switch stays as it was for the first frame. What the memory holds depends on what was allocated and freed before it, which is why the loss came and went between machines and runs, under either bridge.
 Reproduced on purpose: with a preloaded realloc that fills new memory with the pattern 1, 0, the ff_hot sample 17 bias deck with d_cosim never opened S_az (its measure found no rising edge on az_dn); the same deck with the gates below printed the same figures with and without the preload (error 0.02199 mV, S_az opening 19.9987 us after sync).
 Fix: the channel benches run the sequencer as Yosys synthesizes it, 171 simple gates and flip-flops written by logic/xspice.py as XSPICE primitives (`make logic`), whose state ngspice saves and restores with the analog time step. d_cosim and the Verilator wrapper are gone. The logic bench runs the gates in ngspice beside the RTL in Icarus under one stimulus of five frames (normal, inject, force, the spare mode, normal) and a reset pulse, and counts the microsecond samples where any output differs (logic_gates, 0; a netlist with one NAND changed to AND gives 2,253). The stability bench at tt printed 0.020296 % against 0.020297 % with d_cosim, the power bench 50.80 uW and a swing of 228.66 mV against 50.80 uW and 228.66 mV, and the 30 bias samples at ff_hot the same worst error to 0.1 uV.
 
@@ -199,3 +199,10 @@ Fix: `.option trtol=1` in the deck. The rerun gave 51.39 uW (0.58 uW for the log
 
 The flow bench's first DRC check of the routed sequencer, `drt::check_drc` in the same OpenROAD session after `extract_parasitics`, reported 516 faults (298 shorts, 140 spacing, 78 minimum area), where the detailed router had ended with none. A fresh session on the final database finds none, and extraction followed by the check in one session gives the 516 again.
 Fix: the check runs in a session of its own (flow/drc.tcl).
+
+## A power-up hold too short at the slow corner
+
+The datasheet asked for RST_N low 0.5 ms after power-up, from a time constant of the OTA's held source gate estimated near 0.1 ms, and no bench started the channel from zero supply.
+A power-up bench (benches/powerup.sp: VDD, Vref and TIN ramped from zero in 10 us, RST_N held, then two frames at 5 pA) gave at tt the same first frame as a run from the operating point (228.66 mV), but at ss_cold 190.17 mV against 193.81 mV, 1.9 % low: the held gate was still settling when the first frame began.
+With a 1 ms hold the first frame read 193.74 mV, with 1.5 ms and 2 ms 193.81 mV, which gives a time constant near 0.13 ms; from the operating point the first and second frames at ss_cold differ by 0.24 %, with or without the power-up.
+Fix: the datasheet and the README ask for a 1.5 ms hold, and `make powerup` runs it at the four corners, with 0.5 and 1 ms at ss_cold beside it.
