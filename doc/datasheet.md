@@ -83,18 +83,18 @@ Only a row marked met is met at every corner it names. The open rows and their r
 | Injection efficiency at 5 pA, share of the photocharge that reaches Cint (extracted core) | at least 98.5 % | 99.33 (ss_cold) | extracted core | met |
 | CDS output swing of one frame at 5 pA, typical corner | 180 to 310 mV | 228.7 (tt) | extracted core | met |
 | CDS output swing of one frame at 5 pA, every corner | 180 to 310 mV | 193.8 (ss_cold) | extracted core | met |
-| Supply power of one channel with its sequencer, averaged over a normal frame | at most 80 uW | 50.8 (tt) | extracted core | met |
-| Detector bias error after auto-zero, worst of 30 mismatch samples per corner | at most 1 mV | 0.03796 (tt sample 9) | extracted core | met |
-| Detector bias error after auto-zero, stretch goal | at most 0.3 mV (stretch) | 0.03796 (tt sample 9) | extracted core | reported, gates nothing |
+| Supply power of one channel with its sequencer, averaged over a normal frame | at most 80 uW | 51.39 (tt) | extracted core | met |
+| Detector bias error after auto-zero, worst of 30 mismatch samples per corner | at most 1 mV | 0.03803 (tt sample 9) | extracted core | met |
+| Detector bias error after auto-zero, stretch goal | at most 0.3 mV (stretch) | 0.03803 (tt sample 9) | extracted core | reported, gates nothing |
 | Amplifier offset stored on the auto-zero capacitor (reported) | reported (stretch) | -5.017 (ff_hot, 3sigma of 30 samples) | extracted core | reported, gates nothing |
-| End-point INL at 0, 3, 6, 9 and 12 pA, in percent of 0.6 V at the integrator | at most 0.3 % | 0.03434 (ss_cold) | extracted core | met |
-| Cint from the test procedure against integrated charge over output step | at most 2 % | 0.8829 (ff_hot) | extracted core | met |
-| Follower gain from the Vref sweep against the gain on the tracked injection ramps | at most 1 % | 0.02855 (ss_hot) | extracted core | met |
+| End-point INL at 0, 3, 6, 9 and 12 pA, in percent of 0.6 V at the integrator | at most 0.3 % | 0.03437 (ss_cold) | extracted core | met |
+| Cint from the test procedure against integrated charge over output step | at most 2 % | 0.883 (ff_hot) | extracted core | met |
+| Follower gain from the Vref sweep against the gain on the tracked injection ramps | at most 1 % | 0.02853 (ss_hot) | extracted core | met |
 | Output noise after CDS, dark, detector noiseless (.noise estimate plus sampled kT/C) | at most 2 mV | 1.817 (ff_hot) | model, parameters from block runs | met |
 | Detector's own noise at the output (reported) | reported (stretch) | 5.295 (ff_hot) | model, parameters from block runs | reported, gates nothing |
-| Model against the transistor channel: output swing at 5 pA | at most 1 % | -0.09675 (ss_cold) | model, parameters from block runs | met |
+| Model against the transistor channel: output swing at 5 pA | at most 1 % | -0.09669 (ss_cold) | model, parameters from block runs | met |
 | Model efficiency at 78.9, 72.2 and 60.2 dB against the published 89.4, 78.7 and 41.1 % | at most 0.5 points | 0.0148 (tt) | model, published cases | met |
-| Worst small-signal step overshoot of the auto-zero, reset and integrate loops | at most 10 % | 0.08068 (ss_cold) | extracted core | met |
+| Worst small-signal step overshoot of the auto-zero, reset and integrate loops | at most 10 % | 0.08094 (ss_cold) | extracted core | met |
 | Bias reference from a supply ramp to 90 % of its settled current | at most 50 us | 2.606 (ss_cold) | schematic | met |
 | Self-checking sequencer bench: failed checks | at most 0 | 0 (tt) | RTL in Icarus | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 (tt) | RTL in Icarus | met |
@@ -104,9 +104,10 @@ Only a row marked met is met at every corner it names. The open rows and their r
 | Integrator residual at the S_sh opening edge after a full-swing step on C_H, either direction | at most 0.1 mV | 0.04817 (ss_cold) | extracted core | met |
 | Cint from the test procedure with a 5 pF pad on TIN | at most 2 % | 1.259 (ff_hot cpad=5p) | extracted core | met |
 | Open-loop OTA gain, lowest from Vref to Vref + 0.6 V (reported against the plan's 86 dB) | at least 86 dB (stretch) | 89.04 (ss_hot) | schematic | reported, gates nothing |
+| Samples, one a microsecond over five frames and a reset, where the synthesized gates that the channel benches run differ from the sequencer's RTL | at most 0 samples | 0 (tt) | RTL in Icarus | met |
 | Injection efficiency at 5 pA, share of the photocharge that reaches Cint, on the extracted core alone | at least 98.5 % | 99.34 (ss_cold) | extracted core | met |
 
-Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml at commit d2d7996.
+Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml at commit 2649040.
 
 <!-- electrical: end -->
 
@@ -176,20 +177,20 @@ The term in A, the OTA's open-loop gain (about 90 dB), changes the result by abo
 
 ### Worked example
 
-The testmode bench at tt in the clean-clone CI run of commit d2d7996 drives the procedure above through the transistor channel and writes the tester's records (build/signoff/elkray/spec/testmode/tt/tester_records.csv, 52 records).
-Its first lines are:
+The testmode bench at tt in the clean-clone CI run of commit 2649040 drives the procedure above through the transistor channel and writes the tester's records (build/signoff/elkray/spec/testmode/tt/tester_records.csv, 52 records).
+Its first lines, and the first lines of its force records, are:
 
 ```
 record,level_v,time_s,out_v
-inject,-0.01,4.7e-05,0.28095386
-inject,-0.01,4.9e-05,0.287025739
+inject,-0.01,4.7e-05,0.280964921
+inject,-0.01,4.9e-05,0.28703681
 ...
 force,0.699999999,,0.210117458
-force,0.800003067,,0.308110953
+force,0.800003065,,0.308110951
 ```
 
-`python3 -m elkray.tester tester_records.csv` prints `gain = 0.98191` and `cint_ff = 21.5341`.
+`python3 -m elkray.tester tester_records.csv` prints `gain = 0.98191` and `cint_ff = 21.5338`.
 The bench's own reference, the charge into the feedback against the integrator output, gives 21.372 fF, so the tester reads Cint 0.76 % high.
-The power bench of the same run, one channel at tt with 5 pA and the detector, holds V_R = 0.22669 V and V_S = 0.45535 V on OUT.
-With the tester's Cint and gain, (0.45535 - 0.22669) x 21.534 fF / (0.98191 x 1 ms) gives 5.015 pA for the 5 pA source, and 5.021 pA with the term in A.
+The power bench of the same run, one channel at tt with 5 pA and the detector and the sequencer as the kit's cells, holds V_R = 0.22653 V and V_S = 0.45548 V on OUT.
+With the tester's Cint and gain, (0.45548 - 0.22653) x 21.534 fF / (0.98191 x 1 ms) gives 5.021 pA for the 5 pA source, and 5.029 pA with the term in A at 90 dB and a 1 pF detector.
 The difference from 5 pA is mostly the tester's Cint error.
