@@ -163,7 +163,7 @@ Both benches now put a source on each name and add the two, and a sum under 0.5 
 
 One `make crossings` run of the stability bench at ss, 0 C, 1.62 V with low passives found no response to the charge step in test-inject integration and a slow Vref step in reset, as if the channel were still in auto-zero; the row was left unmeasured.
 The same deck and the same extracted netlist, run seven more times by hand, gave 10,298 time points and the normal response (1.61 %) each time, where the failed run had 10,085. The failed run shared the machine with some twenty other ngspice runs; the others ran with the machine lightly loaded. The cause is not found: the sequencer runs in Icarus through d_cosim, and nothing else in the run is known to depend on more than its inputs.
-The failed run stays in doc/sweeps.md as it was printed, with a second run of the same crossing beside it, and the open question is on the pending list.
+doc/sweeps.md kept the failed run, with a second run beside it, until the runs outside CI were repeated with the sequencer as XSPICE gates (see the next note), where the crossing gave its normal response at the first try.
 
 The same loss came back in a clean-clone CI run on a 2-core machine, at ss, 0 C, 1.62 V: the stability bench's measure int_inject_t50 found nothing, and the run failed.
 Sixty more runs of the ss_cold deck and of the crossing deck, sixteen of them eight at a time on two cores, all repeated the normal response; the loss was never reproduced.
