@@ -40,7 +40,9 @@ The table keeps each finding, what was changed and the run that covers it.
      - blocks function_corners
      - Cint is one 3.05 um plate, 20.5 fF typical. The frame window is 180 to 310 mV.
      - frame at every corner, and the 12 pA frame at ss, 0 C with low passives in
-       `make crossings` (doc/sweeps.md).
+       `make crossings`: 646 mV with 0.23 V of headroom in its run of commit 6af50d8;
+       its rerun on the cell power bench left the channel off (power_bench_op in
+       signoff/pending), so doc/sweeps.md holds no valid run of it now.
    * - R4
      - The noise budget was set at 27 C with nominal capacitors; at ff_hot it came to
        2.02 to 2.27 mV.

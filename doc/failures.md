@@ -206,3 +206,10 @@ The datasheet asked for RST_N low 0.5 ms after power-up, from a time constant of
 A power-up bench (benches/powerup.sp: VDD, Vref and TIN ramped from zero in 10 us, RST_N held, then two frames at 5 pA) gave at tt the same first frame as a run from the operating point (228.66 mV), but at ss_cold 190.17 mV against 193.81 mV, 1.9 % low: the held gate was still settling when the first frame began.
 With a 1 ms hold the first frame read 193.74 mV, with 1.5 ms and 2 ms 193.81 mV, which gives a time constant near 0.13 ms; from the operating point the first and second frames at ss_cold differ by 0.24 %, with or without the power-up.
 Fix: the datasheet and the README ask for a 1.5 ms hold, and `make powerup` runs it at the four corners, with 0.5 and 1 ms at ss_cold beside it.
+
+## The cell power bench off at a crossing
+
+The 12 pA frame at ss, 0 C, 1.62 V with low passives runs on the power bench, which now holds the sequencer as the kit's cells. Its run of the sweeps read V_R = 2 uV on OUT, V_S = 0.535 V and 15.5 uW, where the same crossing with the sequencer in d_cosim had read V_R = 0.183 V, a 646 mV swing and 48.5 uW: the analog channel was partly off through the frame, while the cells' frame timing was right (frame_error_us 0.002).
+With the cells, ngspice finds the operating point by source stepping at tt (the CI run), but at this crossing gmin stepping, true gmin stepping and source stepping all fail and the transient fallback gives the operating point. An operating-point run of the same deck with that fallback gave OUT 0.164 V, CTIA 0.406 V and the supply taking in 55 uA; 200 gmin and source steps did not converge either.
+Not fixed yet. The power bench's frame check reads only the sequencer's timing, so an analog channel that is off would still print a power figure; the tt figure of the CI run has normal levels (V_R 0.22653 V, V_S 0.45548 V, 51.39 uW). The crossing stays in doc/sweeps.md as printed, and the open item is in signoff/pending (power_bench_op).
+
