@@ -210,6 +210,6 @@ Fix: the datasheet and the README ask for a 1.5 ms hold, and `make powerup` runs
 ## The cell power bench off at a crossing
 
 The 12 pA frame at ss, 0 C, 1.62 V with low passives runs on the power bench, which now holds the sequencer as the kit's cells. Its run of the sweeps read V_R = 2 uV on OUT, V_S = 0.535 V and 15.5 uW, where the same crossing with the sequencer in d_cosim had read V_R = 0.183 V, a 646 mV swing and 48.5 uW: the analog channel was partly off through the frame, while the cells' frame timing was right (frame_error_us 0.002).
-With the cells, ngspice finds the operating point by source stepping at tt (the CI run), but at this crossing gmin stepping, true gmin stepping and source stepping all fail and the transient fallback gives the operating point. An operating-point run of the same deck with that fallback gave OUT 0.164 V, CTIA 0.406 V and the supply taking in 55 uA; 200 gmin and source steps did not converge either.
+With the cells, ngspice finds the operating point by source stepping at tt (the CI run), but at this crossing gmin stepping, true gmin stepping and source stepping all fail and the transient fallback gives the operating point. An operating-point run of the same deck with that fallback gave OUT 0.164 V, CTIA 0.406 V and the supply taking in 55 uA; 200 gmin and source steps did not converge either, nor did nodesets on the bias lines, HOLD, the integrator output, OUT or the nine sequencer outputs.
 Not fixed yet. The power bench's frame check reads only the sequencer's timing, so an analog channel that is off would still print a power figure; the tt figure of the CI run has normal levels (V_R 0.22653 V, V_S 0.45548 V, 51.39 uW). The crossing stays in doc/sweeps.md as printed, and the open item is in signoff/pending (power_bench_op).
 
