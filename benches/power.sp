@@ -6,8 +6,14 @@ Elkray power: one channel with its sequencer as the kit's cells over a normal fr
 * At ngspice's default trtol of 7 the simulator accepted time steps across which the
 * cells' latches flipped, and the counter stuck in auto-zero. The other benches run at 1,
 * which ngspice sets itself where XSPICE devices are present, so this one sets it too.
-* KLU takes about a third off the run with some 1,300 cell transistors.
-.option trtol=1 klu
+* KLU takes about a third off the run with some 1,300 cell transistors. At KLU's default
+* pivot threshold of 1e-3, no Newton route found this deck's operating point at ss_cold
+* and at the 12 pA ss_cold crossing, and ngspice's 10 us transient fallback left the
+* OTA's held bias 0.2 V to 0.45 V off its reference, so the integrator sat 0.64 V under
+* Vref through the frame. At 1e-2, gmin or source stepping converges at the four corners
+* and the three crossings, on the values that ngspice's own solver finds, for about 6 %
+* more time.
+.option trtol=1 klu pivrel=1e-2
 
 * CHANNEL WITH THE CELL SEQUENCER
 * The XSPICE gates of the channel's own top level draw no supply current, so here the
@@ -40,9 +46,10 @@ iph in vref pwl(0 0 1u {iph})
 cl out 0 5p
 csync sync 0 5p
 .csparam vsup={vdd}
+.csparam iph_a={iph}
 
 .control
-save v(sync) v(out) v(xch.xpath.ctia) i(vdd_s)
+save v(sync) v(out) v(xch.xpath.ctia) v(vref) i(vdd_s)
 save v(xch.az_dn) v(xch.sh_d)
 tran 20n 1.06m 0 200n
 let vhalf = vsup / 2
@@ -59,6 +66,20 @@ meas tran ctia_top max v(xch.xpath.ctia) from=$&t0 to=$&te
 let top_room_v = vsup - ctia_top
 print swing_mv top_room_v
 
+* LEVEL CHECK
+* The figure also stands only for a working channel. In auto-zero the OTA holds CTIA at
+* Vref plus its own offset, a few mV, so CTIA more than 50 mV from Vref just before S_az
+* opens means the integrator is not in its loop. The CDS swing must lie in the function
+* rows' window, 180 to 310 mV at 5 pA, scaled to the bench's photocurrent.
+let taz = t0 + 19u
+meas tran ctia_az find v(xch.xpath.ctia) at=$&taz
+meas tran vref_az find v(vref) at=$&taz
+let az_level_mv = 1000 * (ctia_az - vref_az)
+let swing_low_mv = 180 * iph_a / 5p
+let swing_high_mv = 310 * iph_a / 5p
+print az_level_mv swing_low_mv swing_high_mv
+let level_ok = abs(az_level_mv) lt 50 and swing_mv gt swing_low_mv and swing_mv lt swing_high_mv
+
 * FRAME CHECK
 * The figure stands only for a whole normal frame: the cells' sync comes back after 1050
 * cycles, S_az opens at cycle 20 and S_sh at 42 and 1042, each within 0.1 us.
@@ -72,10 +93,14 @@ let err_r = abs(sh_open_r - t0 - 42u)
 let err_s = abs(sh_open_s - t0 - 1042u)
 let frame_error_us = 1e6 * max(max(err_sync, err_az), max(err_r, err_s))
 print frame_error_us
-if frame_error_us lt 0.1
-  print power_uw
-else
+if frame_error_us ge 0.1
   echo "power: the cell sequencer's frame is off by $&frame_error_us us, so no figure"
+else
+  if level_ok
+    print power_uw
+  else
+    echo "power: the channel's levels are off (CTIA $&az_level_mv mV from Vref in auto-zero, swing $&swing_mv mV), so no figure"
+  end
 end
 let points = length(time)
 print points
