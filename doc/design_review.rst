@@ -40,9 +40,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - blocks function_corners
      - Cint is one 3.05 um plate, 20.5 fF typical. The frame window is 180 to 310 mV.
      - frame at every corner, and the 12 pA frame at ss, 0 C with low passives in
-       `make crossings`: 646 mV with 0.23 V of headroom in its run of commit 6af50d8;
-       its rerun on the cell power bench left the channel off (power_bench_op in
-       signoff/pending), so doc/sweeps.md holds no valid run of it now.
+       `make crossings` on the cell power bench: 645.87 mV with 0.230 V of headroom in
+       its run of commit f6e6da4 (doc/sweeps.md).
    * - R4
      - The noise budget was set at 27 C with nominal capacitors; at ff_hot it came to
        2.02 to 2.27 mV.
@@ -75,7 +74,8 @@ The table keeps each finding, what was changed and the run that covers it.
      - The sequencer runs as RTL and draws no supply current in the frame bench.
      - costs honesty of the power row
      - The power bench runs the sequencer synthesized onto sky130_fd_sc_hd as the kit's
-       transistor-level cells, and prints its figure only for a whole normal frame.
+       transistor-level cells, and prints its figure only for a whole normal frame in
+       which CTIA auto-zeroes to Vref and the swing lies in the function window.
      - power bench at tt
    * - R9
      - Each fault reruns its row at every corner.
