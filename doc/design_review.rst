@@ -41,7 +41,7 @@ The table keeps each finding, what was changed and the run that covers it.
      - Cint is one 3.05 um plate, 20.5 fF typical. The frame window is 180 to 310 mV.
      - frame at every corner, and the 12 pA frame at ss, 0 C with low passives in
        `make crossings` on the cell power bench: 645.87 mV with 0.230 V of headroom in
-       its run of commit f6e6da4 (doc/sweeps.md).
+       its run of commit f6e6da4 (Runs outside CI, Crossings).
    * - R4
      - The noise budget was set at 27 C with nominal capacitors; at ff_hot it came to
        2.02 to 2.27 mV.
