@@ -8,9 +8,9 @@ Elkray power: one channel with its sequencer as the kit's cells over a normal fr
 * which ngspice sets itself where XSPICE devices are present, so this one sets it too.
 * KLU takes about a third off the run with some 1,300 cell transistors. At KLU's default
 * pivot threshold of 1e-3, no Newton route found this deck's operating point at ss_cold
-* and at the 12 pA ss_cold crossing, and ngspice's 10 us transient fallback left the
-* OTA's held bias 0.2 V to 0.45 V off its reference, so the integrator sat 0.64 V under
-* Vref through the frame. At 1e-2, gmin or source stepping converges at the four corners
+* and at the 12 pA ss_cold crossing; at the crossing ngspice's 10 us transient fallback
+* left the OTA's held biases 0.2 V and 0.45 V off their references, and CTIA sat 0.64 V
+* under Vref in auto-zero. At 1e-2, gmin or source stepping converges at the four corners
 * and the three crossings, on the values that ngspice's own solver finds, for about 6 %
 * more time.
 .option trtol=1 klu pivrel=1e-2
@@ -93,14 +93,15 @@ let err_r = abs(sh_open_r - t0 - 42u)
 let err_s = abs(sh_open_s - t0 - 1042u)
 let frame_error_us = 1e6 * max(max(err_sync, err_az), max(err_r, err_s))
 print frame_error_us
-if frame_error_us ge 0.1
-  echo "power: the cell sequencer's frame is off by $&frame_error_us us, so no figure"
-else
+* Both tests are written so that a measurement that failed leaves no figure.
+if frame_error_us lt 0.1
   if level_ok
     print power_uw
   else
     echo "power: the channel's levels are off (CTIA $&az_level_mv mV from Vref in auto-zero, swing $&swing_mv mV), so no figure"
   end
+else
+  echo "power: the cell sequencer's frame is off by $&frame_error_us us, so no figure"
 end
 let points = length(time)
 print points
