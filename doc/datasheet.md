@@ -107,7 +107,7 @@ Only a row marked met is met at every corner it names. The open rows and their r
 | Samples, one a microsecond over five frames and a reset, where the synthesized gates that the channel benches run differ from the sequencer's RTL | at most 0 samples | 0 (tt) | RTL in Icarus | met |
 | Injection efficiency at 5 pA, share of the photocharge that reaches Cint, on the extracted core alone | at least 98.5 % | 99.34 (ss_cold) | extracted core | met |
 
-Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml at commit f6e6da4.
+Every figure is from `signoff run` of signoff/elkray.toml and signoff/core.toml at commit 95be97b.
 
 <!-- electrical: end -->
 
@@ -177,7 +177,7 @@ The term in A, the OTA's open-loop gain (about 90 dB), changes the result by abo
 
 ### Worked example
 
-The testmode bench at tt in the clean-clone CI run of commit f6e6da4 drives the procedure above through the transistor channel and writes the tester's records (build/signoff/elkray/spec/testmode/tt/tester_records.csv, 52 records).
+The testmode bench at tt in the clean-clone CI run of commit 95be97b drives the procedure above through the transistor channel and writes the tester's records (build/signoff/elkray/spec/testmode/tt/tester_records.csv, 52 records).
 Its first lines, and the first lines of its force records, are:
 
 ```

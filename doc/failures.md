@@ -212,6 +212,6 @@ Fix: the datasheet and the README ask for a 1.5 ms hold, and `make powerup` runs
 The 12 pA frame at ss, 0 C, 1.62 V with low passives runs on the power bench, which now holds the sequencer as the kit's cells. Its run of the sweeps read V_R = 2 uV on OUT, V_S = 0.535 V and 15.5 uW, where the same crossing with the sequencer in d_cosim had read V_R = 0.183 V, a 646 mV swing and 48.5 uW: the analog channel was partly off through the frame, while the cells' frame timing was right (frame_error_us 0.002).
 With the cells, ngspice found the operating point by source stepping at tt (the CI run), but at this crossing, and at ss_cold, gmin stepping, true gmin stepping and source stepping all failed and the transient fallback gave the operating point; 200 gmin and source steps did not converge either, nor did nodesets on the bias lines, HOLD, the integrator output, OUT, the nine sequencer outputs or the OTA's held bias nodes.
 Cause: the KLU solver, which the power bench selects for speed, at its default pivot threshold (pivrel 1e-3). Operating-point runs of the crossing deck converged by dynamic gmin stepping with ngspice's own solver (Sparse 1.3), and with KLU at pivrel 1e-2 by true gmin stepping; the logic alone, or the cells beside the XSPICE channel without driving it, converged too. The transient fallback lasts 10 us, and in that time the OTA's held references, each behind a long PMOS into 5 pF and 25 pF, do not settle: it left the tail gate at 1.121 V against the 0.896 V of its reference and the second stage's source gate at 1.427 V against 0.978 V. The starved OTA lost its auto-zero loop, CTIA ran down to 0.06 V before S_az opened, and OUT followed HOLD to the bottom of the follower's range.
-Fix: the power bench sets pivrel 1e-2. Operating-point runs of its deck at tt, ss_cold, ss_hot, ff_hot and the three crossings then all converge by gmin or source stepping, on the node values that Sparse 1.3 finds (the held nodes equal to their references within 0.1 uV); a 40 us run at tt took 6 % longer than at 1e-3 with the same supply current to seven digits, where Sparse 1.3 took 39 % longer. The bench also prints no figure now unless CTIA lies within 50 mV of Vref 1 us before S_az opens and the swing within the function rows' window scaled to the photocurrent. The first form of the decision, in f6e6da4, refused the figure when the frame error was 0.1 us or more, so a frame measurement that failed, and left no value, would have let the figure through; it now prints the figure only when both tests hold, and tests/test_power_checks.py runs the deck's own decision in ngspice on set values, failed measurements among them.
+Fix: the power bench sets pivrel 1e-2. Operating-point runs of its deck at tt, ss_cold, ss_hot, ff_hot and the three crossings then all converge by gmin or source stepping, on the node values that Sparse 1.3 finds (the held nodes equal to their references within 0.1 uV); a 40 us run at tt took 6 % longer than at 1e-3 with the same supply current to seven digits, where Sparse 1.3 took 39 % longer. The bench also prints no figure now unless CTIA lies within 50 mV of Vref 1 us before S_az opens and the swing within the function rows' window scaled to the photocurrent. The first form of the decision, in f6e6da4, refused the figure when the frame error was 0.1 us or more, so a frame measurement that failed, and left no value, could have let the figure through; it now prints the figure only when both tests hold, and tests/test_power_checks.py runs the deck's own decision in ngspice on set values, failed measurements among them.
 The crossing's rerun (sweeps/run.sh as `make crossings` calls it, at commit f6e6da4) reads V_R = 0.18284 V, V_S = 0.82871 V, a 645.87 mV swing with 0.230 V of headroom at the OTA's top, CTIA 0.79 mV under Vref in auto-zero and 48.97 uW, near the d_cosim run's 0.183 V, 646 mV and 48.5 uW; the CI run of the same commit gives 51.387 uW at tt, as before.
 
