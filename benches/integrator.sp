@@ -15,9 +15,7 @@ rref vref_s vref 50
 vaz az_s 0 pwl(0 {vdd} {t0+20u} {vdd} {t0+20u+edge} 0)
 vazb azb_s 0 pwl(0 0 {t0+20u} 0 {t0+20u+edge} {vdd})
 vsum sum_s 0 pwl(0 {vdd} {t0+21u} {vdd} {t0+21u+edge} 0)
-vsumb sumb_s 0 pwl(0 0 {t0+21u} 0 {t0+21u+edge} {vdd})
 vrst rst_s 0 pwl(0 0 {t0+22u} 0 {t0+22u+edge} {vdd} {t0+27u} {vdd} {t0+27u+edge} 0)
-vrstb rstb_s 0 pwl(0 {vdd} {t0+22u} {vdd} {t0+22u+edge} 0 {t0+27u} 0 {t0+27u+edge} {vdd})
 vsh sh_s 0 pwl(0 0 {t0+23u} 0 {t0+23u+edge} {vdd} {t0+42u} {vdd} {t0+42u+edge} 0
 + {t0+1002u} 0 {t0+1002u+edge} {vdd} {t0+1042u} {vdd} {t0+1042u+edge} 0)
 vshb shb_s 0 pwl(0 {vdd} {t0+23u} {vdd} {t0+23u+edge} 0 {t0+42u} 0 {t0+42u+edge} {vdd}
@@ -26,16 +24,14 @@ vcc cc_s 0 {vdd}
 raz az_s az 1k
 razb azb_s az_b 1k
 rsum sum_s sum_az 1k
-rsumb sumb_s sum_az_b 1k
 rrst rst_s rst 1k
-rrstb rstb_s rst_b 1k
 rsh sh_s sh 1k
 rshb shb_s sh_b 1k
 rcc cc_s cc 1k
 
 * DETECTOR CORE, DARK
 xbias_d0 vbn_d0 vbp_d0 vdd 0 bias
-xcore_d0 in_d0 vref out_d0 az az_b sum_az sum_az_b rst rst_b cc vbp_d0 vdd 0 core
+xcore_d0 in_d0 vref out_d0 az az_b sum_az rst cc vbp_d0 vdd 0 core
 xcds_d0 out_d0 hold_d0 sh sh_b vdd 0 cds
 cj_d0 in_d0 vref 1p
 rj_d0 in_d0 vref 1g
@@ -43,7 +39,7 @@ rj_d0 in_d0 vref 1g
 * DETECTOR CORE, 5 PA
 * the photocurrent leaves IN, so the integrator output rises
 xbias_d5 vbn_d5 vbp_d5 vdd 0 bias
-xcore_d5 in_d5 vref out_d5 az az_b sum_az sum_az_b rst rst_b cc vbp_d5 vdd 0 core
+xcore_d5 in_d5 vref out_d5 az az_b sum_az rst cc vbp_d5 vdd 0 core
 xcds_d5 out_d5 hold_d5 sh sh_b vdd 0 cds
 cj_d5 in_d5 vref 1p
 rj_d5 in_d5 vref 1g
@@ -51,10 +47,10 @@ iph_d5 in_d5 vref pwl(0 0 1u {iph})
 
 * IDEAL SOURCE CORES
 xbias_i0 vbn_i0 vbp_i0 vdd 0 bias
-xcore_i0 in_i0 vref out_i0 az az_b sum_az sum_az_b rst rst_b cc vbp_i0 vdd 0 core
+xcore_i0 in_i0 vref out_i0 az az_b sum_az rst cc vbp_i0 vdd 0 core
 xcds_i0 out_i0 hold_i0 sh sh_b vdd 0 cds
 xbias_i5 vbn_i5 vbp_i5 vdd 0 bias
-xcore_i5 in_i5 vref out_i5 az az_b sum_az sum_az_b rst rst_b cc vbp_i5 vdd 0 core
+xcore_i5 in_i5 vref out_i5 az az_b sum_az rst cc vbp_i5 vdd 0 core
 xcds_i5 out_i5 hold_i5 sh sh_b vdd 0 cds
 iph_i5 in_i5 vref pwl(0 0 1u {iph})
 

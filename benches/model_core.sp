@@ -12,10 +12,10 @@ vdd_s vdd 0 {vdd}
 vref_s vref_s 0 0.7
 rref vref_s vref 50
 xbias vbn vbp vdd 0 bias
-xcore in vref ctia 0 vdd 0 vdd 0 vdd vdd vbp vdd 0 core
+xcore in vref ctia 0 vdd 0 0 vdd vbp vdd 0 core
 xcds ctia hold vdd 0 vdd 0 cds
 xfol hold out vbn vdd 0 follower
-xtest vref in vref hold 0 vdd 0 vdd vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed
+xtest vref in vref hold 0 vdd 0 vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed
 cl out 0 5p
 vshift ctia fb 0
 vdrive in vref dc 0 ac 1
@@ -37,7 +37,7 @@ lsrc xcore.xota.src_f xcore.xota.src_gate 1e20
 * GAIN OVER THE SWING
 * 1 Hz for the gain and the drive admittance, 1 kHz for the unity-gain frequency of
 * the one-pole roll-off
-foreach shift -50 0 100 200 300 400 500 600 720
+foreach shift -100 -50 0 100 200 300 400 500 600 720
   let shift_v = $shift / 1000
   alter vshift dc = $&shift_v
   op

@@ -21,11 +21,8 @@ xbias vbn vbp vdd 0 bias
 vaz az 0 pwl(0 {vdd} {f1+20u} {vdd} {f1+20u+tr} 0 {f2} 0 {f2+tr} {vdd} {f2+20u} {vdd} {f2+20u+tr} 0)
 vazb az_b 0 pwl(0 0 {f1+20u} 0 {f1+20u+tr} {vdd} {f2} {vdd} {f2+tr} 0 {f2+20u} 0 {f2+20u+tr} {vdd})
 vsum sum_az 0 pwl(0 {vdd} {f1+21u} {vdd} {f1+21u+tr} 0 {f2} 0 {f2+tr} {vdd} {f2+21u} {vdd} {f2+21u+tr} 0)
-vsumb sum_az_b 0 pwl(0 0 {f1+21u} 0 {f1+21u+tr} {vdd} {f2} {vdd} {f2+tr} 0 {f2+21u} 0 {f2+21u+tr} {vdd})
 vrst rst 0 pwl(0 0 {f1+22u} 0 {f1+22u+tr} {vdd} {f1+27u} {vdd} {f1+27u+tr} 0
 + {f2+22u} 0 {f2+22u+tr} {vdd} {f2+27u} {vdd} {f2+27u+tr} 0)
-vrstb rst_b 0 pwl(0 {vdd} {f1+22u} {vdd} {f1+22u+tr} 0 {f1+27u} 0 {f1+27u+tr} {vdd}
-+ {f2+22u} {vdd} {f2+22u+tr} 0 {f2+27u} 0 {f2+27u+tr} {vdd})
 vcc cc 0 {vdd}
 
 * S_sh: V_R tracking 23 to 42, V_S tracking for twin before its edge; core b tracks throughout
@@ -43,7 +40,7 @@ vshrb shr_b 0 pwl(0 0 {f1} 0 {f1+tr} {vdd} {f1+23u} {vdd} {f1+23u+tr} 0
 + {f2+23u} {vdd} {f2+23u+tr} 0 {f2+42u} 0 {f2+42u+tr} {vdd})
 
 * CORE A, KICKED
-xcore_a in_a vref ctia_a az az_b sum_az sum_az_b rst rst_b cc vbp vdd 0 core
+xcore_a in_a vref ctia_a az az_b sum_az rst cc vbp vdd 0 core
 xcds_a ctia_a hold_a sh sh_b vdd 0 cds
 xfol_a hold_a out_a vbn vdd 0 follower
 cj_a in_a vref 1p
@@ -52,7 +49,7 @@ iq_a in_a vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 1.2n {f1+55u} 1.2n {f1+55.1u} 0)
 cl_a out_a 0 5p
 
 * CORE B, TRACKING REFERENCE
-xcore_b in_b vref ctia_b az az_b sum_az sum_az_b rst rst_b cc vbp vdd 0 core
+xcore_b in_b vref ctia_b az az_b sum_az rst cc vbp vdd 0 core
 xcds_b ctia_b hold_b shr shr_b vdd 0 cds
 xfol_b hold_b out_b vbn vdd 0 follower
 cj_b in_b vref 1p
@@ -61,7 +58,7 @@ iq_b in_b vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 1.2n {f1+55u} 1.2n {f1+55.1u} 0)
 cl_b out_b 0 5p
 
 * CORE C, DARK
-xcore_c in_c vref ctia_c az az_b sum_az sum_az_b rst rst_b cc vbp vdd 0 core
+xcore_c in_c vref ctia_c az az_b sum_az rst cc vbp vdd 0 core
 xcds_c ctia_c hold_c sh sh_b vdd 0 cds
 xfol_c hold_c out_c vbn vdd 0 follower
 cj_c in_c vref 1p

@@ -1,5 +1,5 @@
 * Input offset storage: Caz in series with the OTA's inverting input
-.subckt autozero sum inm out vref az az_b sum_az sum_az_b vdd vss
+.subckt autozero sum inm out vref az sum_az
 
 * CAZ, 50 PF STACKED MIM
 * The OTA's output noise in auto-zero is filtered on Caz, and its sample reaches the
@@ -8,20 +8,22 @@
 xcaz1 sum inm sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 xcaz2 inm sum sky130_fd_pr__cap_mim_m3_2 w=112 l=112
 
+* SWITCHES IN THE ISOLATED P-WELL AT VREF
+* S_az, S_sum and S_rst are NMOS alone in one p-well whose body is Vref, so their diffusions
+* on SUM and INM sit at zero bias. A junction there makes noise (4kT g0) but no net leakage,
+* and the PMOS diffusions once drawn only to cancel the NMOS leakage are gone. With no body
+* effect the NMOS conducts well at Vref, and neither switch ever closes away from it.
+
 * S_AZ, OUT TO INM
-* small TG: its kick lands on Caz, about 1 fC or 40 uV; Ron a few kOhm keeps the
-* pole with Caz near 2 MHz in the auto-zero loop
-* Leakage on INM acts as dark current, so the PMOS diffusion on INM is drawn large
-* enough (1.4 um2, 11 um) to cancel the NMOS junction's leakage at 70 C.
-xaz_n out az inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xaz_p out az_b inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=1.4 pd=2.6 ps=11
+* Minimum width for the least diffusion on INM. L = 0.6 um makes Ron some 15 kOhm, which
+* filters the second stage's and Rz's noise at the output before Caz samples it, and keeps
+* the pole with Caz above the auto-zero loop's crossover. Longer switches here and in S_sum
+* leave more of the last frame on Caz (sample_residual).
+xaz_n out az inm vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * S_SUM, SUM TO VREF
-* W = 1 um settles the 50 pF Caz within the auto-zero window at ss_cold, where a minimum
-* TG near 0.7 V leaves a time constant of about 6 us. A stronger switch would let more
-* of the OTA's output noise across Caz. Its charge injection is removed by the reset
-* loop. The PMOS diffusion on SUM (1.43 um2, 13.1 um) leaks about as much into SUM at
-* 70 C as the NMOS diffusion takes out.
-xsum_n vref sum_az sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsum_p vref sum_az_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=1.43 pd=2.58 ps=13.1
+* L = 0.6 um for the same filtering as S_az: its Ron with the 50 pF Caz is still near 1 us
+* at ss_cold, well inside the auto-zero window. Its charge injection is removed by the
+* reset loop. Its SUM diffusion is shared with S_rst.
+xsum_n vref sum_az sum vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.06 pd=1.4 ps=0.7
 .ends autozero

@@ -21,10 +21,10 @@ aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] [sync_d az_dn sum_dn rst
 xdrv clk clk_buf az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
 + az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd vss drivers
 xbias vbn vbp vdd vss bias
-xcore in vref ctia az az_b sum_az sum_az_b rst rst_b t3 vbp vdd vss core
+xcore in vref ctia az az_b sum_az rst t3 vbp vdd vss core
 xcds ctia hold sh sh_b vdd vss cds
 xfol hold out vbn vdd vss follower
-xtest tin in vref hold t1 t1_b t2 t2_b t3 t3_b frc frc_b vdd vss testmux
+xtest tin in vref hold t1 t1_b t2 t3 t3_b frc frc_b vdd vss testmux
 
 * WIRING ESTIMATES
 cw_vbp vbp vss 50f

@@ -3,10 +3,10 @@
 .include autozero.spice
 .include reset.spice
 
-.subckt core in vref out az az_b sum_az sum_az_b rst rst_b cc vbp vdd vss
+.subckt core in vref out az az_b sum_az rst cc vbp vdd vss
 xota vref inm out az az_b rst cc vbp vdd vss ota
-xaz in inm out vref az az_b sum_az sum_az_b vdd vss autozero
-xrst in out rst rst_b vdd vss reset
+xaz in inm out vref az sum_az autozero
+xrst in out rst vref reset
 
 * CINT
 * one plate drawn for 20.5 fF, 17 to 24 fF over the cap corners

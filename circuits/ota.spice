@@ -14,12 +14,22 @@ xbias_hold vdd vbp_h sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 * TAIL AND INPUT PAIR
 xtail tail vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 10x the bias diode, about 9 uA
 * pair n-well on the common source, so Vsg stays low at the 0.70 V input
-xin1 x1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ gm1 near 60 uS, cgg 1 pF
-xin2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=11.6 as=11.6 pd=83 ps=83 $ same as xin1
+* W/L = 40 keeps the pair in weak inversion at ff_hot, where the current is highest, for
+* the most gm1 against the integration noise; L = 3 um holds the gain above 86 dB, and the
+* area, which Caz couples onto SUM as capacitance, stays near that of the first cut.
+xin1 x1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=3 ad=17.4 as=17.4 pd=123 ps=123 $ gm1 near 90 uS at ff_hot
+xin2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=3 ad=17.4 as=17.4 pd=123 ps=123 $ same as xin1
 
 * MIRROR
-xld1 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strong inversion, large area against 1/f noise
-xld2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xld1
+* Each side is two devices in series, W = 14 um and L = 28 um in all, since the kit bins no
+* longer L. W/L stays at 0.5, because a higher Vgs at ff_hot would take the pair out of
+* saturation, and the area is twice the first cut's against the mirror's 1/f noise, which
+* dominated the integration term. The larger gate capacitance on x1 still keeps the mirror's
+* pole near 1 MHz, above the reset loop's crossover.
+xld1a x1 x1 ld1 vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xld1b ld1 x1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xld2a x2 x1 ld2 vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xld1a
+xld2b ld2 x1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xld1b
 
 * SECOND STAGE
 * The driver is five times wider than a copy at the mirror's density. In weak inversion it

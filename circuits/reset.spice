@@ -1,8 +1,11 @@
-* Transmission-gate reset across Cint
-.subckt reset sum out rst rst_b vdd vss
-* W = 1 um: with the test pad on SUM, the switch's resistance and C_SUM make a pole in
-* the reset loop, and a minimum switch left 10 % overshoot at ss_hot
-* PMOS diffusion on SUM drawn 1.43 um2, 13.1 um to cancel the NMOS junction leakage at 70 C
-xrst_n out rst sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrst_p out rst_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=1.43 pd=2.58 ps=13.1
+* Reset switch across Cint
+.subckt reset sum out rst vref
+* NMOS alone, in the isolated p-well at Vref that it shares with S_sum and S_az. S_rst closes
+* only once auto-zero has brought CTIA to Vref, so it never has to pass the top of the swing,
+* and its SUM diffusion sits at zero bias, where it leaks nothing net and needs no PMOS
+* diffusion to balance it. Minimum width: with no body effect it is still a few kOhm at
+* ss_cold, far below the old transmission gate that set the reset loop's pole, and its
+* channel charge, which reaches CTIA on opening, is about half that of a 1 um switch.
+* The SUM diffusion is shared with S_sum; each device carries half of it.
+xrst_n out rst sum vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.4 ps=0.7
 .ends reset

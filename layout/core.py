@@ -25,10 +25,12 @@ SIZES = {
     "xbias_sw": ("pfet_01v8_lvt", 0.42, 0.35, 1),
     "xsrc_rf": ("pfet_01v8_lvt", 0.42, 20, 1),
     "xsrc_sw": ("pfet_01v8_lvt", 0.42, 0.35, 1),
-    "xin1": ("pfet_01v8_lvt", 80, 4, 4),
-    "xin2": ("pfet_01v8_lvt", 80, 4, 4),
-    "xld1": ("nfet_01v8", 10, 20, 1),
-    "xld2": ("nfet_01v8", 10, 20, 1),
+    "xin1": ("pfet_01v8_lvt", 120, 3, 8),
+    "xin2": ("pfet_01v8_lvt", 120, 3, 8),
+    "xld1a": ("nfet_01v8", 14, 14, 1),
+    "xld1b": ("nfet_01v8", 14, 14, 1),
+    "xld2a": ("nfet_01v8", 14, 14, 1),
+    "xld2b": ("nfet_01v8", 14, 14, 1),
     "xref_diode": ("nfet_01v8", 2, 8, 1),
     "xref_sink": ("nfet_01v8", 2, 8, 1),
     "xdrv": ("nfet_01v8", 40, 8, 4),
@@ -39,12 +41,9 @@ SIZES = {
     "xsw_rst4": ("nfet_01v8", 2, 0.15, 1),
     "xsw_az4": ("nfet_01v8", 2, 0.15, 1),
     "xsw_az": ("nfet_01v8", 2, 0.15, 1),
-    "xaz_n": ("nfet_01v8", 1, 0.15, 1),
-    "xaz_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.4, 11),
-    "xsum_n": ("nfet_01v8", 1, 0.15, 1),
-    "xsum_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.43, 13.1),
-    "xrst_n": ("nfet_01v8", 1, 0.15, 1),
-    "xrst_p": ("pfet_01v8_lvt", 1, 0.35, 1, 1.43, 13.1),
+    "xaz_n": ("nfet_01v8_lvt", 0.42, 0.6, 1),
+    "xsum_n": ("nfet_01v8_lvt", 0.42, 0.6, 1),
+    "xrst_n": ("nfet_01v8_lvt", 0.42, 0.15, 1),
     "xcaz1": ("mim", 112, 112),
     "xcaz2": ("mim", 112, 112),
     "xcc2a": ("mim", 150, 150),
@@ -85,8 +84,10 @@ NETS = {
     "xsrc_sw": ("src_f", "az_b", "src_gate", "vdd"),
     "xin1": ("x1", "inm", "tail", "tail"),
     "xin2": ("x2", "vref", "tail", "tail"),
-    "xld1": ("x1", "x1", "vss", "vss"),
-    "xld2": ("x2", "x1", "vss", "vss"),
+    "xld1a": ("x1", "x1", "ld1", "vss"),
+    "xld1b": ("ld1", "x1", "vss", "vss"),
+    "xld2a": ("x2", "x1", "ld2", "vss"),
+    "xld2b": ("ld2", "x1", "vss", "vss"),
     "xref_diode": ("bias_n", "bias_n", "vss", "vss"),
     "xref_sink": ("src_ref", "bias_n", "vss", "vss"),
     "xdrv": ("out", "x2", "vss", "vss"),
@@ -97,19 +98,16 @@ NETS = {
     "xsw_rst4": ("ccn", "rst", "cc4", "vss"),
     "xsw_az4": ("ccn", "az", "cc4", "vss"),
     "xsw_az": ("ccn", "az", "cc2", "vss"),
-    "xaz_n": ("out", "az", "inm", "vss"),
-    "xaz_p": ("out", "az_b", "inm", "vdd"),
-    "xsum_n": ("vref", "sum_az", "in", "vss"),
-    "xsum_p": ("vref", "sum_az_b", "in", "vdd"),
-    "xrst_n": ("out", "rst", "in", "vss"),
-    "xrst_p": ("out", "rst_b", "in", "vdd"),
+    "xaz_n": ("out", "az", "inm", "vref"),
+    "xsum_n": ("vref", "sum_az", "in", "vref"),
+    "xrst_n": ("out", "rst", "in", "vref"),
 }
 # labels of the OTA's inner nets, as the extracted netlist names them
 INNER = {net: "xota_" + net for net in ("tail", "x1", "x2", "vbp_h", "src_ref", "src_gate", "vbp_f", "src_f")}
 
 # LAYERS
 LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
@@ -124,6 +122,9 @@ POLY_END = 130      # gate past diffusion
 WELL_OVER = 180     # n-well around p+ diffusion and n-tap
 IMPLANT_OVER = 125
 LVT_OVER = 180
+DNWELL_OVER = 1600  # deep n-well past the isolated p-well's rows, so the ring's inner edge clears them
+RING_OUT = 400      # n-well ring past the deep n-well's edge
+RING_IN = 1030      # and inside it
 TRACK = 800         # pitch of straps, gate bars and bus lines
 WIRE = 300          # width of straps and bus lines
 OUTER_GAP = 2000    # extra room between a held node's strap and its neighbours
@@ -619,10 +620,10 @@ def line(d, layer, x, y0, y1, half=150):
 # the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2. The second source-gate hold
 # stands at the right edge.
 
-BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
-       "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
-PORTS = ["vss", "vdd", "vref", "vbp", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b", "cc", "out"]
-STRIP_NETS = ["vss", "vdd", "vref", "out", "az", "az_b", "sum_az", "sum_az_b", "rst", "rst_b"]
+BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "ld1", "ld2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
+       "az", "az_b", "sum_az", "rst", "cc", "out"]
+PORTS = ["vss", "vdd", "vref", "vbp", "az", "az_b", "sum_az", "rst", "cc", "out"]
+STRIP_NETS = ["vdd", "vref", "out", "az", "sum_az", "rst"]
 # risers from the rows below come first, then nets that also come down from the capacitors above
 BAND = ["vbp", "src_ref", "az_b", "x2", "cc", "rst", "az", "vss", "cc2", "vdd", "ccn", "cc3", "cc4", "out"]
 # The held bias nets keep clear of out: any coupling from out into them acts at DC, where a few fF of it
@@ -639,16 +640,13 @@ def build():
 
     pair = row([None] + centroid("xin1", "xin2") + [None], "p", lvt=True, body="tail",
                dummy_length=nm(MOS["xin1"][2]))
-    cluster = [row(["xrst_n"], "n", body="vss", outer="in", split=True),
-               row(["xrst_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
-               row(["xsum_p"], "p", lvt=True, body="vdd", outer="in", held=held, split=True),
-               row(["xsum_n"], "n", body="vss", outer="in", split=True)]
-    az_rows = [row(["xaz_n"], "n", body="vss", outer="inm", split=True),
-               row(["xaz_p"], "p", lvt=True, body="vdd", outer="inm", held=held, split=True)]
+    # S_sum and S_rst share their SUM diffusion; S_az stands apart with the minimum INM diffusion
+    cluster = [row(["xsum_n", "xrst_n"], "n", lvt=True, body="vref", outer="in", split=True)]
+    az_rows = [row(["xaz_n"], "n", lvt=True, body="vref", outer="inm", split=True)]
     half = MOS["xsrc"][3] // 2
     under = [row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd",
                  shield=True),
-             row(interleave("xref_diode", "xref_sink") + interleave("xld1", "xld2"), "n", body="vss"),
+             row(interleave("xref_diode", "xref_sink") + ["xld1b", "xld1a", "xld2a", "xld2b"], "n", body="vss"),
              row(["xdrv"] * MOS["xdrv"][3], "n", body="vss")]
     under += [row(["xsrc"] * (half // 2) + ["xsrc_diode"] + ["xsrc"] * (half - half // 2), "p", lvt=True, body="vdd",
                   shield=True) for _ in range(MOS["xsrc_diode"][3])]
@@ -665,7 +663,8 @@ def build():
     strip = cluster + az_rows
     strip_low = max(-measure(r, flip=True)[1] for r in strip)
     strip_high = max(measure(r, flip=True)[3] for r in strip)
-    strip_y = local_top + 1500 + strip_low
+    # room under the strip for the bottom of the deep n-well's ring and its tap
+    strip_y = local_top + 1500 + DNWELL_OVER + RING_OUT + 1000 + strip_low
     held_y = strip_y + 900  # the outer strap of every split row, flipped
     caz_y0 = max(strip_y + strip_high + 1000, held_y + 1900)
     w2, l2 = MIM[STACKS["caz"][0]]
@@ -731,7 +730,8 @@ def build():
     strip_y += shift
     held_y += shift
     tracks = {net: [bus_x[net]] for net in STRIP_NETS}
-    x, sum_points, inm_points = caz_x0, [], []
+    strip_x0 = caz_x0 + 3000
+    x, sum_points, inm_points = strip_x0, [], []
     for r in cluster:
         kept, jumpers, x = jumpered(d, r, x, strip_y, keep=("in",), flip=True)
         sum_points += kept["in"]
@@ -752,6 +752,7 @@ def build():
         x += 1500
     if x > caz_right:
         sys.exit("the switch strip is wider than Caz")
+    tracks["vdd"].append(isolated_well(d, strip, strip_x0, local_y["vdd"]))
     for net, xs in tracks.items():
         d.box("met2", min(xs) - 185, local_y[net] - WIRE // 2, max(xs) + 185, local_y[net] + WIRE // 2)
         via(d, bus_x[net], local_y[net], "met2", "met3")
@@ -886,6 +887,40 @@ def build():
             d.label("met3", INNER[net], bus_x[net], min(reach[net]))
     d.label("met3", "inm", inm_x, min(reach["inm"]))
     return d
+
+
+def isolated_well(d, rows, x_left, vdd_y):
+    """Deep n-well under the strip's rows, so their p-well is isolated and takes its body from the rows' own
+    taps, with the n-well ring that closes it and an n-tap along the ring's bottom, taken down on met3 to the
+    vdd track at vdd_y. Returns the x of that riser."""
+    x0 = min(r.box[0] for r in rows) - DNWELL_OVER
+    y0 = min(r.box[1] for r in rows) - DNWELL_OVER
+    x1 = max(r.box[2] for r in rows) + DNWELL_OVER
+    y1 = max(r.box[3] for r in rows) + DNWELL_OVER
+    x0 = min(x0, x_left - DNWELL_OVER)
+    d.box("dnwell", x0, y0, x1, y1)
+    for a, b, c, e in ((x0, y0, x1, y0 + RING_IN), (x0, y1 - RING_IN, x1, y1),
+                       (x0, y0, x0 + RING_IN, y1), (x1 - RING_IN, y0, x1, y1)):
+        d.box("nwell", a - RING_OUT if a == x0 else a, b - RING_OUT if b == y0 else b,
+              c + RING_OUT if c == x1 else c, e + RING_OUT if e == y1 else e)
+
+    # n-tap inside the ring's bottom band, over the deep n-well
+    low, high = y0 + 200, y0 + 610
+    left, right = x0 + 200, x1 - 200
+    d.box("tap", left, low, right, high)
+    d.box("nsdm", left - IMPLANT_OVER, low - IMPLANT_OVER, right + IMPLANT_OVER, high + IMPLANT_OVER)
+    cy = low + 120
+    for cx in range(left + 120, right - 120 - 170 + 1, 510):
+        d.box("licon", cx, cy, cx + 170, cy + 170)
+    d.box("li", left + 40, cy, right - 40, cy + 170)
+    for cx in range(left + 120, right - 120 - 170 + 1, 540):
+        d.box("mcon", cx, cy, cx + 170, cy + 170)
+    d.box("met1", left + 60, cy - 60, right - 60, cy + 230)
+    riser = x0 + 700
+    via(d, riser, cy + 85, "met1", "met3")
+    line(d, "met3", riser, cy + 85, vdd_y)
+    via(d, riser, vdd_y, "met2", "met3")
+    return riser
 
 
 def interleave(a, b):
