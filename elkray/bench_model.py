@@ -13,7 +13,8 @@ from .model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"frame": "benches/model_frame.sp", "core": "benches/model_core.sp", "follower": "benches/model_follower.sp",
-         "dark": "benches/model_dark.sp", "noise": "benches/noise.sp"}
+         "dark": "benches/model_dark.sp", "noise": "benches/noise.sp", "junction": "benches/model_junction.sp"}
+JUNCTION_NODES = {"SUM": "in", "INM": "xcore.inm"}     # as the junction deck names them
 PHOTOCURRENT = 5e-12
 GAIN_FREQUENCY = 1.0            # Hz of the open-loop gain run
 UNITY_FREQUENCY = 1e3           # Hz of the roll-off run
@@ -107,11 +108,27 @@ def _ambiguous(instance, cells):
     raise BenchError(f"instance {instance} stands for {', '.join(sorted(cells))}, so its inner nets can't be mapped")
 
 
-def compose(deck, header, netlist, root=ROOT):
+def read_deck(deck, netlist, root=ROOT):
+    """Title and body of a deck, its includes read in and its inner nets named as the netlist names them."""
     lines = Path(deck).read_text().split("\n")
     body = "\n".join(inline(lines[1:], Path(root)))
-    body = map_inner_nets(body, Path(netlist).read_text())
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+    return lines[0], map_inner_nets(body, Path(netlist).read_text())
+
+
+def before_end_of_control(body, lines):
+    """The body with lines added at the end of its control section."""
+    body = body.split("\n")
+    place = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(place) != 1:
+        raise BenchError("the deck needs exactly one .endc for the lines that the bench adds")
+    return "\n".join(body[:place[0]] + list(lines) + body[place[0]:])
+
+
+def compose(deck, header, netlist, root=ROOT, control=()):
+    title, body = read_deck(deck, netlist, root)
+    if control:
+        body = before_end_of_control(body, control)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
 # RUNS
@@ -148,9 +165,12 @@ def need(found, names, source):
 
 
 def start(name, folder, header, netlist):
-    place = Path(folder, name)
+    return launch(Path(folder, name), compose(ROOT / DECKS[name], header, netlist))
+
+
+def launch(place, deck):
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(compose(ROOT / DECKS[name], header, netlist))
+    (place / "run.sp").write_text(deck)
     with open(place / "run.log", "w") as log:
         return place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
 
@@ -313,6 +333,15 @@ def noise_estimate(folder, header, netlist, temperature):
     place = Path(folder, "noise")
     finish(*start("noise", folder, header, netlist))
     return bench_noise.estimate(place, temperature)
+
+
+def junction_currents(folder, header, netlist, junctions, deck=ROOT / DECKS["junction"]):
+    """Forward and reverse current of each junction, from the channel's operating point and the devices' copies."""
+    devices = bench_noise.junction_devices(junctions)
+    prints = bench_noise.operating_point_prints(devices)
+    operating_point = finish(*launch(Path(folder, "junction"), compose(deck, header, netlist, control=prints)))
+    copies = finish(*launch(Path(folder, "junction_copies"), bench_noise.copy_deck(devices, operating_point, header)))
+    return bench_noise.read_copies(junctions, devices, copies)
 
 
 def main(folder, header, netlist, temperature, cap_corner):

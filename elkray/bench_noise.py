@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -236,6 +237,283 @@ def estimate(folder, temperature):
 
 def millivolts(variance):
     return 1e3 * np.sign(variance) * np.sqrt(abs(variance))
+
+
+# JUNCTIONS
+# BSIM4 in ngspice gives a junction no noise source, so the model bench adds the shot
+# noise of every MOSFET junction on SUM and INM. Charge into INM reaches SUM through Caz.
+
+MOSFET = re.compile(r"(?:^|_)([np])fet(?:_|$)")
+JUNCTION_FREE_CELLS = re.compile(r"^sky130_fd_pr__(cap_mim_m3_[12]|cap_vpp\w*|res_(x?high|generic)_po\w*)$")
+JUNCTION_FREE_ELEMENTS = set("bcefghiklrv")
+REVERSE_BIAS = 1.0          # V across each junction of the reverse-biased copy
+FORWARD_TOLERANCE = 1e-6    # share of the reverse current that rounding may leave negative
+
+
+@dataclass(frozen=True)
+class Device:
+    path: tuple             # instance names from the top level
+    cell: str               # kit cell
+    parameters: tuple       # instance parameters as the netlist gives them
+
+    @property
+    def name(self):
+        """The BSIM4 element inside the kit cell, as ngspice names it."""
+        return f"m.{'.'.join(self.path)}.m{self.cell}"
+
+    @property
+    def sign(self):
+        """+1 for an NMOS, -1 for a PMOS: ngspice reports vgs, vds, vbs and the junction currents times this."""
+        return 1 if MOSFET.search(self.cell)[1] == "n" else -1
+
+
+@dataclass
+class Junction:
+    node: str               # SUM or INM
+    device: Device
+    terminal: str           # drain or source, the diffusion of the junction
+    side: str               # the junction's side on the node: the diffusion or the body
+    forward: float = math.nan   # Is exp(V/(n Vt)), A
+    reverse: float = math.nan   # Is, A
+
+    @property
+    def gross(self):
+        return abs(self.forward) + abs(self.reverse)
+
+
+def spice_lines(text):
+    """Word lists of a netlist's element and subcircuit lines, lower case, continuations joined."""
+    joined = []
+    for line in text.split("\n"):
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines, control = [], False
+    for line in joined:
+        words = re.sub(r"\s*=\s*", "=", line).lower().split()
+        if words[0] == ".end":
+            break
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif not control:
+            lines.append(words)
+    return lines
+
+
+def netlist_cells(text):
+    """Ports and element lines of each subcircuit, and the top level's element lines."""
+    cells, top, current = {}, [], None
+    for words in spice_lines(text):
+        if words[0] == ".subckt":
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word and not word.endswith(":")]
+            cells[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif not words[0].startswith("."):
+            (cells[current][1] if current else top).append(words)
+    return cells, top
+
+
+def _nets(cell_elements, ports):
+    nets = set(ports)
+    for words in cell_elements:
+        nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def find_junctions(body, netlist, nodes):
+    """Every MOSFET junction with one side on a node of a deck.
+
+    nodes maps a label to the node's name at the deck's top level, where a name such as
+    xcore.inm is a net inside an instance. The walk follows the hierarchy of the netlist,
+    so a flat extracted cell and a schematic give their own devices.
+    """
+    cells, top = netlist_cells(netlist + "\n" + body)
+    labels, paths = {}, {}
+    for label, net in nodes.items():
+        net = net.lower()
+        labels[net] = label
+        instance, dot, rest = net.partition(".")
+        if dot:
+            paths.setdefault(instance, {})[rest] = label
+
+    found = []
+    _visit(top, labels, paths, (), cells, found)
+    for label in nodes:
+        if not any(junction.node == label for junction in found):
+            raise NoiseError(f"no junction found on {label} ({nodes[label]})")
+    return found
+
+
+def _visit(elements, labels, paths, prefix, cells, found):
+    names = {words[0] for words in elements}
+    for instance in paths:
+        if instance not in names:
+            raise NoiseError(f"{'.'.join(prefix + (instance,))}: no such instance")
+
+    for words in elements:
+        name, kind = words[0], words[0][0]
+        where = ".".join(prefix + (name,))
+        nets = [word for word in words[1:] if "=" not in word]
+        if kind in JUNCTION_FREE_ELEMENTS:
+            continue
+        if kind != "x":
+            touched = sorted({labels[word.strip("[]")] for word in nets if word.strip("[]") in labels})
+            if touched:
+                raise NoiseError(f"{where} on {', '.join(touched)}: its junctions can't be read")
+            continue
+
+        cell = nets.pop()
+        if cell in cells:
+            ports, inner = cells[cell]
+            if len(nets) != len(ports):
+                raise NoiseError(f"{where}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+            local = {}
+            for port, net in zip(ports, nets):
+                if net in labels:
+                    _label(local, port, labels[net], where)
+            below = {}
+            for rest, label in paths.get(name, {}).items():
+                first, dot, deeper = rest.partition(".")
+                if dot and any(line[0] == first for line in inner):
+                    below.setdefault(first, {})[deeper] = label
+                    continue
+                net = rest.replace(".", "_")
+                if net not in _nets(inner, ports):
+                    raise NoiseError(f"{where}: {cell} has no node {net}")
+                _label(local, net, label, where)
+            if not local and not below:
+                continue
+            if any(word.startswith("m=") for word in words):
+                raise NoiseError(f"{where}: a multiplier on an instance of {cell} is not handled")
+            _visit(inner, local, below, prefix + (name,), cells, found)
+            continue
+
+        touched = sorted({labels[net] for net in nets if net in labels})
+        if not touched or JUNCTION_FREE_CELLS.match(cell):
+            continue
+        if not MOSFET.search(cell):
+            raise NoiseError(f"{where} ({cell}) on {', '.join(touched)}: its junctions can't be read")
+        if len(nets) != 4:
+            raise NoiseError(f"{where} ({cell}): {len(nets)} terminals, not drain, gate, source and body")
+        device = Device(prefix + (name,), cell, tuple(word for word in words[1:] if "=" in word))
+        drain, _, source, body = nets
+        for terminal, diffusion in (("drain", drain), ("source", source)):
+            # a junction with both sides on SUM and INM moves no charge onto Cint
+            if (diffusion in labels) == (body in labels):
+                continue
+            side, net = (terminal, diffusion) if diffusion in labels else ("body", body)
+            found.append(Junction(labels[net], device, terminal, side))
+
+
+def _label(local, net, label, where):
+    if local.get(net, label) != label:
+        raise NoiseError(f"{where}: net {net} is both {local[net]} and {label}")
+    local[net] = label
+
+
+def junction_devices(junctions):
+    devices = []
+    for junction in junctions:
+        if junction.device not in devices:
+            devices.append(junction.device)
+    return devices
+
+
+# JUNCTION CURRENTS
+# A junction I = Is (exp(V/(n Vt)) - 1) is counted as 2q(I_forward + I_reverse), with
+# I_forward = Is exp(V/(n Vt)) and I_reverse = Is. Is comes from a second operating
+# point of each device: a copy with the same cell and instance parameters is solved at
+# the channel's terminal voltages and again with both diffusions 1 V in reverse, where
+# it carries -Is. The ibd and ibs of the channel's own op hold gmin V besides, and
+# would give I_forward only through n from the model card. Every node of the copies is
+# driven, so their deck sets gmin to nothing.
+# At zero bias the count is 4q Is, which is 4kT g0 only for n = 1. The kit's junctions
+# have n = 1.29 (nfet_01v8) and 1.36 (pfet_01v8_lvt), so at zero bias they are counted
+# at 1.29 and 1.36 times 4kT g0.
+
+def operating_point_prints(devices):
+    lines = []
+    for index, device in enumerate(devices):
+        names = []
+        for quantity in ("vgs", "vds", "vbs"):
+            names.append(f"device_{index}_{quantity}")
+            lines.append(f"let {names[-1]} = @{device.name}[{quantity}]")
+        lines.append("print " + " ".join(names))
+    return lines
+
+
+def _need(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise NoiseError(f"{source}: no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def copy_deck(devices, operating_point, header):
+    lines = ["Elkray model: each junction device copied at its operating point and reverse-biased",
+             f".include {header}"]
+    for index, device in enumerate(devices):
+        names = [f"device_{index}_{quantity}" for quantity in ("vgs", "vds", "vbs")]
+        vgs, vds, vbs = _need(operating_point, names, "junction run")
+        parameters = " ".join(device.parameters)
+        lines += [f"* {'.'.join(device.path)}",
+                  f"xop_{index} op_{index}_d op_{index}_g 0 op_{index}_b {device.cell} {parameters}",
+                  f"vop_{index}_d op_{index}_d 0 {device.sign * vds:.12g}",
+                  f"vop_{index}_g op_{index}_g 0 {device.sign * vgs:.12g}",
+                  f"vop_{index}_b op_{index}_b 0 {device.sign * vbs:.12g}",
+                  f"xreverse_{index} reverse_{index} 0 reverse_{index} 0 {device.cell} {parameters}",
+                  f"vreverse_{index} reverse_{index} 0 {device.sign * REVERSE_BIAS:g}"]
+    lines += [".control", "set numdgt=12", "option gmin=1e-30", "op"]
+    for index, device in enumerate(devices):
+        names = []
+        for copy in ("op", "reverse"):
+            for quantity in ("ibd", "ibs"):
+                names.append(f"device_{index}_{copy}_{quantity}")
+                lines.append(f"let {names[-1]} = @m.x{copy}_{index}.m{device.cell}[{quantity}]")
+        lines.append("print " + " ".join(names))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_copies(junctions, devices, found):
+    """Set each junction's forward and reverse current from the copies' operating points."""
+    for junction in junctions:
+        index = devices.index(junction.device)
+        quantity = "ibd" if junction.terminal == "drain" else "ibs"
+        at_point, reversed_bias = _need(found, [f"device_{index}_op_{quantity}", f"device_{index}_reverse_{quantity}"],
+                                        "junction copies")
+        where = f"{'.'.join(junction.device.path)} {junction.terminal}"
+        reverse = -reversed_bias
+        if not reverse > 0:
+            raise NoiseError(f"{where}: the reverse-biased copy reads {reversed_bias:.4g} A, no saturation current")
+        forward = at_point + reverse
+        if forward < -FORWARD_TOLERANCE * reverse:
+            raise NoiseError(f"{where}: {at_point:.6g} A at the operating point is beyond the saturation "
+                             f"current {reverse:.6g} A, so it is no junction of that form")
+        junction.forward, junction.reverse = forward, reverse
+    return junctions
+
+
+def junction_lines(junctions):
+    lines = []
+    for junction in junctions:
+        lines.append(f"    {junction.node:4s} {'.'.join(junction.device.path):24s} {junction.terminal:6s} "
+                     f"{junction.device.cell:28s} forward {junction.forward:10.4g} A  reverse {junction.reverse:10.4g} A")
+    return lines
+
+
+def junctions_csv(junctions):
+    lines = ["node,device,cell,terminal,side,forward_a,reverse_a"]
+    for junction in junctions:
+        lines.append(f"{junction.node},{'.'.join(junction.device.path)},{junction.device.cell},{junction.terminal},"
+                     f"{junction.side},{junction.forward:.9g},{junction.reverse:.9g}")
+    return "\n".join(lines) + "\n"
 
 
 # REPORT
