@@ -269,7 +269,7 @@ def read_follower(path):
         raise BenchError(f"{path}: {error}") from None
 
 
-def channel(core, dark, follower, noise, temperature, cap_corner):
+def channel(core, dark, follower, noise, junctions, temperature, cap_corner):
     cint, rest = capacitances(core)
     sample, settled, sample_level, settled_level = need(
         dark, ["dark_sample_uv", "dark_settled_uv", "dark_sample_v", "dark_settled_v"], "dark run")
@@ -278,7 +278,8 @@ def channel(core, dark, follower, noise, temperature, cap_corner):
         return model.Channel(cint=cint, c_chip=rest, amplifier=amplifier(core), follower=follower,
                              bias=settled * 1e-6, bias_level=settled_level,
                              sample_bias=sample * 1e-6, sample_level=sample_level,
-                             dark_current=dark_current(core), noise=terms,
+                             dark_current=dark_current(core),
+                             junction_current=sum(junction.gross for junction in junctions), noise=terms,
                              temperature=temperature, cap_corner=cap_corner)
     except ModelError as error:
         raise BenchError(str(error)) from None
@@ -299,6 +300,7 @@ def figures(channel_model, frame, noise):
     published = model.published_efficiency(20 * math.log10(lowest), channel_model.cint, model.INTEGRATION,
                                            detector.rj, detector.cj)
     terms = channel_model.noise
+    total = model.output_noise(channel_model, detector)
     return [
         ("cint_ff", 1e15 * channel_model.cint),
         ("cint_closed_loop_ff", 1e15 * noise["cint"]),
@@ -309,6 +311,7 @@ def figures(channel_model, frame, noise):
         ("bias_settled_uv", 1e6 * channel_model.bias),
         ("bias_at_reset_sample_uv", 1e6 * channel_model.sample_bias),
         ("follower_gain", gain),
+        ("follower_gain_dark", model.dark_follower_gain(channel_model)),
         ("model_efficiency_pct", 100 * share),
         ("published_efficiency_pct", 100 * published),
         ("model_integrator_mv", 1e3 * (signal - reset)),
@@ -320,7 +323,10 @@ def figures(channel_model, frame, noise):
         ("integration_mv", _millivolts(terms["integration"])),
         ("follower_mv", _millivolts(terms["follower"])),
         ("flicker_cross_mv", _millivolts(terms["flicker_cross"])),
-        ("noise_mv", 1e3 * model.output_noise(channel_model, detector)),
+        ("junction_current_fa", 1e15 * channel_model.junction_current),
+        ("junction_mv", 1e3 * model.junction_noise(channel_model)),
+        ("noise_mv", 1e3 * total),
+        ("noise_electrons", model.input_electrons(channel_model, total)),
         ("detector_noise_mv", 1e3 * model.detector_noise(channel_model, detector, gain)),
     ]
 
@@ -346,8 +352,11 @@ def junction_currents(folder, header, netlist, junctions, deck=ROOT / DECKS["jun
 
 def main(folder, header, netlist, temperature, cap_corner):
     folder = Path(folder)
+    _, body = read_deck(ROOT / DECKS["junction"], netlist)
+    junctions = bench_noise.find_junctions(body, Path(netlist).read_text(), JUNCTION_NODES)
     frame = start("frame", folder, header, netlist)
     try:
+        junctions = junction_currents(folder, header, netlist, junctions)
         core = finish(*start("core", folder, header, netlist))
         finish(*start("follower", folder, header, netlist))
         follower = read_follower(folder / "follower" / FOLLOWER_FILE)
@@ -358,10 +367,14 @@ def main(folder, header, netlist, temperature, cap_corner):
         raise
     frame_values = finish(*frame)
 
-    channel_model = channel(core, dark, follower, noise, temperature, cap_corner)
+    channel_model = channel(core, dark, follower, noise, junctions, temperature, cap_corner)
     (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(channel_model), indent=1) + "\n")
+    (folder / "junctions.csv").write_text(bench_noise.junctions_csv(junctions))
+    print("junctions on SUM and INM in normal integration, from the devices' copies at the operating point:")
+    print("\n".join(bench_noise.junction_lines(junctions)))
     print("model figures at OUT: the swing from the node equation with this corner's measured parameters, "
-          "against the transistor frame; noise_mv is a .noise estimate plus sampled kT/C, "
+          "against the transistor frame; noise_mv is a .noise estimate plus sampled kT/C plus the junctions' "
+          "shot noise (junction_mv), noise_electrons the same referred to the input in electrons, "
           "and detector_noise_mv the detector's own noise")
     for name, value in figures(channel_model, frame_values, noise):
         print(f"{name} = {value:.6g}")

@@ -11,6 +11,7 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 
 # FRAME TIMING
 # times from the frame start: S_az opens, reset opens, then S_sh opens for V_R and V_S
@@ -122,11 +123,18 @@ class Follower:
             raise ModelError("follower output does not rise with its input")
         self._spline = CubicSpline(self.hold, self.out)
 
-    def __call__(self, hold):
+    def _check(self, hold):
         if not np.all((hold >= self.hold[0]) & (hold <= self.hold[-1])):
             raise ModelError(f"hold level {np.min(hold):.4g} to {np.max(hold):.4g} V leaves the follower's "
                              f"measured range {self.hold[0]:.4g} to {self.hold[-1]:.4g} V")
+
+    def __call__(self, hold):
+        self._check(hold)
         return self._spline(hold)
+
+    def slope(self, hold):
+        self._check(hold)
+        return self._spline(hold, 1)
 
 
 @dataclass
@@ -151,13 +159,17 @@ class Channel:
     sample_bias: float      # detector bias where S_sh opens for V_R, dark, V
     sample_level: float     # integrator output there, V
     dark_current: float     # leakage out of SUM and INM, A
-    noise: dict = field(default_factory=dict)      # variance of each term at OUT, V^2
+    junction_current: float     # sum of |I_forward| + |I_reverse| over the junctions on SUM and INM, A
+    noise: dict = field(default_factory=dict)      # variance of each .noise term at OUT, V^2
     temperature: float = 27.0
     cap_corner: str = "typ"
 
     def __post_init__(self):
         self.cint = _positive(self.cint, "Cint")
         self.c_chip = _at_least_zero(self.c_chip, "SUM capacitance")
+        self.junction_current = _finite(self.junction_current, "junction current")
+        if self.junction_current <= 0:
+            raise ModelError(f"junction current must be positive, got {self.junction_current:g}")
         for name in ("bias", "bias_level", "sample_bias", "sample_level", "dark_current", "temperature"):
             setattr(self, name, _finite(getattr(self, name), name.replace("_", " ")))
         for name, value in self.noise.items():
@@ -268,12 +280,33 @@ def noise_gain(channel, detector):
     return 1 + (detector.cj + channel.c_chip) / channel.cint
 
 
+def dark_follower_gain(channel):
+    """The follower's slope where HOLD sits at V_R, dark."""
+    return float(channel.follower.slope(channel.sample_level))
+
+
+def junction_noise(channel, t_int=INTEGRATION):
+    """Shot noise of the junctions on SUM and INM after CDS at OUT, V rms.
+
+    Each junction's noise current, 2q(|I_forward| + |I_reverse|) per hertz, is integrated
+    on Cint between the two samples, which gives q I t_int / Cint^2 for the sum I of
+    those currents, and reaches OUT through the follower.
+    """
+    charge = math.sqrt(ELEMENTARY_CHARGE * channel.junction_current * t_int)
+    return charge / channel.cint * abs(dark_follower_gain(channel))
+
+
+def input_electrons(channel, noise):
+    """Noise at OUT referred to the charge on Cint, in electrons."""
+    return noise / abs(dark_follower_gain(channel)) * channel.cint / ELEMENTARY_CHARGE
+
+
 def output_noise(channel, detector, t_int=INTEGRATION):
     """Noise after CDS at OUT, V rms, from the terms measured with the bench detector.
 
     The auto-zero sample scales with the gain through Rj, the OTA's integration noise
-    with the noise gain, and their shared 1/f part with both. The hold and follower
-    terms do not see the detector.
+    with the noise gain, and their shared 1/f part with both. The hold, follower and
+    junction terms do not see the detector.
     """
     if t_int != INTEGRATION:
         raise ModelError("the noise terms were measured for the normal frame's integration alone")
@@ -284,7 +317,8 @@ def output_noise(channel, detector, t_int=INTEGRATION):
     through_rj = auto_zero_gain(channel.cint, detector.rj, t_int) / auto_zero_gain(channel.cint, bench.rj)
     through_sum = noise_gain(channel, detector) / noise_gain(channel, bench)
     variance = (channel.noise["az_sample"] * through_rj ** 2 + channel.noise["integration"] * through_sum ** 2
-                + channel.noise["flicker_cross"] * through_rj * through_sum + channel.noise["follower"])
+                + channel.noise["flicker_cross"] * through_rj * through_sum + channel.noise["follower"]
+                + junction_noise(channel, t_int) ** 2)
     return math.copysign(math.sqrt(abs(variance)), variance)
 
 
@@ -346,7 +380,7 @@ def to_dict(channel):
         "follower": {"hold": channel.follower.hold.tolist(), "out": channel.follower.out.tolist()},
         "bias": channel.bias, "bias_level": channel.bias_level,
         "sample_bias": channel.sample_bias, "sample_level": channel.sample_level,
-        "dark_current": channel.dark_current, "noise": channel.noise,
+        "dark_current": channel.dark_current, "junction_current": channel.junction_current, "noise": channel.noise,
         "temperature": channel.temperature, "cap_corner": channel.cap_corner,
     }
 
@@ -363,7 +397,7 @@ def from_dict(data):
             follower=Follower(np.asarray(follower["hold"]), np.asarray(follower["out"])),
             bias=data["bias"], bias_level=data["bias_level"],
             sample_bias=data["sample_bias"], sample_level=data["sample_level"],
-            dark_current=data["dark_current"], noise=dict(data["noise"]),
+            dark_current=data["dark_current"], junction_current=data["junction_current"], noise=dict(data["noise"]),
             temperature=data["temperature"], cap_corner=str(data["cap_corner"]))
     except KeyError as error:
         raise ModelError(f"parameter {error.args[0]!r} is missing") from None
@@ -421,13 +455,15 @@ def report(channel, detector, photocurrent, t_int):
         other = Channel(**{**channel.__dict__, "cint": cint})
         lines.append(f"swing_cap_{corner}_mv = {1e3 * swing(other, detector, photocurrent, t_int):.4f}")
 
+    lines.append(f"junction_mv = {1e3 * junction_noise(channel, t_int):.4f}")
     if t_int == INTEGRATION:
-        lines.append(f"noise_mv = {1e3 * output_noise(channel, detector, t_int):.4f}")
+        noise = output_noise(channel, detector, t_int)
+        lines += [f"noise_mv = {1e3 * noise:.4f}", f"noise_electrons = {input_electrons(channel, noise):.1f}"]
     else:
-        lines.append("noise_mv: not given, the noise terms hold for the normal frame's integration alone")
+        lines.append("noise_mv: not given, the .noise terms hold for the normal frame's integration alone")
     lines.append(f"detector_noise_mv = {1e3 * detector_noise(channel, detector, gain, t_int):.4f}")
-    lines.append("noise is a .noise estimate plus sampled kT/C, scaled from the bench detector; "
-                 "detector_noise is the detector's own")
+    lines.append("noise is a .noise estimate plus sampled kT/C, scaled from the bench detector, plus the junctions' "
+                 "shot noise, which scales with t_int and not with the detector; detector_noise is the detector's own")
     return lines
 
 

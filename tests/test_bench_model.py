@@ -200,7 +200,7 @@ class Figures(unittest.TestCase):
         self.channel = model.Channel(
             cint=20e-15, c_chip=0.5e-12, amplifier=model.Amplifier(np.array([0.6, 1.4]), np.array([3e4, 2.5e4]), UNITY),
             follower=model.Follower(hold, 0.98 * hold - 0.46), bias=5e-6, bias_level=0.71, sample_bias=-5e-6,
-            sample_level=0.71, dark_current=5e-15,
+            sample_level=0.71, dark_current=5e-15, junction_current=0.9e-12,
             noise={"az_sample": 0.8e-6, "integration": 1e-6, "follower": 0.02e-6, "flicker_cross": 0.1e-6})
         self.noise = {"cint": 20.05e-15}
 
@@ -215,8 +215,14 @@ class Figures(unittest.TestCase):
 
     def test_noise_figures(self):
         found = self.found(240.0)
-        self.assertAlmostEqual(found["noise_mv"], 1e3 * math.sqrt(1.92e-6), delta=1e-9)
+        # 0.9 pA of junction current on 20 fF for 1 ms, through the follower's 0.98
+        junction = math.sqrt(1.602176634e-19 * 0.9e-12 * 1e-3) / 20e-15 * 0.98
+        self.assertAlmostEqual(found["junction_mv"], 1e3 * junction, delta=1e-9)
+        self.assertAlmostEqual(found["noise_mv"], 1e3 * math.sqrt(1.92e-6 + junction ** 2), delta=1e-9)
         self.assertAlmostEqual(found["integration_mv"], 1.0, delta=1e-9)
+        self.assertAlmostEqual(found["junction_current_fa"], 900.0, delta=1e-9)
+        self.assertAlmostEqual(found["noise_electrons"], found["noise_mv"] * 1e-3 / 0.98 * 20e-15 / 1.602176634e-19,
+                               delta=1e-6)
 
     def test_zero_frame_swing_fails(self):
         with self.assertRaises(BenchError):

@@ -3,7 +3,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from elkray import bench_model, bench_noise
+import numpy as np
+
+from elkray import bench_model, bench_noise, model
 from elkray.bench_noise import Device, Junction, NoiseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -198,6 +200,37 @@ class Currents(unittest.TestCase):
                 self.read(text)
 
 
+# THE NOISE AT OUT
+
+def channel(junction_current, cint=20e-15, gain=1.0):
+    hold = np.linspace(0.0, 2.0, 41)
+    return model.Channel(cint=cint, c_chip=0.0, amplifier=model.Amplifier(np.array([0.0, 2.0]), np.array([1e5, 1e5]), 1e9),
+                         follower=model.Follower(hold, gain * hold - 0.4), bias=0.0, bias_level=0.7,
+                         sample_bias=0.0, sample_level=0.7, dark_current=0.0, junction_current=junction_current,
+                         noise={"az_sample": 0.0, "integration": 0.0, "follower": 0.0, "flicker_cross": 0.0})
+
+
+class NoiseAtOut(unittest.TestCase):
+    def test_one_junction_at_one_picoampere(self):
+        # q 1 pA 1 ms on 20 fF: sqrt(1.602e-34 C^2) / 20 fF = 0.632886 mV
+        value = model.junction_noise(channel(1e-12))
+        self.assertAlmostEqual(value * 1e3, 0.632886, delta=1e-5)
+        self.assertAlmostEqual(model.junction_noise(channel(1e-12, gain=0.98)) / value, 0.98, delta=1e-9)
+        self.assertAlmostEqual(model.junction_noise(channel(1e-12), 0.5e-3) / value, math.sqrt(0.5), delta=1e-12)
+        self.assertAlmostEqual(model.junction_noise(channel(1e-12, cint=40e-15)) / value, 0.5, delta=1e-12)
+
+    def test_in_electrons(self):
+        # the junction term alone is sqrt(I t_int / q) electrons: 79.0 at 1 pA and 1 ms
+        chosen = channel(1e-12, gain=0.98)
+        electrons = model.input_electrons(chosen, model.junction_noise(chosen))
+        self.assertAlmostEqual(electrons, math.sqrt(1e-12 * 1e-3 / CHARGE), delta=1e-6)
+
+    def test_junction_term_does_not_see_the_detector(self):
+        chosen = channel(1e-12)
+        for detector in (model.Detector(), model.Detector(5e-12, 0.2e9)):
+            self.assertAlmostEqual(model.output_noise(chosen, detector), model.junction_noise(chosen), delta=1e-15)
+
+
 # IN NGSPICE
 
 class IdealJunctions(unittest.TestCase):
@@ -227,6 +260,8 @@ class IdealJunctions(unittest.TestCase):
         self.assertEqual(junction.node, "INM")
         self.assertAlmostEqual(junction.forward / 1.001e-12, 1, delta=1e-5)
         self.assertAlmostEqual(junction.reverse / 1e-15, 1, delta=1e-6)
+        value = model.junction_noise(channel(junction.gross))
+        self.assertAlmostEqual(value * 1e3, 0.632886 * math.sqrt(1.002), delta=1e-5)
 
 
 if __name__ == "__main__":

@@ -28,11 +28,11 @@ def linear_follower(gain=0.98, offset=-0.47):
 
 
 def channel(gain=1e9, unity=1e11, cint=20e-15, c_chip=0.0, bias=0.0, sample_bias=None, dark_current=0.0,
-            noise=None, follower=None):
+            junction_current=1e-12, noise=None, follower=None):
     return Channel(cint=cint, c_chip=c_chip, amplifier=flat_amplifier(gain, unity),
                    follower=follower or linear_follower(), bias=bias, bias_level=0.7,
                    sample_bias=bias if sample_bias is None else sample_bias, sample_level=0.7,
-                   dark_current=dark_current, noise=noise or {}, temperature=27.0)
+                   dark_current=dark_current, junction_current=junction_current, noise=noise or {}, temperature=27.0)
 
 
 def closed_form_output(gain, cint, c_sum, rj, photocurrent, times):
@@ -174,13 +174,23 @@ class SpreadAndNoise(unittest.TestCase):
     def test_noise_scales_with_the_detector(self):
         terms = {"az_sample": 1e-6, "integration": 2e-6, "follower": 0.1e-6, "flicker_cross": 0.2e-6}
         chosen = channel(c_chip=0.5e-12, noise=terms)
+        # 1 pA of junction current: q 1 pA 1 ms / (20 fF)^2 through the follower's 0.98
+        junction = 1.602176634e-34 / 20e-15 ** 2 * 0.98 ** 2
         bench = model.output_noise(chosen, Detector())
-        self.assertAlmostEqual(bench, math.sqrt(3.3e-6), delta=1e-12)
+        self.assertAlmostEqual(bench, math.sqrt(3.3e-6 + junction), delta=1e-12)
         # Rj halved doubles the gain through Rj; Cj 2 pF takes the noise gain from 76 to 126
         scaled = model.output_noise(chosen, Detector(2e-12, 0.5e9))
         ratio = (1 + 2.5e-12 / 20e-15) / (1 + 1.5e-12 / 20e-15)
-        expected = 4e-6 + 2e-6 * ratio ** 2 + 0.1e-6 + 0.2e-6 * 2 * ratio
+        expected = 4e-6 + 2e-6 * ratio ** 2 + 0.1e-6 + 0.2e-6 * 2 * ratio + junction
         self.assertAlmostEqual(scaled, math.sqrt(expected), delta=1e-12)
+
+    def test_junction_noise(self):
+        self.assertAlmostEqual(model.junction_noise(channel()), math.sqrt(1.602176634e-34) / 20e-15 * 0.98, delta=1e-12)
+        self.assertAlmostEqual(model.junction_noise(channel(junction_current=4e-12)) / model.junction_noise(channel()), 2,
+                               delta=1e-12)
+        for current in (0.0, -1e-12, float("nan")):
+            with self.assertRaises(ModelError, msg=current):
+                channel(junction_current=current)
 
     def test_missing_noise_term_fails(self):
         with self.assertRaises(ModelError):
@@ -199,14 +209,15 @@ class Parameters(unittest.TestCase):
         self.assertEqual(model.to_dict(again), self.data)
 
     def test_missing_parameter_fails(self):
-        for name in ("cint", "amplifier", "bias", "noise"):
+        for name in ("cint", "amplifier", "bias", "junction_current", "noise"):
             data = dict(self.data)
             del data[name]
             with self.assertRaises(ModelError, msg=name):
                 model.from_dict(data)
 
     def test_garbled_parameter_fails(self):
-        for name, value in (("cint", "twenty"), ("cint", -2e-14), ("bias", float("nan")), ("c_chip", None)):
+        for name, value in (("cint", "twenty"), ("cint", -2e-14), ("bias", float("nan")), ("c_chip", None),
+                            ("junction_current", 0.0), ("junction_current", "x")):
             data = dict(self.data, **{name: value})
             with self.assertRaises(ModelError, msg=(name, value)):
                 model.from_dict(data)
@@ -232,8 +243,9 @@ class CommandLine(unittest.TestCase):
         follower = linear_follower()
         chosen = Channel(cint=20e-15, c_chip=0.5e-12, amplifier=Amplifier(np.array([0.5, 1.5]), np.array([3e4, 2e4]), 1e7),
                          follower=follower, bias=5e-6, bias_level=0.71, sample_bias=-5e-6, sample_level=0.71,
-                         dark_current=5e-15, noise={"az_sample": 1e-6, "integration": 1e-6, "follower": 1e-8,
-                                                    "flicker_cross": 1e-7}, temperature=27.0)
+                         dark_current=5e-15, junction_current=0.9e-12,
+                         noise={"az_sample": 1e-6, "integration": 1e-6, "follower": 1e-8, "flicker_cross": 1e-7},
+                         temperature=27.0)
         self.path.write_text(json.dumps(model.to_dict(chosen)))
 
     def run_model(self, *arguments):
@@ -247,6 +259,20 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(found["swing_mv"]), 0.98 * 250, delta=5)
         self.assertGreater(float(found["swing_cap_low_mv"]), float(found["swing_cap_high_mv"]))
         self.assertIn(".noise estimate plus sampled kT/C", done.stdout)
+        self.assertIn("junctions' shot noise", done.stdout)
+        # 0.9 pA on 20 fF through the follower's 0.98: 0.5884 mV, in quadrature with 1.453 mV of the rest
+        junction = math.sqrt(1.602176634e-19 * 0.9e-12 * 1e-3) / 20e-15 * 0.98
+        self.assertAlmostEqual(float(found["junction_mv"]), 1e3 * junction, delta=1e-4)
+        noise = float(found["noise_mv"])
+        self.assertAlmostEqual(noise, 1e3 * math.sqrt(2.11e-6 + junction ** 2), delta=1e-4)
+        self.assertAlmostEqual(float(found["noise_electrons"]), noise * 1e-3 / 0.98 * 20e-15 / 1.602176634e-19, delta=0.1)
+
+    def test_junction_term_follows_the_integration_time(self):
+        arguments = ("--cj", "1p", "--rj", "1g", "--iph", "5p", "--parameters", str(self.path))
+        found = [dict(line.split(" = ") for line in self.run_model(*arguments, *more).stdout.split("\n") if " = " in line)
+                 for more in ((), ("--t-int", "0.25m"))]
+        self.assertAlmostEqual(float(found[1]["junction_mv"]) / float(found[0]["junction_mv"]), 0.5, delta=1e-3)
+        self.assertNotIn("noise_mv", found[1])
 
     def test_missing_or_garbled_argument_fails(self):
         for arguments in (("--rj", "1g", "--iph", "5p"), ("--cj", "1p", "--rj", "1q", "--iph", "5p"),
