@@ -13,7 +13,8 @@ from .model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"frame": "benches/model_frame.sp", "core": "benches/model_core.sp", "follower": "benches/model_follower.sp",
-         "dark": "benches/model_dark.sp", "noise": "benches/noise.sp"}
+         "dark": "benches/model_dark.sp", "noise": "benches/noise.sp", "junction": "benches/model_junction.sp"}
+JUNCTION_NODES = {"SUM": "in", "INM": "xcore.inm"}     # as the junction deck names them
 PHOTOCURRENT = 5e-12
 GAIN_FREQUENCY = 1.0            # Hz of the open-loop gain run
 UNITY_FREQUENCY = 1e3           # Hz of the roll-off run
@@ -107,11 +108,27 @@ def _ambiguous(instance, cells):
     raise BenchError(f"instance {instance} stands for {', '.join(sorted(cells))}, so its inner nets can't be mapped")
 
 
-def compose(deck, header, netlist, root=ROOT):
+def read_deck(deck, netlist, root=ROOT):
+    """Title and body of a deck, its includes read in and its inner nets named as the netlist names them."""
     lines = Path(deck).read_text().split("\n")
     body = "\n".join(inline(lines[1:], Path(root)))
-    body = map_inner_nets(body, Path(netlist).read_text())
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body])
+    return lines[0], map_inner_nets(body, Path(netlist).read_text())
+
+
+def before_end_of_control(body, lines):
+    """The body with lines added at the end of its control section."""
+    body = body.split("\n")
+    place = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(place) != 1:
+        raise BenchError("the deck needs exactly one .endc for the lines that the bench adds")
+    return "\n".join(body[:place[0]] + list(lines) + body[place[0]:])
+
+
+def compose(deck, header, netlist, root=ROOT, control=()):
+    title, body = read_deck(deck, netlist, root)
+    if control:
+        body = before_end_of_control(body, control)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
 # RUNS
@@ -148,9 +165,12 @@ def need(found, names, source):
 
 
 def start(name, folder, header, netlist):
-    place = Path(folder, name)
+    return launch(Path(folder, name), compose(ROOT / DECKS[name], header, netlist))
+
+
+def launch(place, deck):
     place.mkdir(parents=True, exist_ok=True)
-    (place / "run.sp").write_text(compose(ROOT / DECKS[name], header, netlist))
+    (place / "run.sp").write_text(deck)
     with open(place / "run.log", "w") as log:
         return place, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
 
@@ -249,7 +269,7 @@ def read_follower(path):
         raise BenchError(f"{path}: {error}") from None
 
 
-def channel(core, dark, follower, noise, temperature, cap_corner):
+def channel(core, dark, follower, noise, junctions, temperature, cap_corner):
     cint, rest = capacitances(core)
     sample, settled, sample_level, settled_level = need(
         dark, ["dark_sample_uv", "dark_settled_uv", "dark_sample_v", "dark_settled_v"], "dark run")
@@ -258,7 +278,8 @@ def channel(core, dark, follower, noise, temperature, cap_corner):
         return model.Channel(cint=cint, c_chip=rest, amplifier=amplifier(core), follower=follower,
                              bias=settled * 1e-6, bias_level=settled_level,
                              sample_bias=sample * 1e-6, sample_level=sample_level,
-                             dark_current=dark_current(core), noise=terms,
+                             dark_current=dark_current(core),
+                             junction_current=sum(junction.gross for junction in junctions), noise=terms,
                              temperature=temperature, cap_corner=cap_corner)
     except ModelError as error:
         raise BenchError(str(error)) from None
@@ -279,6 +300,7 @@ def figures(channel_model, frame, noise):
     published = model.published_efficiency(20 * math.log10(lowest), channel_model.cint, model.INTEGRATION,
                                            detector.rj, detector.cj)
     terms = channel_model.noise
+    total = model.output_noise(channel_model, detector)
     return [
         ("cint_ff", 1e15 * channel_model.cint),
         ("cint_closed_loop_ff", 1e15 * noise["cint"]),
@@ -289,6 +311,7 @@ def figures(channel_model, frame, noise):
         ("bias_settled_uv", 1e6 * channel_model.bias),
         ("bias_at_reset_sample_uv", 1e6 * channel_model.sample_bias),
         ("follower_gain", gain),
+        ("follower_gain_dark", model.dark_follower_gain(channel_model)),
         ("model_efficiency_pct", 100 * share),
         ("published_efficiency_pct", 100 * published),
         ("model_integrator_mv", 1e3 * (signal - reset)),
@@ -300,7 +323,10 @@ def figures(channel_model, frame, noise):
         ("integration_mv", _millivolts(terms["integration"])),
         ("follower_mv", _millivolts(terms["follower"])),
         ("flicker_cross_mv", _millivolts(terms["flicker_cross"])),
-        ("noise_mv", 1e3 * model.output_noise(channel_model, detector)),
+        ("junction_current_fa", 1e15 * channel_model.junction_current),
+        ("junction_mv", 1e3 * model.junction_noise(channel_model)),
+        ("noise_mv", 1e3 * total),
+        ("noise_electrons", model.input_electrons(channel_model, total)),
         ("detector_noise_mv", 1e3 * model.detector_noise(channel_model, detector, gain)),
     ]
 
@@ -315,10 +341,22 @@ def noise_estimate(folder, header, netlist, temperature):
     return bench_noise.estimate(place, temperature)
 
 
+def junction_currents(folder, header, netlist, junctions, deck=ROOT / DECKS["junction"]):
+    """Forward and reverse current of each junction, from the channel's operating point and the devices' copies."""
+    devices = bench_noise.junction_devices(junctions)
+    prints = bench_noise.operating_point_prints(devices)
+    operating_point = finish(*launch(Path(folder, "junction"), compose(deck, header, netlist, control=prints)))
+    copies = finish(*launch(Path(folder, "junction_copies"), bench_noise.copy_deck(devices, operating_point, header)))
+    return bench_noise.read_copies(junctions, devices, copies)
+
+
 def main(folder, header, netlist, temperature, cap_corner):
     folder = Path(folder)
+    _, body = read_deck(ROOT / DECKS["junction"], netlist)
+    junctions = bench_noise.find_junctions(body, Path(netlist).read_text(), JUNCTION_NODES)
     frame = start("frame", folder, header, netlist)
     try:
+        junctions = junction_currents(folder, header, netlist, junctions)
         core = finish(*start("core", folder, header, netlist))
         finish(*start("follower", folder, header, netlist))
         follower = read_follower(folder / "follower" / FOLLOWER_FILE)
@@ -329,10 +367,14 @@ def main(folder, header, netlist, temperature, cap_corner):
         raise
     frame_values = finish(*frame)
 
-    channel_model = channel(core, dark, follower, noise, temperature, cap_corner)
+    channel_model = channel(core, dark, follower, noise, junctions, temperature, cap_corner)
     (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(channel_model), indent=1) + "\n")
+    (folder / "junctions.csv").write_text(bench_noise.junctions_csv(junctions))
+    print("junctions on SUM and INM in normal integration, from the devices' copies at the operating point:")
+    print("\n".join(bench_noise.junction_lines(junctions)))
     print("model figures at OUT: the swing from the node equation with this corner's measured parameters, "
-          "against the transistor frame; noise_mv is a .noise estimate plus sampled kT/C, "
+          "against the transistor frame; noise_mv is a .noise estimate plus sampled kT/C plus the junctions' "
+          "shot noise (junction_mv), noise_electrons the same referred to the input in electrons, "
           "and detector_noise_mv the detector's own noise")
     for name, value in figures(channel_model, frame_values, noise):
         print(f"{name} = {value:.6g}")
