@@ -215,3 +215,33 @@ Cause: the KLU solver, which the power bench selects for speed, at its default p
 Fix: the power bench sets pivrel 1e-2. Operating-point runs of its deck at tt, ss_cold, ss_hot, ff_hot and the three crossings then all converge by gmin or source stepping, on the node values that Sparse 1.3 finds (the held nodes equal to their references within 0.1 uV); a 40 us run at tt took 6 % longer than at 1e-3 with the same supply current to seven digits, where Sparse 1.3 took 39 % longer. The bench also prints no figure now unless CTIA lies within 50 mV of Vref 1 us before S_az opens and the swing within the function rows' window scaled to the photocurrent. The first form of the decision, in f6e6da4, refused the figure when the frame error was 0.1 us or more, so a frame measurement that failed, and left no value, could have let the figure through; it now prints the figure only when both tests hold, and tests/test_power_checks.py runs the deck's own decision in ngspice on set values, failed measurements among them.
 The crossing's rerun (sweeps/run.sh as `make crossings` calls it, at commit f6e6da4) reads V_R = 0.18284 V, V_S = 0.82871 V, a 645.87 mV swing with 0.230 V of headroom at the OTA's top, CTIA 0.79 mV under Vref in auto-zero and 48.97 uW, near the d_cosim run's 0.183 V, 646 mV and 48.5 uW; the CI run of the same commit gives 51.387 uW at tt, as before.
 
+
+## Junction noise on SUM and INM
+
+The model bench's estimate had no junction noise, because BSIM4 in ngspice gives a junction no noise source. With the junctions of SUM and INM counted (junction_mv, each junction as 2q(I_forward + I_reverse) from an operating point), the landed core read 0.666 mV for that term and 1.935 mV in all at ff_hot on the extracted core, against the 2.0 mV limit (`signoff sim signoff/elkray.toml model --corner ff_hot` at 8cb1886).
+The cause was the balancing: each NMOS switch diffusion on SUM and INM leaked about 0.13 pA at 70 C, and a PMOS diffusion drawn to give the same current back doubled the shot noise while it cancelled the mean. The eight junctions carried 940 fA gross for a few fA net.
+Fix: S_sum, S_rst and S_az are NMOS alone in an isolated p-well whose body is Vref, so their diffusions on SUM and INM sit at zero bias and need no balancing; S_t2 in the test mux has its body at Vref too. S_sum and S_rst share one minimum SUM diffusion. The gross junction current at ff_hot fell to 411 fA and the term to 0.457 mV, with a dark current of -1.4 fA.
+The first cut of this kept S_rst 1 um wide. With no PMOS half to take back its channel charge, it moved V_R 48 mV further above Vref at ff_hot (0.770 V against 0.722 V), which the top of the swing can ill afford at the ss, 0 C crossing. A minimum S_rst put V_R back at 0.734 V.
+
+## Noise target
+
+The total with every term missed the 1.6 mV design target at ff_hot. Each attempt below is the model bench at ff_hot (`signoff sim ... model --corner ff_hot --schematic`) on a copy of the schematic that holds only that change, with 194 fF from INM to ground standing for the extracted bottom plate of Caz, before the junction term. Rows that broke another figure are kept.
+
+| Attempt | az_sample | integration | total | Other figures |
+|---|---|---|---|---|
+| NMOS switches at Vref, S_az 0.42 um (reference) | 1.285 mV | 1.320 mV | 1.894 mV | |
+| mirror W/L 7/20 | 1.402 mV | 1.239 mV | 1.925 mV | |
+| mirror W/L 5/20 | 5.32 mV | 2.08 mV | 5.80 mV | pair out of saturation at ff_hot, OTA gain 81.9 dB |
+| tail current 1.5 times | 1.388 mV | 1.356 mV | 1.992 mV | |
+| Caz 100 pF | 1.084 mV | 1.389 mV | 1.821 mV | C_SUM grows by the plate's 194 fF more |
+| input pair W/L 160/2 | 1.202 mV | 1.055 mV | 1.637 mV | OTA gain 83.6 dB at ss_cold |
+| input pair W/L 120/3 | 1.228 mV | 1.189 mV | 1.752 mV | OTA gain 87.2 dB at ss_cold |
+| and S_az, S_sum 0.42/0.6 um, S_rst 0.42 um | 0.974 mV | 1.189 mV | 1.584 mV | sample_residual 0.043 mV at ss_cold |
+| and S_az, S_sum L = 1 um | 0.904 mV | 1.189 mV | 1.542 mV | sample_residual 0.136 mV at ss_cold, over its 0.1 mV |
+| and Caz 100 pF, S_sum 0.15 um | 0.923 mV | 1.252 mV | 1.606 mV | sample_residual 0.107 mV at ss_cold |
+| S_az, S_sum 0.6 um, mirror two 14/14 in series | 0.940 mV | 1.047 mV | 1.441 mV | overshoot 0.85 % at ff_hot, sample_residual 0.035 mV |
+| the same with two 20/20 in series | 0.966 mV | 1.010 mV | 1.424 mV | overshoot 4.9 % at ff_hot |
+
+The pair carried the integration term with the mirror. Its headroom at ff_hot, where the bias current is twice that at ss_cold, allows the mirror no higher Vgs, so the mirror's noise could not be cut by a lower W/L; a wider pair at the same area gave the most gm1 for the least capacitance on SUM, and L = 3 um held the gain over 86 dB. The mirror's 1/f noise fell with area at the same W/L, which needs two devices in series because the kit bins L only to 20 um.
+A larger Caz cut the auto-zero term but added its bottom plate's capacitance to SUM and left more of the last frame on Caz: with 100 pF, sample_residual missed its 0.1 mV at ss_cold even with short switches. The longer S_az and S_sum filter the second stage's and Rz's noise before Caz samples it, up to the point where the residual grows.
+The chosen design (the last but one row) reads 1.476 mV at ff_hot on the extracted core, with junction_mv 0.457 mV.
