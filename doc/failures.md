@@ -238,7 +238,7 @@ The total with every term missed the 1.6 mV design target at ff_hot. Each attemp
 | input pair W/L 120/3 | 1.228 mV | 1.189 mV | 1.752 mV | OTA gain 87.2 dB at ss_cold |
 | and S_az, S_sum 0.42/0.6 um, S_rst 0.42 um | 0.974 mV | 1.189 mV | 1.584 mV | sample_residual 0.043 mV at ss_cold |
 | and S_az, S_sum L = 1 um | 0.904 mV | 1.189 mV | 1.542 mV | sample_residual 0.136 mV at ss_cold, over its 0.1 mV |
-| and Caz 100 pF, S_sum 0.15 um | 0.923 mV | 1.252 mV | 1.606 mV | sample_residual 0.107 mV at ss_cold |
+| and Caz 100 pF, S_az and S_sum back to 0.15 um | 0.923 mV | 1.252 mV | 1.606 mV | sample_residual 0.107 mV at ss_cold |
 | S_az, S_sum 0.6 um, mirror two 14/14 in series | 0.940 mV | 1.047 mV | 1.441 mV | overshoot 0.85 % at ff_hot, sample_residual 0.035 mV |
 | the same with two 20/20 in series | 0.966 mV | 1.010 mV | 1.424 mV | overshoot 4.9 % at ff_hot |
 
