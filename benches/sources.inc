@@ -1,0 +1,20 @@
+* REFERENCE
+vref_src vref_s 0 0.7
+rref vref_s vref 50
+
+* CLOCK AND RESET
+* 1 MHz with 5 ns edges; RST_N rises at 5.2 us, so the first frame starts at 5.5 us
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
+rrst rst_s rst_n 1k
+
+* MODE 00
+vmode mode_s 0 0
+rmode mode_s mode 1k
+
+* TEST PAD
+* TIN at Vref through 150 MOhm off chip, with 2 pF of pad
+vtin tin_s 0 0.7
+rtin tin_s tin 150meg
+ctin tin 0 2p
