@@ -9,8 +9,8 @@ logic: build/logic/sequencer_gates.spice build/logic/sequencer_cells.spice
 
 # The sequencer as the channel benches run it: synthesized by Yosys to simple gates and
 # flip-flops, and written by logic/xspice.py as XSPICE primitives, whose state ngspice
-# saves and restores with the analog time step (doc/failures.md, first-frame switch
-# edges lost in d_cosim). tests/logic/run.sh checks it against the RTL.
+# saves and restores with the analog time step (Design failures, Switch edges lost in
+# d_cosim). tests/logic/run.sh checks it against the RTL.
 GATES  = read_slang logic/sequencer.sv;
 GATES += synth -flatten -top sequencer;
 GATES += abc -g AND,NAND,OR,NOR,XOR,XNOR;
@@ -67,10 +67,10 @@ build/gds/core.gds: layout/core.py
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
-# one channel's frame at the typical corner, from the model bench, plotted to doc/frame_tt.png
+# one channel's frame at the typical corner, from the model bench, plotted to build/frame/frame_tt.png
 frame: logic gds $(VENV)/bin/python
-	signoff sim signoff/elkray.toml model --corner tt --out build/sweeps/frame
-	$(VENV)/bin/python doc/plot_frame.py build/sweeps/frame doc/frame_tt.png
+	signoff sim signoff/elkray.toml model --corner tt --out build/frame
+	$(VENV)/bin/python doc/plot_frame.py build/frame build/frame/frame_tt.png
 
 # the datasheet's curves from the last signoff run of signoff/elkray.toml
 curves: $(VENV)/bin/python

@@ -12,7 +12,7 @@ ff_hot still missed the plan's 86 dB, and at ss_cold the gain fell 5 dB at the t
 The next sweep showed that the input pair, not the mirror, set the first stage's output resistance: at ff_hot x2 sat at the driver's strong-inversion Vgs of about 0.8 V, which left the pair under 0.3 V.
 The driver became five times wider (W = 40 um, L = 8 um). It now runs in weak inversion, gm2 roughly doubles, and x2 drops about 0.2 V below x1, at the cost of about 1 mV of systematic offset that auto-zero stores.
 The load went to L = 8 um and runs at a quarter of the bias diode's current density from its own gate bias (a 0.65 uA branch), so it stays saturated down to 0.3 V across it.
-The open-loop gain is now 91.5, 91.5 and 90.4 dB at tt, ss_cold and ff_hot at mid-swing, and 91.1, 89.6 and 90.3 dB at 1.3 V, for 19.8 uA at tt (hand DC sweeps of the OTA with an ideal bias current).
+The open-loop gain is now 91.5, 91.5 and 90.4 dB at tt, ss_cold and ff_hot at mid-swing, and 91.1, 89.6 and 90.3 dB at 1.3 V, for 19.8 uA at tt (DC sweeps of the OTA alone with an ideal bias current, not recorded).
 
 ## Test-mode lag from the input pair's gate capacitance
 
@@ -45,7 +45,7 @@ The overshoot is now 2.6 % at tt and 4.3 % at ff_hot.
 With the 81 dB OTA the testmode bench gave a Cint error of 4.1 % at ff_hot against the 2 % limit (1.5 to 1.9 % at the other corners).
 With 4 pF on SUM in test mode the finite gain takes about 2 % of each ramp, and the integrator's velocity error (Cc1/gm1 over Cint R) about 1 %. Both scale every ramp alike, so the differential fit cannot remove them.
 The 90 dB OTA above brought the error to 1.2 to 1.9 % over the four corners.
-The velocity error is still about 1 %, and a 5 pF pad moves the reading by 2.5 % at tt (listed in signoff/pending).
+The velocity error is still about 1 %, and a 5 pF pad moves the reading by 2.5 % at tt (then on the open list).
 
 ## Frame swing over the window at ff_hot from dark current
 
@@ -84,7 +84,7 @@ Three attempts were recorded (noise bench at ff_hot, schematic):
 
 The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a larger Cc2 does not reduce, and by S_sum, where a stronger switch lets more of the output noise across Caz.
 The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
-The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays in signoff/pending.
+The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays on the open list.
 On the extracted core, after the reset-loop changes below, the same bench reads 1.85 mV at ff_hot.
 With the second 20 pF hold on the source gate (the first frame after reset, below), the clean-clone CI run of commit 6af50d8 reads 1.82 mV at ff_hot on the extracted core.
 
@@ -150,7 +150,7 @@ Three attempts recorded before the fix, each with `signoff sim` of the two-frame
 | filter PMOS L 20 to 5 um (noise estimate 1.935 mV at ff_hot) | 0.208 % |
 
 A faster filter let the gate move more within auto-zero, which is what the Miller capacitance converts.
-A second stacked hold of 20 pF on the source gate, drawn at the core's right edge, makes both the step and its slope smaller, and `make frames` now reads 0.055 % (doc/sweeps.md). The core grew from 66,655 to 76,444 um2.
+A second stacked hold of 20 pF on the source gate, drawn at the core's right edge, makes both the step and its slope smaller, and `make frames` now reads 0.055 % (Runs outside CI, Two frames). The core grew from 66,655 to 76,444 um2.
 The larger hold treats the slope of the relaxation, not its cause: the holds are refreshed for the whole of auto-zero, while the Miller capacitance is in. A refresh phase that ends some cycles before S_az opens would let the loop settle on a still bias and need no extra area; it needs a new sequencer output, driver and core port, and is not built.
 
 ## A tail probe that read no node
@@ -162,8 +162,8 @@ Both benches now put a source on each name and add the two, and a sum under 0.5 
 ## A stability run that did not repeat
 
 One `make crossings` run of the stability bench at ss, 0 C, 1.62 V with low passives found no response to the charge step in test-inject integration and a slow Vref step in reset, as if the channel were still in auto-zero; the row was left unmeasured.
-The same deck and the same extracted netlist, run seven more times by hand, gave 10,298 time points and the normal response (1.61 %) each time, where the failed run had 10,085. The failed run shared the machine with some twenty other ngspice runs; the others ran with the machine lightly loaded. The cause is not found: the sequencer runs in Icarus through d_cosim, and nothing else in the run is known to depend on more than its inputs.
-doc/sweeps.md kept the failed run, with a second run beside it, until the runs outside CI were repeated with the sequencer as XSPICE gates (see the next note), where the crossing gave its normal response at the first try.
+The same deck and the same extracted netlist, run seven more times in ngspice outside signoff, with no record kept, gave 10,298 time points and the normal response (1.61 %) each time, where the failed run had 10,085. The failed run shared the machine with some twenty other ngspice runs; the others ran with the machine lightly loaded. The cause is not found: the sequencer runs in Icarus through d_cosim, and nothing else in the run is known to depend on more than its inputs.
+Runs outside CI kept the failed run, with a second run beside it, until the runs outside CI were repeated with the sequencer as XSPICE gates (see the next note), where the crossing gave its normal response at the first try.
 
 The same loss came back in a clean-clone CI run on a 2-core machine, at ss, 0 C, 1.62 V: the stability bench's measure int_inject_t50 found nothing, and the run failed.
 Sixty more runs of the ss_cold deck and of the crossing deck, sixteen of them eight at a time on two cores, all repeated the normal response; the loss was never reproduced.
@@ -193,7 +193,7 @@ What is left is not fully explained: the measured loop time constant implies abo
 
 A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt, but gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV: the counter never passed cycle 1, and the channel stayed in auto-zero.
 With no XSPICE device left in the deck, ngspice keeps its default trtol of 7, and it accepted a 0.4 ns step at a clock breakpoint across which a whole flip-flop switched before the clock moved. A lone dfrtp_1 shows the same fault at trtol 7 and works at 1. The d_cosim benches never met it, because ngspice sets trtol to 1 where XSPICE devices are present.
-Fix: `.option trtol=1` in the deck. The rerun gave 51.39 uW (0.58 uW for the logic) and a swing of 228.95 mV, and its nine switch states matched a d_cosim run at every one of 53,001 points of a 20 ns grid, a comparison run once by hand. The power bench now runs the cells with trtol 1, and prints its figure only when the cells' sync comes back after 1050 cycles and S_az and S_sh open at cycles 20, 42 and 1042, each within 0.1 us. It takes about 75 CPU-minutes, against 2.4 for the same deck with the XSPICE gates.
+Fix: `.option trtol=1` in the deck. The rerun gave 51.39 uW (0.58 uW for the logic) and a swing of 228.95 mV, and its nine switch states matched a d_cosim run at every one of 53,001 points of a 20 ns grid, in a comparison run once and not recorded. The power bench now runs the cells with trtol 1, and prints its figure only when the cells' sync comes back after 1050 cycles and S_az and S_sh open at cycles 20, 42 and 1042, each within 0.1 us. It takes about 75 CPU-minutes, against 2.4 for the same deck with the XSPICE gates.
 
 ## False routing faults after parasitic extraction
 
