@@ -67,10 +67,10 @@ build/gds/core.gds: layout/core.py
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
-# one channel's frame at the typical corner, from the model bench, plotted to build/frame/frame_tt.png
+# one channel's frame at the typical corner, from the model bench, plotted to build/sweeps/frame/frame_tt.png
 frame: logic gds $(VENV)/bin/python
-	signoff sim signoff/elkray.toml model --corner tt --out build/frame
-	$(VENV)/bin/python doc/plot_frame.py build/frame build/frame/frame_tt.png
+	signoff sim signoff/elkray.toml model --corner tt --out build/sweeps/frame
+	$(VENV)/bin/python doc/plot_frame.py build/sweeps/frame build/sweeps/frame/frame_tt.png
 
 # the datasheet's curves from the last signoff run of signoff/elkray.toml
 curves: $(VENV)/bin/python
