@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
 A second review of the plan added cases S1 to S3.
 A review of the first cut, its netlists, benches and CI waveforms, added C1 to C9, and a review of the planned fixes added P1 to P4.
+A review of the landed specification added D1 to D10, and a review of the plan's next steps added E1 to E5.
 The table keeps each finding, what was changed and the run that covers it.
+Where a fix is still being built, the row names the run that will show it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ The table keeps each finding, what was changed and the run that covers it.
        The configuration sets gmin = 1e-15 for every bench.
      - frame at every corner, with both dark channels in the same deck, and `make gmin`,
        which reruns the frame and bias benches at ff_hot with gmin a hundred times
-       lower (doc/sweeps.md).
+       lower (Runs outside CI, Gmin).
    * - R6
      - INL follows how the gain changes over the swing, not its floor.
      - blocks inl
@@ -117,13 +119,15 @@ The table keeps each finding, what was changed and the run that covers it.
      - the residual bench and the project's row sample_residual, at most 0.1 mV at every
        corner for a full-swing step on C_H in either direction
    * - C2
-     - The input pair's gate capacitance on SUM raised the noise gain to about 118.
+     - The input pair's gate capacitance on SUM raised the noise gain, then estimated at
+       about 118 (the model bench reads about 85 at ff_hot, see D2).
      - blocks noise
      - The noise bench found the bias block's noise coupled through the tail node to be
        the largest term. The OTA's bias references are sampled in auto-zero and held in
-       integration, Caz is 50 pF, Cc2 90 pF, and the mirror larger (doc/failures.md).
+       integration, Caz is 50 pF, Cc2 90 pF, and the mirror larger (Design failures,
+       Output noise far over the limit).
      - the model bench's noise row at every corner; the 1.6 mV target is missed and
-       listed in signoff/pending
+       stands on the open list
    * - C3
      - The tester's Cint read 1.1 to 1.8 % high, and a 5 pF pad moved it by 2.5 %.
      - erodes cint_recovery
@@ -153,7 +157,7 @@ The table keeps each finding, what was changed and the run that covers it.
      - erodes two claims
      - `make gmin` reruns the frame and bias benches at ff_hot with gmin at 1e-17, and
        the ota bench prints the open-loop gain over the swing.
-     - doc/sweeps.md, and the ota bench at every corner
+     - Runs outside CI, Gmin, and the ota bench at every corner
    * - C7
      - CI took 144 CPU-minutes, inl and frame most of it.
      - blocks a 2-core machine
@@ -168,13 +172,13 @@ The table keeps each finding, what was changed and the run that covers it.
      - C1 and C4 make the first frame start from defined levels. On the extracted core the
        held source gate still relaxed inside auto-zero after a frame and left 0.148 %
        between the frames; a second 20 pF hold on it leaves 0.055 %.
-     - `make frames`, two consecutive frames at tt (doc/sweeps.md)
+     - `make frames`, two consecutive frames at tt (Runs outside CI, Two frames)
    * - C9
      - A machine path in sizing/tables.py, mode 11 untested, the 128-channel column on no
        list, and documents cited by file name.
      - cosmetic
      - sizing/tables.py reads $PDK_ROOT, the logic bench runs mode 11 frames, the column
-       is later work in signoff/pending, and documents are cited by title.
+       is later work on the open list, and documents are cited by title.
      - logic bench
    * - P1
      - A reset state closing S_frc only left the test mux's mid node floating.
@@ -201,3 +205,153 @@ The table keeps each finding, what was changed and the run that covers it.
      - S_sh tracks for 40 cycles, measured against the time constant after the resize,
        and the residual bench steps C_H by the corner's own full swing.
      - residual bench at every corner
+   * - D1
+     - The noise estimate had no junction noise. At ff_hot the switch diffusions on SUM
+       leak about 0.34 pA through their NMOS junctions and as much through the PMOS
+       diffusions drawn to cancel it, and BSIM4 in ngspice has no junction noise source.
+       q I t_int over Cint squared gives about 0.6 mV at OUT, so the 1.82 mV total
+       becomes about 1.9 mV.
+     - erodes noise to 5 % of margin
+     - A junction noise term, junction_mv, in the model bench, counting every junction
+       on SUM (see E2). The switches on SUM and INM become NMOS in an isolated p-well at
+       Vref, so their junctions sit at zero bias with less diffusion.
+     - the model bench's junction_mv and noise row at every corner, in the next
+       clean-clone CI run
+   * - D2
+     - The noise comes mostly from the mirror (xld1 and xld2 near 60 % of the integration
+       term at ff_hot) and the auto-zero term from the driver, Rz and the mirror, while
+       the documents named the input pair. The records gave noise gains of 118 and 120,
+       where the model bench reads about 85 at ff_hot and 70 at tt.
+     - erodes noise; records wrong
+     - The mirror and the auto-zero term are quietened, and the records of the noise gain
+       give the model bench's figures.
+     - the model bench's noise terms at every corner, in the next clean-clone CI run
+   * - D3
+     - The power bench ran the sequencer as 1,300 kit-cell transistors over a whole
+       frame, 67 of the 68 minutes of a clean-clone CI run of commit c5b9242, for
+       0.58 of 51.39 uW, and no open item said that the 30-minute aim was missed.
+     - blocks the CI aim
+     - The power bench runs the channel with the sequencer as XSPICE gates and adds the
+       sequencer's power from the kit's Liberty tables with the switching activity of
+       the same frame. `make power-cells` runs the kit-cell frame outside CI as the
+       cross-check.
+     - CI time of the next clean-clone CI run, in the README, and the recorded
+       `make power-cells` run
+   * - D4
+     - The open list blamed signoff for labelling the channel's rows schematic, though
+       signoff labels a figure schematic when any block of its bench is one, and five of
+       the six blocks are. The README's table put model figures in its extracted-core
+       column and left judged rows (paper, logic, flow) blank.
+     - costs honesty of the records
+     - The tool row is gone. doc/results.py writes one table from the report.json of
+       both configurations into the README and the datasheet, with every judged row's
+       worst figure and a From column (extracted core with schematic blocks, schematic,
+       model with parameters from block runs, model with the published parameters, RTL,
+       routed sequencer). The README lists what each bench simulates from layout and
+       from schematics.
+     - tests/test_results.py (known lines, every judged row with a figure, a missing
+       report section or figure fails), and the tables of the next clean-clone CI run
+   * - D5
+     - Checks not made were not written down: signoff runs no antenna rules, density
+       rules run only on cells marked density = true, the 30-minute CI aim is missed,
+       and the README said that every bench simulates the extracted netlist, while ota
+       and startup simulate schematics.
+     - costs honesty of the records
+     - The README's section Checks not made and the open list give each with its
+       reason, and the README's bench table gives each bench's extracted and schematic
+       blocks.
+     - the records
+   * - D6
+     - The bias bench measured the first frame after the operating point, in a 10 us
+       window early in integration, where later frames carry more from the held source
+       gate's relaxation.
+     - erodes one figure
+     - The bias bench clocks two frames, each only up to cycle 45, and RST_N restarts the
+       sequencer when the second frame would start, so the second frame follows a whole
+       frame of hold. The bias is averaged from the V_R sample to cycle 1002. Without
+       mismatch it read within 0.02 uV of two fully clocked frames at tt and ss_cold
+       (ngspice runs, not recorded), for about 7 CPU-seconds a sample against 3.9 before. Later frames drift further
+       as the held gates reacquire (see D10), which stands on the open list.
+     - bias_error at every corner; `signoff sim signoff/elkray.toml bias --corner tt
+       --samples 30` at commit 56f1ea8 gives a worst of 0.0099 mV (sample 19), where the
+       first frame's window gave 0.0380 mV (sample 9)
+   * - D7
+     - Mismatch samples vary threshold only: the kit's continuous models apply delvto,
+       and their mobility and oxide lines are commented out, so the offset before
+       auto-zero is understated.
+     - costs honesty of one reported row
+     - The offset row says so in the README's and the datasheet's table, and the README's
+       Checks not made gives the reason.
+     - tests/test_results.py (the caveat on the row), and the records
+   * - D8
+     - Records cited documents by file name, and two failure notes described runs as
+       done by hand with no record.
+     - cosmetic
+     - Documents cite each other by title and section. Runs are named by their command
+       and record, and a run that left no record says so.
+     - the records
+   * - D9
+     - The same facts stood in several places and drifted: the bench sources in eight
+       decks, the frame timing in four files, the pin table in the README and the
+       datasheet (VREF's range differed), and `make frame` rewrote a committed plot.
+     - costs maintenance
+     - benches/sources.inc holds the bench sources of the frame, INL, two-frame and model
+       decks. doc/results.py writes both pin tables from doc/pins.csv and the datasheet's
+       timing tables from the sequencer's RTL. `make frame` plots under build/.
+     - tests/test_results.py (the documents' pin and timing tables equal the generated
+       ones), and `signoff sim` of each changed deck at tt before and after, with the
+       same figures
+   * - D10
+     - The OTA's held bias gates are refreshed only in auto-zero (20 of 1050 cycles), so
+       in running frames they settle near 7 ms at ss_cold, and after the 1.5 ms power-up
+       hold frame 2 differs from frame 1 by 0.24 % there.
+     - erodes the first frames' accuracy
+     - Later work: the low-gain, standby and overload work (Elkray channel architecture,
+       Step 1) shows where frames settle after power-up, wake-up and overload, and the
+       datasheet will state the time after which frames agree within 0.05 %.
+     - the overload, standby and power-up runs of that work, with a run of ten frames at
+       ss_cold and the overload row
+   * - E1
+     - Priced in deck-frames, separate low-gain, efficiency, overload and test-mode decks
+       would add roughly as much again as the landed benches.
+     - erodes the CI budget
+     - Each bench is priced before it is added, the low-gain channels join the frame and
+       INL decks, and the README gives CPU-minutes by bench.
+     - CPU-minutes by bench of the next clean-clone CI run, in the README
+   * - E2
+     - The auto-zero term alone is 1.24 mV at ff_hot, so a quieter mirror cannot bring the
+       total to 1.6 mV, and a junction at zero bias is not silent (4kT g0 = 4q Is).
+     - blocks the noise target
+     - junction_mv counts each junction on SUM as 2q of the sum of its forward and
+       reverse currents. The diffusion area on SUM is cut first, and the auto-zero term
+       is brought down as well. If 1.6 mV is out of reach, the best figure after three
+       recorded attempts stands on the open list.
+     - the model bench's junction_mv and noise row at every corner, in the next
+       clean-clone CI run
+   * - E3
+     - A well at Vref for S_rst's PMOS puts its other diffusion on CTIA, up to 1.42 V, so
+       the p+ junction would be forward-biased by about 0.6 V and sink tens of nA from
+       the OTA output near full scale.
+     - blocks the frame rows near full scale
+     - The switches on SUM and INM are NMOS in an isolated p-well at Vref, and no PMOS
+       well sits at Vref beside CTIA.
+     - LVS of the redrawn core, and the frame and INL rows at every corner, in the next
+       clean-clone CI run
+   * - E4
+     - A 128-channel column draws about 3.6 mA along rails that cross each macro, and a
+       10 um met4 rail fed from one end drops about 0.1 V against 0.10 V of margin at
+       ss_cold.
+     - blocks the column
+     - Later work: the channel drawn at the array's pitch (Elkray channel architecture,
+       Step 2), with rails sized for at most 10 mV fed from both ends.
+     - that work's run of the shortest channel bench at ss_cold with the far channel's
+       supplies, kept as a row or listed
+   * - E5
+     - The XSPICE gates draw nothing, so a standby current from the transient omits the
+       clocked logic, and waking from standby restarts the bias from zero current with
+       VDD steady, which the supply-ramp start-up row never shows.
+     - erodes the standby figures
+     - Later work: standby current by the power bench's method, a level-sensed start-up,
+       and a start-up row from the enable edge (Elkray channel architecture, Step 1).
+     - the standby current and the enable-edge start-up row at every corner, when that
+       work lands
