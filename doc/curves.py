@@ -10,7 +10,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 INL_CURRENTS_PA = (0, 3, 6, 9, 12)
 FULL_SWING = 0.6            # V at the integrator, the INL row's reference
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-NOISE_TERMS = ("az_sample_mv", "integration_mv", "follower_mv", "flicker_cross_mv")
+NOISE_TERMS = ("az_sample_mv", "integration_mv", "follower_mv", "flicker_cross_mv", "junction_mv")
 
 
 class CurveError(ValueError):
@@ -157,7 +157,7 @@ def plot_noise(run, target, plt, bench="model", log="command.log"):
         for corner in CORNERS:
             path = run / "spec" / bench / corner / log
             values.append(noise_terms(read_measures(path), str(path))[name])
-        positions = np.arange(len(CORNERS)) + (index - 2) * width
+        positions = np.arange(len(CORNERS)) + (index - len(NOISE_TERMS) / 2) * width
         axes.bar(positions, values, width, label="total" if name == "noise_mv" else name.removesuffix("_mv").replace("_", " "))
     axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks(np.arange(len(CORNERS)), CORNERS)

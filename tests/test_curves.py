@@ -60,8 +60,16 @@ class MeasureTest(unittest.TestCase):
 
     def test_signed_noise_term_is_kept(self):
         found = measures("az_sample_mv = 0.8\nintegration_mv = 1.0\nfollower_mv = 0.2\n"
+                         "flicker_cross_mv = -0.3\njunction_mv = 0.5\nnoise_mv = 1.3\n")
+        terms = curves.noise_terms(found, "noise")
+        self.assertEqual(terms["flicker_cross_mv"], -0.3)
+        self.assertEqual(terms["junction_mv"], 0.5)
+
+    def test_missing_junction_term_fails(self):
+        found = measures("az_sample_mv = 0.8\nintegration_mv = 1.0\nfollower_mv = 0.2\n"
                          "flicker_cross_mv = -0.3\nnoise_mv = 1.3\n")
-        self.assertEqual(curves.noise_terms(found, "noise")["flicker_cross_mv"], -0.3)
+        with self.assertRaises(curves.CurveError):
+            curves.noise_terms(found, "noise")
 
 
 if __name__ == "__main__":
