@@ -130,6 +130,18 @@ def reported_worst(report, name):
     raise ResultsError(f"the report has no figure for row {name}")
 
 
+def check_figure(row, values, value, reported, folder):
+    """The report's figure of a row is its worst value. Where a row has no limit, signoff
+    reports its first value instead, which must still be one of the row's values."""
+    def same(one, other):
+        return abs(one - other) <= 1e-9 * max(1.0, abs(other))
+    if row.get("min") is None and row.get("max") is None:
+        if not any(same(number, reported) for number, _ in values):
+            raise ResultsError(f"{folder}: row {row['name']}: the report's {reported:g} is none of its values")
+    elif not same(value, reported):
+        raise ResultsError(f"{folder}: row {row['name']}: worst value {value:g} is not the report's {reported:g}")
+
+
 def within(row, value):
     low, high = row.get("min"), row.get("max")
     return (low is None or value >= low) and (high is None or value <= high)
@@ -190,9 +202,7 @@ def table(runs):
                 raise ResultsError(f"row {name}: no bench {bench} in {config}")
             if name in values:
                 value, where = worst(row, values[name])
-                expected = reported_worst(report, name)
-                if abs(value - expected) > 1e-9 * max(1.0, abs(expected)):
-                    raise ResultsError(f"{folder}: row {name}: worst value {value:g} is not the report's {expected:g}")
+                check_figure(row, values[name], value, reported_worst(report, name), folder)
                 figure, state = cell(value, where, benches[bench]), status(row, items, value)
             elif row.get("stretch"):
                 raise ResultsError(f"{folder}: no value of stretch row {name}")

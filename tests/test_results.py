@@ -162,6 +162,17 @@ class TableTest(RunFolder):
                 with self.assertRaises(results.ResultsError):
                     self.table()
 
+    def test_row_without_limit_takes_any_of_its_values_from_the_report(self):
+        self.report["figures"]["spec.offset_before_az"] = 1.5
+        self.save()
+        self.assertIn("| -3.5 (tt, 3sigma of 30 samples) |", self.table()[4])
+        for value in (3.5, -1.5, 0.0):
+            with self.subTest(value=value):
+                self.report["figures"]["spec.offset_before_az"] = value
+                self.save()
+                with self.assertRaises(results.ResultsError):
+                    self.table()
+
     def test_missing_report_sections_fail(self):
         for key in ("verdict", "figures", "inputs", "checks"):
             with self.subTest(key=key):
