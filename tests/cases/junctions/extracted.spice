@@ -1,5 +1,5 @@
-* core, extracted by Magic
-.subckt core in vref out az az_b sum_az sum_az_b rst rst_b cc vbp vdd vss
+* core of an earlier cut, extracted by Magic, with the PMOS halves of the switches on SUM and INM
+.subckt core in vref out az az_b sum_az rst cc vbp vdd vss
 X0 xota_tail xota_vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=2
 X1 xota_vbp_h az_b xota_vbp_f vdd sky130_fd_pr__pfet_01v8_lvt ad=0.12 pd=1.4 as=0.12 ps=1.4 w=0.42 l=0.35
 X2 inm in sky130_fd_pr__cap_mim_m3_2 l=112 w=112
@@ -16,7 +16,7 @@ Cw58 in inm 1.09713e-12
 Cw66 in vss 1.88256e-14
 .ends core
 
-.subckt testmux tin sum vref hold t1 t1_b t2 t2_b t3 t3_b frc frc_b vdd vss
+.subckt testmux tin sum vref hold t1 t1_b t2 t3 t3_b frc frc_b vdd vss
 xt2_n mid t2 sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xt2_p mid t2_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.6 pd=1.4 ps=5.5
 .ends testmux

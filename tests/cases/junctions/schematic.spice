@@ -1,4 +1,4 @@
-* Core and test mux as schematics: the switches on SUM and INM in their own cells
+* Core and test mux as schematics of an earlier cut, with the PMOS halves of the switches on SUM and INM
 .subckt ota inp inm out az az_b rst cc vbp vdd vss
 xbias_rf vbp vss vbp_f vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xbias_sw vbp_f az_b vbp_h vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -23,14 +23,14 @@ xrst_p out rst_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=1.43 pd=2.58 ps=13.1
 .ends reset
 
-.subckt core in vref out az az_b sum_az sum_az_b rst rst_b cc vbp vdd vss
+.subckt core in vref out az az_b sum_az rst cc vbp vdd vss
 xota vref inm out az az_b rst cc vbp vdd vss ota
 xaz in inm out vref az az_b sum_az sum_az_b vdd vss autozero
 xrst in out rst rst_b vdd vss reset
 xcint in out sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 .ends core
 
-.subckt testmux tin sum vref hold t1 t1_b t2 t2_b t3 t3_b frc frc_b vdd vss
+.subckt testmux tin sum vref hold t1 t1_b t2 t3 t3_b frc frc_b vdd vss
 xt1_n tin t1 mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xt2_n mid t2 sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xt2_p mid t2_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.6 pd=1.4 ps=5.5 $ 0.6 um2 on SUM
