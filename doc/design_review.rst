@@ -213,8 +213,11 @@ Where a fix is still being built, the row names the run that will show it.
        becomes about 1.9 mV.
      - erodes noise to 5 % of margin
      - A junction noise term, junction_mv, in the model bench, counting every junction
-       on SUM (see E2). The switches on SUM and INM become NMOS in an isolated p-well at
-       Vref, so their junctions sit at zero bias with less diffusion.
+       on SUM and INM (see E2). S_sum, S_rst and S_az are NMOS alone in an isolated
+       p-well at Vref, so their junctions sit at zero bias and need no balancing PMOS,
+       and S_sum and S_rst share one minimum SUM diffusion. On the extracted core at
+       ff_hot the gross junction current fell from 940 to 411 fA and the term from 0.67
+       to 0.46 mV (Design failures, Junction noise on SUM and INM).
      - the model bench's junction_mv and noise row at every corner, in the next
        clean-clone CI run
    * - D2
@@ -223,8 +226,12 @@ Where a fix is still being built, the row names the run that will show it.
        the documents named the input pair. The records gave noise gains of 118 and 120,
        where the model bench reads about 85 at ff_hot and 70 at tt.
      - erodes noise; records wrong
-     - The mirror and the auto-zero term are quietened, and the records of the noise gain
-       give the model bench's figures.
+     - The input pair went to W/L 120/3 for more gm1 at the same area, each mirror side to
+       two 14/14 devices in series, twice the area at the same W/L, and S_az and S_sum to
+       0.42/0.6 um, whose Ron filters the output noise that Caz samples. The model bench at
+       ff_hot on the extracted core reads 0.92 mV for the auto-zero term (1.24 before)
+       and 1.02 mV for integration (1.26), 1.48 mV in all with junction_mv (Design
+       failures, Noise target). The records give the model bench's noise gains.
      - the model bench's noise terms at every corner, in the next clean-clone CI run
    * - D3
      - The power bench ran the sequencer as 1,300 kit-cell transistors over a whole

@@ -116,7 +116,7 @@ Hold RST_N low for 1.5 ms after VDD reaches its level at power-up (datasheet, Pi
 
 | Cell | File | Contents |
 |---|---|---|
-| core | circuits/core.spice, drawn by layout/core.py | two-stage Miller OTA (ota.spice), auto-zero (autozero.spice), reset TG (reset.spice), Cint |
+| core | circuits/core.spice, drawn by layout/core.py | two-stage Miller OTA (ota.spice), auto-zero with S_az and S_sum (autozero.spice), reset switch (reset.spice), Cint; the three switches are NMOS in an isolated p-well at Vref |
 | cds | circuits/cds.spice | S_sh TG and the 1 pF hold capacitor |
 | follower | circuits/follower.spice | nfet_01v8_lvt in deep n-well with its body on its source, NMOS sink |
 | testmux | circuits/testmux.spice | T-switch from TIN to SUM, S_frc from Vref to HOLD |
