@@ -434,7 +434,7 @@ def junction_devices(junctions):
 # would give I_forward only through n from the model card. Every node of the copies is
 # driven, so their deck sets gmin to nothing.
 # At zero bias the count is 4q Is, which is 4kT g0 only for n = 1. The kit's junctions
-# have n = 1.29 (nfet_01v8) and 1.36 (pfet_01v8_lvt), so at zero bias they are counted
+# have n = 1.29 (nfet_01v8 and nfet_01v8_lvt) and 1.36 (pfet_01v8_lvt), so at zero bias they are counted
 # at 1.29 and 1.36 times 4kT g0.
 
 def operating_point_prints(devices):
