@@ -1,11 +1,11 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench flow sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames powerup gmin
+.PHONY: all logic logic-bench flow sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames powerup gmin power-cells
 
 all: logic
 
-logic: build/logic/sequencer_gates.spice build/logic/sequencer_cells.spice
+logic: build/logic/sequencer_gates.spice build/logic/sequencer_cells.spice build/logic/sequencer_cells.v
 
 # The sequencer as the channel benches run it: synthesized by Yosys to simple gates and
 # flip-flops, and written by logic/xspice.py as XSPICE primitives, whose state ngspice
@@ -24,7 +24,7 @@ build/logic/sequencer_gates.json: logic/sequencer.sv
 build/logic/sequencer_gates.spice: build/logic/sequencer_gates.json logic/xspice.py
 	$(PYTHON) logic/xspice.py $< sequencer $@
 
-# The sequencer as the kit's transistor-level cells, for the power bench. The Liberty
+# The sequencer as the kit's transistor-level cells, for make power-cells. The Liberty
 # cells are read first so that the netlist knows the direction of a pin left open.
 CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY_TT = $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -39,9 +39,10 @@ SYNTHESIS += hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky13
 SYNTHESIS += opt_clean;
 SYNTHESIS += check -assert;
 
-build/logic/sequencer_cells.json: logic/sequencer.sv
-	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p '$(SYNTHESIS) write_json $@'
+# The same netlist as Verilog, for the Liberty power estimate in Icarus and OpenSTA
+build/logic/sequencer_cells.json build/logic/sequencer_cells.v &: logic/sequencer.sv
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p '$(SYNTHESIS) write_json build/logic/sequencer_cells.json; write_verilog -noattr build/logic/sequencer_cells.v'
 
 build/logic/sequencer_cells.spice: build/logic/sequencer_cells.json logic/cells.py
 	$(PYTHON) logic/cells.py $< sequencer $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
@@ -108,6 +109,11 @@ powerup: logic
 	for corner in tt ss_cold ss_hot ff_hot; do $(SWEEP) powerup_$$corner powerup --corner $$corner; done
 	$(SWEEP) powerup_ss_cold_hold_0.5ms powerup --corner ss_cold --at t_hold=0.5m
 	$(SWEEP) powerup_ss_cold_hold_1ms powerup --corner ss_cold --at t_hold=1m
+
+# the power bench's frame with the sequencer as the kit's transistor-level cells, about
+# 75 CPU-minutes, beside the CI bench's XSPICE gates and Liberty estimate
+power-cells: logic
+	$(SWEEP) power_cells_tt power_cells --corner tt
 
 gmin: logic
 	$(SWEEP) gmin_frame_ff_hot frame --corner ff_hot --at gmin_run=1e-17
