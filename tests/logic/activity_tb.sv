@@ -1,0 +1,62 @@
+`timescale 1ns/1ps
+
+// The synthesized sequencer in the kit's cell models under the power bench's stimulus,
+// dumping its nets over one normal frame for the Liberty power estimate.
+module activity_tb;
+
+    localparam time PERIOD = 1000ns;
+    localparam int  FRAME  = 1050;    // cycles of a normal frame
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic [1:0] mode = 2'b00;
+    wire        sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n;
+
+    sequencer dut (
+        .clk(clk), .rst_n(rst_n), .mode(mode),
+        .sync(sync), .az_n(az_n), .sum_n(sum_n), .rst(rst), .sh(sh),
+        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n)
+    );
+
+    // STIMULUS, as in benches/power.sp
+    initial begin
+        #500ns;
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2) clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    initial #5200ns rst_n = 1'b1;
+
+    // FRAME WINDOW
+    // The dump starts a quarter period after the first SYNC edge, in the clock's high
+    // half, and lasts exactly one frame, so no clock edge or its ripple sits on either
+    // end of the window. The frame repeats, so this is the activity of the deck's own
+    // window from that edge.
+    time first_sync, second_sync;
+
+    initial begin
+        @(posedge sync) first_sync = $time;
+        #(PERIOD / 4);
+        $dumpfile("activity.vcd");
+        // two levels, so that each cell's own ports are dumped, which OpenSTA reads as pins
+        $dumpvars(2, dut);
+        #(FRAME * PERIOD);
+        $dumpflush;
+        $display("window_start_ns = %0d", first_sync + PERIOD / 4);
+        $display("window_ns = %0d", FRAME * PERIOD);
+        if (second_sync > first_sync)
+            $display("sync_period_ns = %0d", second_sync - first_sync);
+        else
+            $display("sync_period_ns = none");
+        $finish;
+    end
+
+    initial begin
+        @(posedge sync);
+        @(posedge sync) second_sync = $time;
+    end
+
+endmodule
