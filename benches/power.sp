@@ -1,27 +1,9 @@
-Elkray power: one channel with its sequencer as the kit's cells over a normal frame at 5 pA
+Elkray power: one channel with its sequencer over a normal frame at 5 pA
 .include $ROOT/circuits/channel.spice
-.include $ROOT/build/logic/sequencer_cells.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* At ngspice's default trtol of 7 the simulator accepted time steps across which the
-* cells' latches flipped, and the counter stuck in auto-zero. The other benches run at 1,
-* which ngspice sets itself where XSPICE devices are present, so this one sets it too.
-* KLU takes about a third off the run with some 1,300 cell transistors. At KLU's default
-* pivot threshold of 1e-3, no Newton route found this deck's operating point at ss_cold
-* and at the 12 pA ss_cold crossing; at the crossing ngspice's 10 us transient fallback
-* left the OTA's held biases 0.2 V and 0.45 V off their references, and CTIA sat 0.64 V
-* under Vref in auto-zero. At 1e-2, gmin or source stepping converges at the four corners
-* and the three crossings, on the values that ngspice's own solver finds, for about 6 %
-* more time.
-.option trtol=1 klu pivrel=1e-2
-
-* CHANNEL WITH THE CELL SEQUENCER
-* The XSPICE gates of the channel's own top level draw no supply current, so here the
-* sequencer is the kit's cells, synthesized from the same RTL (make logic).
-.subckt channel_cells vdd vss vref in tin out clk rst_n mode1 mode0 sync
-xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn vdd vss sequencer
-xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
-.ends channel_cells
+* The sequencer's XSPICE gates draw no supply current, so this deck gives the channel's
+* transistors alone (analog_power_uw). The post script adds the sequencer's share from the
+* kit's Liberty tables and the gates' activity over the same frame, and prints power_uw.
 
 * BENCH SOURCES
 .param iph=5p
@@ -39,7 +21,8 @@ rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * CHANNEL AND DETECTOR
-xch vdd 0 vref in tin out clk rst_n mode mode sync channel_cells
+* The whole channel with its own clock buffer, whose edges are part of the figure
+xch vdd 0 vref in tin out clk rst_n mode mode sync channel
 cj in vref 1p
 rj in vref 1g
 iph in vref pwl(0 0 1u {iph})
@@ -56,7 +39,7 @@ let vhalf = vsup / 2
 meas tran t0 when v(sync)=$&vhalf rise=1
 let te = t0 + 1050u
 meas tran isup avg i(vdd_s) from=$&t0 to=$&te
-let power_uw = -1e6 * vsup * isup
+let analog_power_uw = -1e6 * vsup * isup
 let tr = t0 + 1000u
 let ts = t0 + 1049u
 meas tran vr find v(out) at=$&tr
@@ -81,8 +64,8 @@ print az_level_mv swing_low_mv swing_high_mv
 let level_ok = abs(az_level_mv) lt 50 and swing_mv gt swing_low_mv and swing_mv lt swing_high_mv
 
 * FRAME CHECK
-* The figure stands only for a whole normal frame: the cells' sync comes back after 1050
-* cycles, S_az opens at cycle 20 and S_sh at 42 and 1042, each within 0.1 us.
+* The figure stands only for a whole normal frame: sync comes back after 1050 cycles,
+* S_az opens at cycle 20 and S_sh at 42 and 1042, each within 0.1 us.
 meas tran t_next when v(sync)=$&vhalf rise=2
 meas tran az_open when v(xch.az_dn)=$&vhalf rise=1 from=$&t0
 meas tran sh_open_r when v(xch.sh_d)=$&vhalf fall=1 from=$&t0
@@ -96,12 +79,12 @@ print frame_error_us
 * Both tests are written so that a measurement that failed leaves no figure.
 if frame_error_us lt 0.1
   if level_ok
-    print power_uw
+    print analog_power_uw
   else
     echo "power: the channel's levels are off (CTIA $&az_level_mv mV from Vref in auto-zero, swing $&swing_mv mV), so no figure"
   end
 else
-  echo "power: the cell sequencer's frame is off by $&frame_error_us us, so no figure"
+  echo "power: the sequencer's frame is off by $&frame_error_us us, so no figure"
 end
 let points = length(time)
 print points

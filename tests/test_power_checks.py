@@ -3,11 +3,14 @@
 The test takes the level test and the final decision from benches/power.sp as they stand,
 so that the deck and its test cannot drift apart.
 """
+import re
 import shutil
 import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+
+from elkray import bench_power
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = (ROOT / "benches" / "power.sp").read_text().splitlines()
@@ -37,7 +40,7 @@ def run(values):
         raise RuntimeError("ngspice is not installed")
     lets = [f"let {name} = {value}" for name, value in values.items() if value is not None]
     text = "\n".join(["* power bench checks on set values", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
-                      "let power_uw = 51.4", *lets, level_line(), *decision_block(), ".endc", ".end", ""])
+                      "let analog_power_uw = 51.4", *lets, level_line(), *decision_block(), ".endc", ".end", ""])
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "checks.sp"
         path.write_text(text)
@@ -60,11 +63,11 @@ def with_(**changes):
 
 class PowerChecksTest(unittest.TestCase):
     def assertFigure(self, values):
-        self.assertIn("power_uw = 5.14", run(values))
+        self.assertIn("analog_power_uw = 5.14", run(values))
 
     def assertNoFigure(self, values, reason):
         output = run(values)
-        self.assertNotIn("power_uw =", output)
+        self.assertNotIn("analog_power_uw =", output)
         self.assertIn(reason, output)
 
     def test_normal_frame_prints_the_figure(self):
@@ -99,8 +102,27 @@ class ExtractTest(unittest.TestCase):
     def test_deck_has_one_level_test_and_one_decision(self):
         self.assertIn("abs(az_level_mv) lt 50", level_line())
         block = decision_block()
-        self.assertIn("print power_uw", "\n".join(block))
+        self.assertIn("print analog_power_uw", "\n".join(block))
         self.assertEqual(block[-1], "end")
+
+    def test_deck_leaves_power_uw_to_the_post_script(self):
+        # the sum with the sequencer's Liberty share is elkray/bench_power.py's
+        printed = [line for line in DECK if re.match(r"\s*(print|echo|meas|let)\b.*\bpower_uw\b", line)]
+        self.assertEqual(printed, [])
+
+
+class PostScriptTest(unittest.TestCase):
+    """elkray/bench_power.py reads the decision from the deck's own output."""
+
+    def test_figure_reaches_the_post_script(self):
+        self.assertEqual(bench_power.deck_power(run(NORMAL)), (51.4, []))
+
+    def test_refusals_reach_the_post_script(self):
+        for values in (with_(az_level_mv=-638), with_(frame_error_us=0.2), with_(swing_mv=None)):
+            with self.subTest(values=values):
+                value, reasons = bench_power.deck_power(run(values))
+                self.assertIsNone(value)
+                self.assertEqual(len(reasons), 1)
 
 
 if __name__ == "__main__":
