@@ -8,17 +8,7 @@ Elkray power: one channel with its sequencer over a normal frame at 5 pA
 * BENCH SOURCES
 .param iph=5p
 vdd_s vdd 0 {vdd}
-vref_src vref_s 0 0.7
-rref vref_s vref 50
-vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
-rrst rst_s rst_n 1k
-vmode mode_s 0 0
-rmode mode_s mode 1k
-vtin tin_s 0 0.7
-rtin tin_s tin 150meg
-ctin tin 0 2p
+.include $ROOT/benches/sources.inc
 
 * CHANNEL AND DETECTOR
 * The whole channel with its own clock buffer, whose edges are part of the figure
