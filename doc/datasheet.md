@@ -123,7 +123,7 @@ Later frames drift by a few microvolts more while the held gates reacquire.
 The mismatch samples vary threshold only, because the kit's continuous device models apply mismatch as a threshold shift and have their oxide and mobility lines commented out.
 The amplifier offset before auto-zero is therefore understated.
 
-The power figure includes the sequencer: the power bench runs it as the kit's transistor-level sky130_fd_sc_hd cells, synthesized from the RTL by Yosys (about 1,300 transistors), and prints the figure only when the cells' frame has its sync period and its S_az and S_sh edges where the timing table puts them, CTIA sits within 50 mV of Vref in auto-zero, and the swing lies in the function rows' window. The other transient benches run the sequencer as XSPICE gates, which draw no supply current.
+The power figure is the sum of two parts. The channel's transistors are simulated over a normal frame with the sequencer as XSPICE gates, which draw no supply current (analog_power_uw). The sequencer's own power comes from the kit's Liberty tables (logic_power_uw): its sky130_fd_sc_hd netlist, synthesized from the RTL by Yosys, runs the same frame in Icarus with the kit's cell models, and OpenSTA prices that switching activity with the clock's slew and the drivers' input capacitance as loads. The logic's share is therefore a Liberty estimate, not a transistor simulation. The bench prints the figure only when its frame has the sync period and the S_az and S_sh edges where the timing table puts them, CTIA sits within 50 mV of Vref in auto-zero, and the swing lies in the function rows' window. `make power-cells` runs the same frame with the sequencer as the kit's transistor-level cells (about 1,300 transistors) outside CI, as a cross-check.
 
 ## Typical curves
 
@@ -203,6 +203,6 @@ force,0.800003065,,0.308110951
 
 `python3 -m elkray.tester tester_records.csv` prints `gain = 0.98191` and `cint_ff = 21.5338`.
 The bench's own reference, the charge into the feedback against the integrator output, gives 21.372 fF, so the tester reads Cint 0.76 % high.
-The power bench of the same run, one channel at tt with 5 pA and the detector and the sequencer as the kit's cells, holds V_R = 0.22653 V and V_S = 0.45548 V on OUT.
+The power bench of the same run, one channel at tt with 5 pA and the detector, holds V_R = 0.22653 V and V_S = 0.45548 V on OUT.
 With the tester's Cint and gain, (0.45548 - 0.22653) x 21.534 fF / (0.98191 x 1 ms) gives 5.021 pA for the 5 pA source, and 5.029 pA with the term in A at 90 dB and a 1 pF detector.
 The difference from 5 pA is mostly the tester's Cint error.
