@@ -81,10 +81,11 @@ def commit():
 
 
 def block(configs, revision):
-    return (f"Minutes of simulation by bench in the sign-off runs at commit {revision}, from the times of each run's "
-            "files: a deck's run from the start of its log to its last line, and the model bench deck by deck. "
-            "Each ngspice run has one thread, so with no more runs than cores these minutes are its CPU-minutes. "
-            "The flow and the logic bench are timed as whole commands.\n\n" + table(configs))
+    return (f"Minutes by bench in the sign-off runs at commit {revision}, from the times of each run's files: a "
+            "deck's run from the start of its log to its last line, and the model bench deck by deck. Each ngspice "
+            "run has one thread, so a run's minutes are its CPU-minutes while no more runs than cores are under way, "
+            "and more than that while runs wait for a core, as they do when a bench starts its corners and samples "
+            "together. The flow and the logic bench are timed as whole commands.\n\n" + table(configs))
 
 
 def main(argv):
