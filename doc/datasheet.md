@@ -8,7 +8,7 @@ A test mode lets a production tester measure each die's integration capacitance 
 - Injection efficiency of at least 98.5 % at 5 pA with a 1 pF, 1 GOhm detector
 - Full scale of 12 pA in 1 ms (0.6 V at the integrator)
 - Detector bias held within 1 mV of Vref after auto-zero
-- 1.62 to 1.98 V supply, 0 to 70 C, about 51 uW at 1.8 V
+- 1.62 to 1.98 V supply, 0 to 70 C, about 52 uW at 1.8 V
 - Test inject through a 150 MOhm pad resistor and test force from Vref
 
 ## Block diagram
@@ -27,6 +27,7 @@ A test mode lets a production tester measure each die's integration capacitance 
 The OTA is a two-stage Miller amplifier.
 In auto-zero, S_az closes it in unity feedback and S_sum ties SUM to Vref, so Caz stores the amplifier's offset and the detector sees Vref across it.
 The reset switch S_rst then clears Cint, and integration runs until the second sample.
+S_az, S_sum and S_rst are NMOS switches in an isolated p-well whose body is Vref, so their diffusions on SUM and INM sit at zero bias: they leak nothing net into the summing node, and only their shot noise remains.
 The compensation follows the state of the channel (Cc2 in auto-zero, Cc4 in reset, Cc3 in normal integration, Cc1 alone in test-inject integration), and the OTA's two bias references are sampled in auto-zero and held through integration.
 
 ## Pins
@@ -124,6 +125,8 @@ The mismatch samples vary threshold only, because the kit's continuous device mo
 The amplifier offset before auto-zero is therefore understated.
 
 The power figure is the sum of two parts. The channel's transistors are simulated over a normal frame with the sequencer as XSPICE gates, which draw no supply current (analog_power_uw). The sequencer's own power comes from the kit's Liberty tables (logic_power_uw): its sky130_fd_sc_hd netlist, synthesized from the RTL by Yosys, runs the same frame in Icarus with the kit's cell models, and OpenSTA prices that switching activity with the clock's slew and the drivers' input capacitance as loads. The logic's share is therefore a Liberty estimate, not a transistor simulation. The bench prints the figure only when its frame has the sync period and the S_az and S_sh edges where the timing table puts them, CTIA sits within 50 mV of Vref in auto-zero, and the swing lies in the function rows' window. `make power-cells` runs the same frame with the sequencer as the kit's transistor-level cells (about 1,300 transistors) outside CI, as a cross-check.
+
+The output noise is an estimate on the model, as the specification asks: .noise runs of the auto-zero, integration and hold states with sampled kT/C, through the CDS, plus the shot noise of every junction on SUM and INM (junction_mv), which BSIM4 in ngspice does not model. Each junction counts as 2q(I_forward + I_reverse) from an operating point, which errs high at zero bias by the junction's emission coefficient. The noise is also given at the input in electrons rms (noise_electrons, the output noise over the follower gain, times Cint, over q).
 
 ## Typical curves
 
