@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench flow sizing frame curves schematic gds picture test clean sweeps crossings mismatch frames powerup gmin power-cells
+.PHONY: all logic logic-bench flow sizing frame curves docs schematic gds picture test clean sweeps crossings mismatch frames powerup gmin power-cells
 
 all: logic
 
@@ -76,6 +76,13 @@ frame: logic gds $(VENV)/bin/python
 # the datasheet's curves from the last signoff run of signoff/elkray.toml
 curves: $(VENV)/bin/python
 	$(VENV)/bin/python doc/curves.py build/signoff/elkray doc
+
+# the README's and the datasheet's tables, the worked example and the minutes by bench, from the
+# last signoff run of each configuration, with the curves
+docs: curves
+	$(PYTHON) doc/results.py
+	$(PYTHON) doc/example.py
+	$(PYTHON) doc/runtime.py
 
 # the README's schematic column: every circuit bench with each block as its schematic
 schematic: logic gds
