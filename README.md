@@ -155,6 +155,7 @@ make frame    # one channel's frame at the typical corner, plotted to build/swee
 make test     # the tests of the project's own measurement code
 make flow     # the sequencer through OpenROAD-flow-scripts on sky130hd, in build/flow
 make curves   # the datasheet's curves from the last signoff run
+make docs     # the curves, tables and worked example of the README and the datasheet from the last signoff runs
 make sweeps   # the runs outside CI, tabulated in Runs outside CI (doc/sweeps.md)
 ```
 
