@@ -84,7 +84,7 @@ docs: curves
 	$(PYTHON) doc/example.py
 	$(PYTHON) doc/runtime.py
 
-# the README's schematic column: every circuit bench with each block as its schematic
+# every circuit bench with each block as its schematic, the core included, for comparison with the sign-off run
 schematic: logic gds
 	signoff sim signoff/elkray.toml frame inl bias testmode stability ota startup power residual model --schematic -j 4 --out build/signoff/elkray_schematic
 

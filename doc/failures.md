@@ -37,7 +37,7 @@ The bridge now has one threshold (0.8 V for both). A parameter expression for th
 
 The stability bench gave 12 % overshoot in the auto-zero loop at ff_hot (8 % at tt) against a 10 % limit.
 In auto-zero the OTA drives the 25 pF Caz through S_az, so the output pole sits near 1.3 MHz against a unity-gain frequency of 0.3 MHz.
-The nulling resistor went from 7 to 12 kOhm, which puts the left-half-plane zero near that pole, and S_az was doubled to 2 um to lower its resistance.
+The nulling resistor went from 6 to 11 um of res_high_po (about 7 to 11 kOhm), which puts the left-half-plane zero near that pole, and S_az was doubled to 2 um to lower its resistance.
 The overshoot is now 2.6 % at tt and 4.3 % at ff_hot.
 
 ## Test-mode Cint error at ff_hot
