@@ -83,7 +83,7 @@ Three attempts were recorded (noise bench at ff_hot, schematic):
 | 3 | Caz 50 pF, Cc2 90 pF, Cc3 3 pF, mirror W/L 10/20, S_sum 1 um | 1.37 mV | 1.25 mV | 1.90 mV |
 
 The auto-zero term is now set by the second stage (xdrv and Rz), whose noise a larger Cc2 does not reduce, and by S_sum, where a stronger switch lets more of the output noise across Caz.
-The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 120).
+The integration term is the input pair and the mirror times the noise gain 1 + C_SUM/Cint (about 85 at ff_hot, from the model bench's Cint of 18.1 fF and 0.53 pF on SUM besides the 1 pF detector).
 The total meets the 2.0 mV limit at ff_hot but misses the 1.6 mV target, which stays on the open list.
 On the extracted core, after the reset-loop changes below, the same bench reads 1.85 mV at ff_hot.
 With the second 20 pF hold on the source gate (the first frame after reset, below), the clean-clone CI run of commit 6af50d8 reads 1.82 mV at ff_hot on the extracted core.
@@ -244,4 +244,4 @@ The total with every term missed the 1.6 mV design target at ff_hot. Each attemp
 
 The pair carried the integration term with the mirror. Its headroom at ff_hot, where the bias current is twice that at ss_cold, allows the mirror no higher Vgs, so the mirror's noise could not be cut by a lower W/L; a wider pair at the same area gave the most gm1 for the least capacitance on SUM, and L = 3 um held the gain over 86 dB. The mirror's 1/f noise fell with area at the same W/L, which needs two devices in series because the kit bins L only to 20 um.
 A larger Caz cut the auto-zero term but added its bottom plate's capacitance to SUM and left more of the last frame on Caz: with 100 pF, sample_residual missed its 0.1 mV at ss_cold even with short switches. The longer S_az and S_sum filter the second stage's and Rz's noise before Caz samples it, up to the point where the residual grows.
-The chosen design (the last but one row) reads 1.476 mV at ff_hot on the extracted core, with junction_mv 0.457 mV.
+The chosen design (the last but one row) reads 1.476 mV at ff_hot on the extracted core, with junction_mv 0.457 mV. Its noise gain there is about 81, with 0.40 pF on SUM besides the detector, against 0.53 pF before.
