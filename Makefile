@@ -110,8 +110,8 @@ powerup: logic
 	$(SWEEP) powerup_ss_cold_hold_0.5ms powerup --corner ss_cold --at t_hold=0.5m
 	$(SWEEP) powerup_ss_cold_hold_1ms powerup --corner ss_cold --at t_hold=1m
 
-# the power bench's frame with the sequencer as the kit's transistor-level cells, about
-# 75 CPU-minutes, beside the CI bench's XSPICE gates and Liberty estimate
+# the power bench's frame with the sequencer as the kit's transistor-level cells, 75 to
+# 100 CPU-minutes, beside the CI bench's XSPICE gates and Liberty estimate
 power-cells: logic
 	$(SWEEP) power_cells_tt power_cells --corner tt
 
