@@ -22,12 +22,14 @@ def read_figures(path):
     match = FIGURES.match(lines[0])
     if not match:
         raise SweepError(f"{path}: no figure line: {lines[0][:120]!r}")
-    if any("gave no value" in line for line in verdicts):
-        return match["bench"], match["where"], {}, verdicts
+    # A run that failed prints its error where the figures stand and leaves a row with no
+    # value; a run whose figures stand keeps them even when one of its rows gave no value.
     figures = {}
     for item in match["figures"].split(", "):
         name, separator, value = item.partition("=")
         if not separator:
+            if any("gave no value" in line for line in verdicts):
+                return match["bench"], match["where"], {}, verdicts
             raise SweepError(f"{path}: garbled figure {item!r}")
         figures[name.strip()] = value.strip()
     return match["bench"], match["where"], figures, verdicts

@@ -35,6 +35,13 @@ class SweepTableTest(unittest.TestCase):
         self.assertIn("gave no value", verdicts[0])
         self.assertIn("no figures", table.figure_table([path]))
 
+    def test_figures_kept_beside_a_row_with_no_value(self):
+        path = self.write("e.txt", "power ss_cold_low_passives iph=12p: swing_mv=645.87, analog_power_uw=48.512\n"
+                                   "row power, not measured: 1 of 1 runs gave no value: no Liberty at ss\n")
+        _, _, figures, verdicts = table.read_figures(path)
+        self.assertEqual(figures, {"swing_mv": "645.87", "analog_power_uw": "48.512"})
+        self.assertIn("gave no value", verdicts[0])
+
     def test_missed_row_is_kept(self):
         path = self.write("d.txt", "testmode x: cint_error_pct=18.2\nrow cint_recovery_pad_5pf, missed on the schematic: 18.2 %\n")
         self.assertIn("missed", table.figure_table([path]))
