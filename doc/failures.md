@@ -191,6 +191,8 @@ What is left is not fully explained: the measured loop time constant implies abo
 
 ## The sequencer as kit cells lost the frame
 
+This note and the next describe the power bench while it ran the sequencer as the kit's cells. That deck is now benches/power_cells.sp, run by `make power-cells` outside CI; the power bench in CI runs the XSPICE gates and takes the logic's share from Liberty.
+
 A trial of the power bench with the sequencer synthesized by Yosys onto sky130_fd_sc_hd and simulated as the kit's transistor-level cells (about 1,300 transistors) read 51.5 uW at tt, but gave a CDS swing of -0.0003 mV where the d_cosim run gives 228.7 mV: the counter never passed cycle 1, and the channel stayed in auto-zero.
 With no XSPICE device left in the deck, ngspice keeps its default trtol of 7, and it accepted a 0.4 ns step at a clock breakpoint across which a whole flip-flop switched before the clock moved. A lone dfrtp_1 shows the same fault at trtol 7 and works at 1. The d_cosim benches never met it, because ngspice sets trtol to 1 where XSPICE devices are present.
 Fix: `.option trtol=1` in the deck. The rerun gave 51.39 uW (0.58 uW for the logic) and a swing of 228.95 mV, and its nine switch states matched a d_cosim run at every one of 53,001 points of a 20 ns grid, in a comparison run once and not recorded. The power bench now runs the cells with trtol 1, and prints its figure only when the cells' sync comes back after 1050 cycles and S_az and S_sh open at cycles 20, 42 and 1042, each within 0.1 us. It takes about 75 CPU-minutes, against 2.4 for the same deck with the XSPICE gates.
