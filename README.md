@@ -162,7 +162,7 @@ make sweeps   # the runs outside CI, tabulated in Runs outside CI (doc/sweeps.md
 `make frame` builds the sequencer and the core, runs the model bench at tt through `signoff sim` (its one-channel frame at 5 pA and the block runs, under a minute) and plots OUT and the integrator output with matplotlib in a virtual environment under build/.
 CI (`.ci/run`) builds everything, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-The picture below is the plot of `make frame` at commit 3721a0b.
+The picture below is the plot of `make frame` at commit cfd9a10.
 
 ![One frame at 5 pA, tt](doc/frame_tt.png)
 
