@@ -65,8 +65,8 @@ build/gds/core.gds: layout/core.py
 	$(PYTHON) layout/core.py $@
 
 # the drawn core, plotted to doc/core_layout.png
-picture: gds
-	$(PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
+picture: gds $(VENV)/bin/python
+	$(VENV)/bin/python layout/picture.py build/gds/core.gds doc/core_layout.png
 
 # one channel's frame at the typical corner, from the model bench, plotted to build/sweeps/frame/frame_tt.png
 frame: logic gds $(VENV)/bin/python
@@ -133,7 +133,7 @@ sweeps: crossings mismatch frames powerup gmin
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib
+	$(VENV)/bin/pip install --quiet numpy matplotlib gdstk
 
 test: logic
 	$(PYTHON) -m unittest discover -s tests -v
