@@ -42,8 +42,8 @@ Where a fix is still being built, the row names the run that will show it.
      - blocks function_corners
      - Cint is one 3.05 um plate, 20.5 fF typical. The frame window is 180 to 310 mV.
      - frame at every corner, and the 12 pA frame at ss, 0 C with low passives in
-       `make crossings` on the cell power bench: 645.87 mV with 0.230 V of headroom in
-       its run of commit f6e6da4 (Runs outside CI, Crossings).
+       `make crossings` on the power bench: 671.1 mV with 0.198 V of headroom in
+       its run of commit a0f936c (Runs outside CI, Crossings).
    * - R4
      - The noise budget was set at 27 C with nominal capacitors; at ff_hot it came to
        2.02 to 2.27 mV.
@@ -171,7 +171,8 @@ Where a fix is still being built, the row names the run that will show it.
      - erodes every frame figure
      - C1 and C4 make the first frame start from defined levels. On the extracted core the
        held source gate still relaxed inside auto-zero after a frame and left 0.148 %
-       between the frames; a second 20 pF hold on it leaves 0.055 %.
+       between the frames; a second 20 pF hold on it leaves 0.055 %, and 0.032 % with
+       the redrawn core in the run of commit a0f936c.
      - `make frames`, two consecutive frames at tt (Runs outside CI, Two frames)
    * - C9
      - A machine path in sizing/tables.py, mode 11 untested, the 128-channel column on no

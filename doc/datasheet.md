@@ -48,7 +48,8 @@ The compensation follows the state of the channel (Cc2 in auto-zero, Cc4 in rese
 
 Hold RST_N low for 1.5 ms after VDD reaches its level at power-up.
 The OTA's held source gate settles through its filter PMOS while RST_N is low, with a time constant near 0.13 ms at ss, 1.62 V, 0 C, the slowest corner.
-In the power-up runs of `make powerup` (VDD, Vref and TIN ramped from zero in 10 us, two frames at 5 pA after the hold; Runs outside CI, Power-up), the first frame at ss_cold reads 190.17 mV after a 0.5 ms hold, 193.74 mV after 1 ms and 193.81 mV after 1.5 ms, the swing of a first frame started from the settled operating point.
+In the power-up runs of `make powerup` (VDD, Vref and TIN ramped from zero in 10 us, two frames at 5 pA after the hold; Runs outside CI, Power-up), the first frame at ss_cold reads 196.39 mV after a 0.5 ms hold, 199.66 mV after 1 ms and 199.73 mV after 1.5 ms (runs at commit a0f936c).
+The second frame reads 0.25 % above the first at ss_cold and 0.36 % at ss_hot in the same runs, while the OTA's held bias gates, refreshed only in auto-zero, still settle in running frames; the time after which frames agree within 0.05 % is not yet stated.
 
 ## Timing
 
