@@ -219,8 +219,9 @@ Where a fix is still being built, the row names the run that will show it.
        and S_sum and S_rst share one minimum SUM diffusion. On the extracted core at
        ff_hot the gross junction current fell from 940 to 411 fA and the term from 0.67
        to 0.46 mV (Design failures, Junction noise on SUM and INM).
-     - the model bench's junction_mv and noise row at every corner, in the next
-       clean-clone CI run
+     - the model bench's junction_mv and noise row at every corner; in the clean-clone
+       CI run of commit 958ade5, junction_mv reads 0.457 mV at ff_hot (411 fA gross)
+       and 0.036 mV at tt, with a dark current of -1.42 to 4.90 fA over the corners
    * - D2
      - The noise comes mostly from the mirror (xld1 and xld2 near 60 % of the integration
        term at ff_hot) and the auto-zero term from the driver, Rz and the mirror, while
@@ -233,7 +234,10 @@ Where a fix is still being built, the row names the run that will show it.
        ff_hot on the extracted core reads 0.92 mV for the auto-zero term (1.24 before)
        and 1.02 mV for integration (1.26), 1.48 mV in all with junction_mv (Design
        failures, Noise target). The records give the model bench's noise gains.
-     - the model bench's noise terms at every corner, in the next clean-clone CI run
+     - the model bench's noise terms at every corner; in the clean-clone CI run of
+       commit 958ade5 at ff_hot, 0.915 mV auto-zero, 1.018 mV integration, 0.167 mV
+       follower, 0.262 mV flicker cross term and 0.457 mV junctions, 1.476 mV in all
+       (164 electrons at the input), and 1.07 mV at tt
    * - D3
      - The power bench ran the sequencer as 1,300 kit-cell transistors over a whole
        frame, 67 of the 68 minutes of a clean-clone CI run of commit c5b9242, for
@@ -243,8 +247,10 @@ Where a fix is still being built, the row names the run that will show it.
        sequencer's power from the kit's Liberty tables with the switching activity of
        the same frame. `make power-cells` runs the kit-cell frame outside CI as the
        cross-check.
-     - CI time of the next clean-clone CI run, in the README, and the recorded
-       `make power-cells` run
+     - the clean-clone CI run of commit 958ade5: 12 min 35 s and 73.4 CPU-minutes, in
+       the README; `make power-cells` at commit a0f936c reads 51.467 uW at tt against
+       the bench's 52.073 uW, 1.2 % apart, the logic's share from Liberty being the
+       higher (the datasheet gives the reason)
    * - D4
      - The open list blamed signoff for labelling the channel's rows schematic, though
        signoff labels a figure schematic when any block of its bench is one, and five of
@@ -258,7 +264,8 @@ Where a fix is still being built, the row names the run that will show it.
        routed sequencer). The README lists what each bench simulates from layout and
        from schematics.
      - tests/test_results.py (known lines, every judged row with a figure, a missing
-       report section or figure fails), and the tables of the next clean-clone CI run
+       report section or figure fails), and the tables of the clean-clone CI run of
+       commit 958ade5 in the README and the datasheet
    * - D5
      - Checks not made were not written down: signoff runs no antenna rules, density
        rules run only on cells marked density = true, the 30-minute CI aim is missed,
@@ -325,7 +332,8 @@ Where a fix is still being built, the row names the run that will show it.
      - erodes the CI budget
      - Each bench is priced before it is added, the low-gain channels join the frame and
        INL decks, and the README gives CPU-minutes by bench.
-     - CPU-minutes by bench of the next clean-clone CI run, in the README
+     - CPU-minutes by bench of the clean-clone CI run of commit 958ade5, in the README:
+       73.4 CPU-minutes in all, inl 28.9 and frame 19.6 minutes of runs
    * - E2
      - The auto-zero term alone is 1.24 mV at ff_hot, so a quieter mirror cannot bring the
        total to 1.6 mV, and a junction at zero bias is not silent (4kT g0 = 4q Is).
@@ -333,9 +341,10 @@ Where a fix is still being built, the row names the run that will show it.
      - junction_mv counts each junction on SUM as 2q of the sum of its forward and
        reverse currents. The diffusion area on SUM is cut first, and the auto-zero term
        is brought down as well. If 1.6 mV is out of reach, the best figure after three
-       recorded attempts stands on the open list.
-     - the model bench's junction_mv and noise row at every corner, in the next
-       clean-clone CI run
+       recorded attempts stands on the open list. The attempts are in Design failures,
+       Noise target; the redrawn core reaches 1.476 mV, inside the target.
+     - the model bench's junction_mv and noise row at every corner, in the clean-clone
+       CI run of commit 958ade5 (see D1 and D2)
    * - E3
      - A well at Vref for S_rst's PMOS puts its other diffusion on CTIA, up to 1.42 V, so
        the p+ junction would be forward-biased by about 0.6 V and sink tens of nA from
