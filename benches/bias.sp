@@ -19,6 +19,8 @@ vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd} {frame2-50n} {vdd} {frame2-45n} 0 {fram
 rrst rst_s rst_n 1k
 vmode mode_s 0 0
 rmode mode_s mode 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 vtin tin_s 0 0.7
 rtin tin_s tin 150meg
 ctin tin 0 2p
@@ -26,8 +28,8 @@ ctin tin 0 2p
 
 * CHANNEL AND DETECTOR
 * The bench clock drives the sequencer directly and the channel's clock buffer idles
-xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
-xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj in vref 1p
 rj in vref 1g
 cl out 0 5p

@@ -9,18 +9,18 @@ Elkray frame: detector and ideal channels, dark and 5 pA
 * The bench clock drives the sequencer's input directly and every channel's clock buffer
 * idles. The buffer's sharp edges would set most of the time points of a frame, and the
 * power bench and the whole-channel benches run it.
-xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
 
 * DETECTOR CHANNEL, DARK
 vdd_d0 vdd_d0 0 {vdd}
-xd0 vdd_d0 0 vref in_d0 tin out_d0 0 clk_d0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d0 channel_path
+xd0 vdd_d0 0 vref in_d0 tin out_d0 0 clk_d0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d0 channel_path
 cj_d0 in_d0 vref 1p
 rj_d0 in_d0 vref 1g
 cl_d0 out_d0 0 5p
 
 * DETECTOR CHANNEL, 5 PA
 vdd_d5 vdd_d5 0 {vdd}
-xd5 vdd_d5 0 vref in_d5 tin out_d5 0 clk_d5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d5 channel_path
+xd5 vdd_d5 0 vref in_d5 tin out_d5 0 clk_d5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d5 channel_path
 cj_d5 in_d5 vref 1p
 rj_d5 in_d5 vref 1g
 iph_d5 in_d5 vref pwl(0 0 1u {iph})
@@ -29,10 +29,10 @@ csync_d5 sync_d5 0 5p
 
 * IDEAL SOURCE CHANNELS
 vdd_i0 vdd_i0 0 {vdd}
-xi0 vdd_i0 0 vref in_i0 tin out_i0 0 clk_i0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_i0 channel_path
+xi0 vdd_i0 0 vref in_i0 tin out_i0 0 clk_i0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_i0 channel_path
 cl_i0 out_i0 0 5p
 vdd_i5 vdd_i5 0 {vdd}
-xi5 vdd_i5 0 vref in_i5 tin out_i5 0 clk_i5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_i5 channel_path
+xi5 vdd_i5 0 vref in_i5 tin out_i5 0 clk_i5 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_i5 channel_path
 iph_i5 in_i5 vref pwl(0 0 1u {iph})
 cl_i5 out_i5 0 5p
 

@@ -8,18 +8,18 @@ Elkray INL: five detector frames from 0 to 12 pA
 * The bench clock drives the sequencer's input directly and every channel's clock buffer
 * idles. The buffer's sharp edges would set most of the time points of a frame, and the
 * power bench and the whole-channel benches run it.
-xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
 
 * DETECTOR CHANNEL, 0 PA
 vdd_p0 vdd_p0 0 {vdd}
-xp0 vdd_p0 0 vref in_p0 tin out_p0 0 clk_p0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p0 channel_path
+xp0 vdd_p0 0 vref in_p0 tin out_p0 0 clk_p0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_p0 channel_path
 cj_p0 in_p0 vref 1p
 rj_p0 in_p0 vref 1g
 cl_p0 out_p0 0 5p
 
 * DETECTOR CHANNEL, 3 PA
 vdd_p3 vdd_p3 0 {vdd}
-xp3 vdd_p3 0 vref in_p3 tin out_p3 0 clk_p3 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p3 channel_path
+xp3 vdd_p3 0 vref in_p3 tin out_p3 0 clk_p3 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_p3 channel_path
 cj_p3 in_p3 vref 1p
 rj_p3 in_p3 vref 1g
 cl_p3 out_p3 0 5p
@@ -27,7 +27,7 @@ iph_p3 in_p3 vref pwl(0 0 1u 3p)
 
 * DETECTOR CHANNEL, 6 PA
 vdd_p6 vdd_p6 0 {vdd}
-xp6 vdd_p6 0 vref in_p6 tin out_p6 0 clk_p6 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p6 channel_path
+xp6 vdd_p6 0 vref in_p6 tin out_p6 0 clk_p6 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_p6 channel_path
 cj_p6 in_p6 vref 1p
 rj_p6 in_p6 vref 1g
 cl_p6 out_p6 0 5p
@@ -35,7 +35,7 @@ iph_p6 in_p6 vref pwl(0 0 1u 6p)
 
 * DETECTOR CHANNEL, 9 PA
 vdd_p9 vdd_p9 0 {vdd}
-xp9 vdd_p9 0 vref in_p9 tin out_p9 0 clk_p9 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p9 channel_path
+xp9 vdd_p9 0 vref in_p9 tin out_p9 0 clk_p9 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_p9 channel_path
 cj_p9 in_p9 vref 1p
 rj_p9 in_p9 vref 1g
 cl_p9 out_p9 0 5p
@@ -43,7 +43,7 @@ iph_p9 in_p9 vref pwl(0 0 1u 9p)
 
 * DETECTOR CHANNEL, 12 PA
 vdd_p12 vdd_p12 0 {vdd}
-xp12 vdd_p12 0 vref in_p12 tin out_p12 0 clk_p12 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_p12 channel_path
+xp12 vdd_p12 0 vref in_p12 tin out_p12 0 clk_p12 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_p12 channel_path
 cj_p12 in_p12 vref 1p
 rj_p12 in_p12 vref 1g
 cl_p12 out_p12 0 5p

@@ -30,27 +30,27 @@ rshb shb_s sh_b 1k
 rcc cc_s cc 1k
 
 * DETECTOR CORE, DARK
-xbias_d0 vbn_d0 vbp_d0 vdd 0 bias
-xcore_d0 in_d0 vref out_d0 az az_b sum_az rst cc vbp_d0 vdd 0 core
+xbias_d0 vbn_d0 vbp_d0 vdd 0 vdd 0 bias
+xcore_d0 in_d0 vref out_d0 az az_b sum_az rst cc 0 vdd vdd vbp_d0 vdd 0 core
 xcds_d0 out_d0 hold_d0 sh sh_b vdd 0 cds
 cj_d0 in_d0 vref 1p
 rj_d0 in_d0 vref 1g
 
 * DETECTOR CORE, 5 PA
 * the photocurrent leaves IN, so the integrator output rises
-xbias_d5 vbn_d5 vbp_d5 vdd 0 bias
-xcore_d5 in_d5 vref out_d5 az az_b sum_az rst cc vbp_d5 vdd 0 core
+xbias_d5 vbn_d5 vbp_d5 vdd 0 vdd 0 bias
+xcore_d5 in_d5 vref out_d5 az az_b sum_az rst cc 0 vdd vdd vbp_d5 vdd 0 core
 xcds_d5 out_d5 hold_d5 sh sh_b vdd 0 cds
 cj_d5 in_d5 vref 1p
 rj_d5 in_d5 vref 1g
 iph_d5 in_d5 vref pwl(0 0 1u {iph})
 
 * IDEAL SOURCE CORES
-xbias_i0 vbn_i0 vbp_i0 vdd 0 bias
-xcore_i0 in_i0 vref out_i0 az az_b sum_az rst cc vbp_i0 vdd 0 core
+xbias_i0 vbn_i0 vbp_i0 vdd 0 vdd 0 bias
+xcore_i0 in_i0 vref out_i0 az az_b sum_az rst cc 0 vdd vdd vbp_i0 vdd 0 core
 xcds_i0 out_i0 hold_i0 sh sh_b vdd 0 cds
-xbias_i5 vbn_i5 vbp_i5 vdd 0 bias
-xcore_i5 in_i5 vref out_i5 az az_b sum_az rst cc vbp_i5 vdd 0 core
+xbias_i5 vbn_i5 vbp_i5 vdd 0 vdd 0 bias
+xcore_i5 in_i5 vref out_i5 az az_b sum_az rst cc 0 vdd vdd vbp_i5 vdd 0 core
 xcds_i5 out_i5 hold_i5 sh sh_b vdd 0 cds
 iph_i5 in_i5 vref pwl(0 0 1u {iph})
 

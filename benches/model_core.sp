@@ -11,8 +11,8 @@ Elkray model: open-loop core over the swing, Cint and the rest of SUM
 vdd_s vdd 0 {vdd}
 vref_s vref_s 0 0.7
 rref vref_s vref 50
-xbias vbn vbp vdd 0 bias
-xcore in vref ctia 0 vdd 0 0 vdd vbp vdd 0 core
+xbias vbn vbp vdd 0 vdd 0 bias
+xcore in vref ctia 0 vdd 0 0 vdd 0 vdd vdd vbp vdd 0 core
 xcds ctia hold vdd 0 vdd 0 cds
 xfol hold out vbn vdd 0 follower
 xtest vref in vref hold 0 vdd 0 vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed

@@ -5,9 +5,9 @@ Elkray model: detector bias after reset, dark
 .include $ROOT/benches/sources.inc
 
 * SEQUENCER AND CHANNEL
-xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
 vdd_s vdd 0 {vdd}
-xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj in vref 1p
 rj in vref 1g
 cl out 0 5p

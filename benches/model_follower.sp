@@ -1,6 +1,6 @@
 Elkray model: follower transfer over the hold range
 vdd_s vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vdd 0 vdd 0 bias
 xfol hold out vbn vdd 0 follower
 vhold hold 0 0.7
 cl out 0 5p

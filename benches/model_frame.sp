@@ -8,11 +8,11 @@ Elkray model: one channel's frame at 5 pA with the detector
 * SEQUENCER
 * The bench clock drives the sequencer directly and the channel's clock buffer idles,
 * because the buffer's edges would set most of the time points of the frame
-xseq clk rst_n mode mode sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
 
 * CHANNEL AND DETECTOR
 vdd_s vdd 0 {vdd}
-xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+xch vdd 0 vref in tin out 0 clk_idle sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj in vref 1p
 rj in vref 1g
 iph in vref pwl(0 0 1u {iph})

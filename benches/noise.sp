@@ -3,8 +3,8 @@ Elkray output noise: .noise of the auto-zero, integration and hold states, dark
 * HELD CHANNEL PATH
 * One state of the frame per instance, its switch gates at bench DC levels
 .subckt held_path vdd vref in ctia hold out az az_b sum sum_b sh sh_b
-xbias vbn vbp vdd 0 bias
-xcore in vref ctia az az_b sum 0 vdd vbp vdd 0 core
+xbias vbn vbp vdd 0 vdd 0 bias
+xcore in vref ctia az az_b sum 0 vdd 0 vdd vdd vbp vdd 0 core
 xcds ctia hold sh sh_b vdd 0 cds
 xfol hold out vbn vdd 0 follower
 xtest vref in vref hold 0 vdd 0 vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed

@@ -3,7 +3,7 @@ Elkray OTA open-loop gain over the output swing
 
 * SUPPLY, BIAS AND REFERENCE
 vdd_s vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vdd 0 vdd 0 bias
 vref_src vref_s 0 0.7
 rref vref_s vref 50
 

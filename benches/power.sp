@@ -12,7 +12,7 @@ vdd_s vdd 0 {vdd}
 
 * CHANNEL AND DETECTOR
 * The whole channel with its own clock buffer, whose edges are part of the figure
-xch vdd 0 vref in tin out clk rst_n mode mode sync channel
+xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel
 cj in vref 1p
 rj in vref 1g
 iph in vref pwl(0 0 1u {iph})

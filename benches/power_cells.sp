@@ -18,9 +18,9 @@ Elkray power with kit cells: one channel with its sequencer as the kit's cells o
 * CHANNEL WITH THE CELL SEQUENCER
 * The XSPICE gates of the channel's own top level draw no supply current, so here the
 * sequencer is the kit's cells, synthesized from the same RTL (make logic).
-.subckt channel_cells vdd vss vref in tin out clk rst_n mode1 mode0 sync vdd_logic
-xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn vdd_logic vss sequencer
-xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+.subckt channel_cells vdd vss vref in tin out clk rst_n mode1 mode0 gain sync vdd_logic
+xseq clk_buf rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d vdd_logic vss sequencer
+xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 .ends channel_cells
 
 * BENCH SOURCES
@@ -31,7 +31,7 @@ vdd_s vdd 0 {vdd}
 * CHANNEL AND DETECTOR
 * The cells take their supply through their own zero-volt source, so that their share,
 * output edges into the drivers included, can be set beside the Liberty estimate.
-xch vdd 0 vref in tin out clk rst_n mode mode sync vdd_logic channel_cells
+xch vdd 0 vref in tin out clk rst_n mode mode gain sync vdd_logic channel_cells
 vlogic vdd vdd_logic 0
 cj in vref 1p
 rj in vref 1g

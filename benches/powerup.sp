@@ -15,12 +15,14 @@ vrst rst_s 0 pwl(0 0 {t_up+t_hold+0.2u} 0 {t_up+t_hold+0.205u} {vdd})
 rrst rst_s rst_n 1k
 vmode mode_s 0 0
 rmode mode_s mode 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 vtin tin_s 0 pwl(0 0 1u 0 {t_up} 0.7)
 rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * CHANNEL AND DETECTOR
-xch vdd 0 vref in tin out clk rst_n mode mode sync channel
+xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel
 cj in vref 1p
 rj in vref 1g
 iph in vref 5p

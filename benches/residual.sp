@@ -14,7 +14,7 @@ Elkray sample residual: the integrator's settling after S_sh meets a full-swing 
 vdd_s vdd 0 {vdd}
 vref_src vref_s 0 0.7
 rref vref_s vref 50
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vdd 0 vdd 0 bias
 
 * SWITCH GATES
 * az and sum_az close in reset and in each frame's auto-zero; rst closes in cycles 22 to 26
@@ -40,7 +40,7 @@ vshrb shr_b 0 pwl(0 0 {f1} 0 {f1+tr} {vdd} {f1+23u} {vdd} {f1+23u+tr} 0
 + {f2+23u} {vdd} {f2+23u+tr} 0 {f2+42u} 0 {f2+42u+tr} {vdd})
 
 * CORE A, KICKED
-xcore_a in_a vref ctia_a az az_b sum_az rst cc vbp vdd 0 core
+xcore_a in_a vref ctia_a az az_b sum_az rst cc 0 vdd vdd vbp vdd 0 core
 xcds_a ctia_a hold_a sh sh_b vdd 0 cds
 xfol_a hold_a out_a vbn vdd 0 follower
 cj_a in_a vref 1p
@@ -49,7 +49,7 @@ iq_a in_a vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 1.2n {f1+55u} 1.2n {f1+55.1u} 0)
 cl_a out_a 0 5p
 
 * CORE B, TRACKING REFERENCE
-xcore_b in_b vref ctia_b az az_b sum_az rst cc vbp vdd 0 core
+xcore_b in_b vref ctia_b az az_b sum_az rst cc 0 vdd vdd vbp vdd 0 core
 xcds_b ctia_b hold_b shr shr_b vdd 0 cds
 xfol_b hold_b out_b vbn vdd 0 follower
 cj_b in_b vref 1p
@@ -58,7 +58,7 @@ iq_b in_b vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 1.2n {f1+55u} 1.2n {f1+55.1u} 0)
 cl_b out_b 0 5p
 
 * CORE C, DARK
-xcore_c in_c vref ctia_c az az_b sum_az rst cc vbp vdd 0 core
+xcore_c in_c vref ctia_c az az_b sum_az rst cc 0 vdd vdd vbp vdd 0 core
 xcds_c ctia_c hold_c sh sh_b vdd 0 cds
 xfol_c hold_c out_c vbn vdd 0 follower
 cj_c in_c vref 1p

@@ -9,9 +9,11 @@ rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
 rrst rst_s rst_n 1k
 
-* MODE 00
+* MODE 00, HIGH GAIN
 vmode mode_s 0 0
 rmode mode_s mode 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * TEST PAD
 * TIN at Vref through 150 MOhm off chip, with 2 pF of pad

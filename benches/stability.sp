@@ -12,6 +12,8 @@ vmode1 mode1_s 0 0
 rmode1 mode1_s mode1 1k
 vmode0 mode0_s 0 pwl(0 {vdd} 110u {vdd} 110.005u 0)
 rmode0 mode0_s mode0 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * STEP TIMES
 * cycles 8.3, 24.5 and 40.3 of the inject frame, and 8.3, 24.5, 28.3 and 58.3 of the normal one
@@ -21,7 +23,7 @@ rmode0 mode0_s mode0 1k
 * SHARED SEQUENCER
 * The bench clock drives the sequencer directly and the channels' clock buffers idle,
 * because the buffer's edges would set most of the time points
-xseq clk rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
+xseq clk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
 
 * VREF CHANNEL
 * Vref steps 2 mV up in each auto-zero and back down in reset, once C_H is on
@@ -31,7 +33,7 @@ rref_step vref_step_s vref_step 50
 vtin_step tin_step_s 0 0.7
 rtin_step tin_step_s tin_step 150meg
 ctin_step tin_step 0 2p
-xv vdd 0 vref_step in_step tin_step out_step 0 clk_step sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+xv vdd 0 vref_step in_step tin_step out_step 0 clk_step sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj_step in_step vref_step 1p
 rj_step in_step vref_step 1g
 cl_step out_step 0 5p
@@ -47,7 +49,7 @@ rref_kick vref_kick_s vref_kick 50
 vtin_kick tin_kick_s 0 0.7
 rtin_kick tin_kick_s tin_kick 150meg
 ctin_kick tin_kick 0 2p
-xk vdd 0 vref_kick in_kick tin_kick out_kick 0 clk_kick sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_kick channel_path
+xk vdd 0 vref_kick in_kick tin_kick out_kick 0 clk_kick sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_kick channel_path
 cj_kick in_kick vref_kick 1p
 rj_kick in_kick vref_kick 1g
 ikick in_kick vref_kick pwl(0 0 {t_int_inject} 0 {t_int_inject+20n} 2n {t_int_inject+100n} 2n {t_int_inject+120n} 0
@@ -62,7 +64,7 @@ rref_quiet vref_quiet_s vref_quiet 50
 vtin_quiet tin_quiet_s 0 0.7
 rtin_quiet tin_quiet_s tin_quiet 150meg
 ctin_quiet tin_quiet 0 2p
-xq vdd 0 vref_quiet in_quiet tin_quiet out_quiet 0 clk_quiet sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_quiet channel_path
+xq vdd 0 vref_quiet in_quiet tin_quiet out_quiet 0 clk_quiet sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_quiet channel_path
 cj_quiet in_quiet vref_quiet 1p
 rj_quiet in_quiet vref_quiet 1g
 cl_quiet out_quiet 0 5p

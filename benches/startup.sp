@@ -4,7 +4,7 @@
 vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 rsupply supply vdd 1
 vground vss 0 0
-xbias vbn vbp vdd vss bias
+xbias vbn vbp vdd vss vdd vss bias
 
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vtail tail taild 0
@@ -19,7 +19,7 @@ xsink sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=3
 * SLOW RAMP, 10 ms
 vsupply2 supply2 0 pwl(0 0 1u 0 10.001m {vdd})
 rsupply2 supply2 vdd2 1
-xbias2 vbn2 vbp2 vdd2 vss bias
+xbias2 vbn2 vbp2 vdd2 vss vdd2 vss bias
 
 xtail2 tail2 vbp2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vtail2 tail2 taild2 0

@@ -18,6 +18,8 @@ vmode1 mode1_s 0 pwl(0 0 260u 0 260.005u {vdd})
 rmode1 mode1_s mode1 1k
 vmode0 mode0_s 0 pwl(0 {vdd} 260u {vdd} 260.005u 0)
 rmode0 mode0_s mode0 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
 
 * TEST PAD
 * 150 MOhm off chip with a bench ammeter, 2 pF of pad
@@ -28,7 +30,7 @@ vamm tin_r tin 0
 ctin tin 0 {cpad}
 
 * CHANNEL AND DETECTOR
-xch vdd 0 vref in tin out clk rst_n mode1 mode0 sync channel
+xch vdd 0 vref in tin out clk rst_n mode1 mode0 gain sync channel
 cj in vref 1p
 rj in vref 1g
 cl out 0 5p

@@ -6,7 +6,7 @@ vdd_s vdd 0 {vdd}
 .include $ROOT/benches/sources.inc
 
 * CHANNEL AND DETECTOR
-xch vdd 0 vref in tin out clk rst_n mode mode sync channel
+xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel
 cj in vref 1p
 rj in vref 1g
 iph in vref pwl(0 0 1u 5p)

@@ -1,4 +1,4 @@
-.subckt bias vbn vbp vdd vss
+.subckt bias vbn vbp en en_b vdd vss
 
 * BETA MULTIPLIER CORE
 * One unit W=4 L=8 throughout the core and its copies, so every ratio is a count of
@@ -15,8 +15,11 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ about 112 kOhm, 0.53 uA 
 
 * START-UP
 * The pull-up stack holds x high while the core is off, so xmsi draws current from pg into
-* ng. Once ng rises, xmsd sinks several times the stack's current and turns xmsi off.
-xmsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six in series, about 90 nA
+* ng. Once ng rises, xmsd sinks several times the stack's current and turns xmsi off. The
+* branch senses the core's own current through ng, not the supply's ramp, so it also
+* restarts the core when the enable rises with VDD already steady.
+xmsu0 su0 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the stack in standby
+xmsu1 su1 vss su0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ six in series, about 90 nA
 xmsu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsu3 su3 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsu4 su4 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,6 +27,16 @@ xmsu5 su5 vss su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd
 xmsu6 x vss su5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsd x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core unit
 xmsi pg x ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off by 0.5 V once settled
+
+* ENABLE
+* In standby the core's gates go to the rails and so do both outputs, which turns off every
+* mirror of the channel, and x is held low so that xmsi cannot start the core against them.
+* Minimum devices: each only holds a node at a rail.
+xen_pg pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_ng ng en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_x x en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT MIRRORS
 xmpoa vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two core units

@@ -6,22 +6,22 @@
 * with several channels share one instance of this block, as the channels of a
 * column share one sequencer
 .include "$ROOT/build/logic/sequencer_gates.spice"
-.subckt phases clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn
+.subckt phases clk_buf rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d
 * one fixed threshold: adc_bridge takes no parameter expression, and a gap between
 * in_low and in_high gives an unknown level that a flip-flop would take as a clock edge
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-ain [clk_buf rst_n mode1 mode0] [dclk drst_n dmode1 dmode0] to_logic
-xlogic dclk drst_n dmode1 dmode0 dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n sequencer_gates
-aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n] [sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn] to_switch
+ain [clk_buf rst_n mode1 mode0 gain] [dclk drst_n dmode1 dmode0 dgain] to_logic
+xlogic dclk drst_n dmode1 dmode0 dgain dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n dlg dhg_n dstby sequencer_gates
+aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n dlg dhg_n dstby] [sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d] to_switch
 .ends phases
 
 * DRIVERS AND ANALOG PATH
-.subckt channel_path vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync
-xdrv clk clk_buf az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
-+ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd vss drivers
-xbias vbn vbp vdd vss bias
-xcore in vref ctia az az_b sum_az rst t3 vbp vdd vss core
+.subckt channel_path vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync
+xdrv clk clk_buf az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d
++ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b lg lg_b hg hg_b en en_b sync vdd vss drivers
+xbias vbn vbp en en_b vdd vss bias
+xcore in vref ctia az az_b sum_az rst t3 lg lg_b hg vbp vdd vss core
 xcds ctia hold sh sh_b vdd vss cds
 xfol hold out vbn vdd vss follower
 xtest tin in vref hold t1 t1_b t2 t3 t3_b frc frc_b vdd vss testmux
@@ -35,7 +35,7 @@ cw_clk clk_buf vss 10f
 .ends channel_path
 
 * CHANNEL
-.subckt channel vdd vss vref in tin out clk rst_n mode1 mode0 sync
-xseq clk_buf rst_n mode1 mode0 sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn phases
-xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync channel_path
+.subckt channel vdd vss vref in tin out clk rst_n mode1 mode0 gain sync
+xseq clk_buf rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 .ends channel

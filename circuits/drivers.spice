@@ -25,8 +25,8 @@ xxb_p x_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends switch_gate
 
 * DRIVERS
-.subckt drivers clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
-+ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd vss
+.subckt drivers clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d
++ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b lg lg_b hg hg_b en en_b sync vdd vss
 
 * CLOCK INPUT BUFFER
 * minimum first stage, about 2 fF on the pad behind 1 kOhm
@@ -37,7 +37,7 @@ xclk2_n clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xclk2_p clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * SWITCH GATES
-* az, sum, t3 and frc come active low, so their pairs take the cell's outputs the other way round
+* az, sum, t3, frc and hg come active low, so their pairs take the cell's outputs the other way round
 xaz az_dn az_b az vdd vss switch_gate
 xsum sum_dn sum_az_b sum_az vdd vss switch_gate
 xrst rst_d rst rst_b vdd vss switch_gate
@@ -46,6 +46,10 @@ xt1 t1_d t1 t1_b vdd vss switch_gate
 xt2 t2_d t2 t2_b vdd vss switch_gate
 xt3 t3_dn t3_b t3 vdd vss switch_gate
 xfrc frc_dn frc_b frc vdd vss switch_gate
+xlg lg_d lg lg_b vdd vss switch_gate
+xhg hg_dn hg_b hg vdd vss switch_gate
+* the bias enable takes a pair too: en_b follows the standby phase
+xen stby_d en_b en vdd vss switch_gate
 
 * SYNC OUTPUT
 * four stages tapered by about 2.9 from a minimum inverter to 10/20 um give
