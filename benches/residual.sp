@@ -1,10 +1,11 @@
-Elkray sample residual: the integrator's settling after S_sh meets a full-swing step on C_H
+Elkray sample residual: the integrator's settling after S_sh meets a full-swing step on C_H, in both ranges
 
 * Three cores with their S/H and follower. Core a integrates the corner's full-scale charge
 * (12 pA for 1 ms, here 1.2 nA for 10 us), then samples it with C_H still at V_R: the V_S
 * case. Core b integrates the same charge with S_sh closed throughout, so its hold node is
 * the unkicked reference. In the next frame core a samples V_R with C_H a full swing high,
-* against core c, which stayed dark. The edges follow the sequencer's normal frame, with
+* against core c, which stayed dark. Cores d, e and f do the same in low gain, with the
+* low range's full-scale charge (60 pA for 1 ms). The edges follow the sequencer's normal frame, with
 * the V_S tracking window as long as SH_S_FIRST to SH_S_LAST.
 
 .param f1=60u f2=170u tclose=62u twin=40u
@@ -65,15 +66,43 @@ cj_c in_c vref 1p
 rj_c in_c vref 1g
 cl_c out_c 0 5p
 
+* CORE D, KICKED, LOW GAIN
+xcore_d in_d vref ctia_d az az_b sum_az rst cc vdd 0 0 vbp vdd 0 core
+xcds_d ctia_d hold_d sh sh_b vdd 0 cds
+xfol_d hold_d out_d vbn vdd 0 follower
+cj_d in_d vref 1p
+rj_d in_d vref 1g
+iq_d in_d vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 6n {f1+55u} 6n {f1+55.1u} 0)
+cl_d out_d 0 5p
+
+* CORE E, TRACKING REFERENCE, LOW GAIN
+xcore_e in_e vref ctia_e az az_b sum_az rst cc vdd 0 0 vbp vdd 0 core
+xcds_e ctia_e hold_e shr shr_b vdd 0 cds
+xfol_e hold_e out_e vbn vdd 0 follower
+cj_e in_e vref 1p
+rj_e in_e vref 1g
+iq_e in_e vref pwl(0 0 {f1+45u} 0 {f1+45.1u} 6n {f1+55u} 6n {f1+55.1u} 0)
+cl_e out_e 0 5p
+
+* CORE F, DARK, LOW GAIN
+xcore_f in_f vref ctia_f az az_b sum_az rst cc vdd 0 0 vbp vdd 0 core
+xcds_f ctia_f hold_f sh sh_b vdd 0 cds
+xfol_f hold_f out_f vbn vdd 0 follower
+cj_f in_f vref 1p
+rj_f in_f vref 1g
+cl_f out_f 0 5p
+
 .csparam t_open_s={f1+tclose+twin}
 .csparam t_open_r={f2+42u}
 .csparam t_close_s={f1+tclose}
 
 .control
-save v(hold_a) v(hold_b) v(hold_c) v(ctia_a) v(ctia_b) v(ctia_c)
+save v(hold_a) v(hold_b) v(hold_c) v(ctia_a) v(ctia_b) v(ctia_c) v(hold_d) v(hold_e) v(hold_f)
 tran 10n 220u 0 100n
 let diff_s = v(hold_a) - v(hold_b)
 let diff_r = v(hold_a) - v(hold_c)
+let diff_s_low = v(hold_d) - v(hold_e)
+let diff_r_low = v(hold_d) - v(hold_f)
 
 * residuals held after each opening edge
 let t_s = t_open_s + 1u
@@ -99,7 +128,18 @@ let full_level = base_b + 0.3
 meas tran t_full when v(hold_b)=$&full_level rise=1
 let residual_s_mv = 1000 * res_s + 0 * t_full
 let residual_r_mv = 1000 * res_r + 0 * t_full
-let residual_mv = max(abs(residual_s_mv), abs(residual_r_mv))
+meas tran res_s_low find diff_s_low at=$&t_s
+meas tran res_r_low find diff_r_low at=$&t_r
+meas tran swing_low_v find v(hold_e) at=$&t_s
+meas tran base_low_v find v(hold_f) at=$&t_s
+meas tran base_e find v(hold_e) at=$&t_pre
+let full_level_low = base_e + 0.3
+meas tran t_full_low when v(hold_e)=$&full_level_low rise=1
+let residual_s_low_mv = 1000 * res_s_low + 0 * t_full_low
+let residual_r_low_mv = 1000 * res_r_low + 0 * t_full_low
+let step_low_mv = 1000 * (swing_low_v - base_low_v)
+print step_low_mv residual_s_low_mv residual_r_low_mv
+let residual_mv = max(max(abs(residual_s_mv), abs(residual_r_mv)), max(abs(residual_s_low_mv), abs(residual_r_low_mv)))
 let step_mv = 1000 * step_v
 let kick_10us_mv = 1000 * kick_1
 let kick_20us_mv = 1000 * kick_2

@@ -1,4 +1,4 @@
-Elkray loop stability: small steps in the test-inject and normal loops
+Elkray loop stability: small steps in the test-inject and normal loops, in both ranges
 .include $ROOT/circuits/channel.spice
 
 * BENCH SOURCES
@@ -68,12 +68,53 @@ xq vdd 0 vref_quiet in_quiet tin_quiet out_quiet 0 clk_quiet sync_d az_dn sum_dn
 cj_quiet in_quiet vref_quiet 1p
 rj_quiet in_quiet vref_quiet 1g
 cl_quiet out_quiet 0 5p
+* LOW GAIN
+* The same three channels on a sequencer of their own with GAIN high
+vgain_low gain_low 0 {vdd}
+xseq_low clk rst_n mode1 mode0 gain_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l phases
+
+* VREF CHANNEL, LOW GAIN
+vref_step_low vref_step_low_s 0 pwl(0 0.7 {t_az_inject} 0.7 {t_az_inject+20n} 0.702 {t_rst_inject} 0.702 {t_rst_inject+20n} 0.7
++ {t_az} 0.7 {t_az+20n} 0.702 {t_rst} 0.702 {t_rst+20n} 0.7)
+rref_step_low vref_step_low_s vref_step_low 50
+vtin_step_low tin_step_low_s 0 0.7
+rtin_step_low tin_step_low_s tin_step_low 150meg
+ctin_step_low tin_step_low 0 2p
+xv_low vdd 0 vref_step_low in_step_low tin_step_low out_step_low 0 clk_step_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sync_low channel_path
+cj_step_low in_step_low vref_step_low 1p
+rj_step_low in_step_low vref_step_low 1g
+cl_step_low out_step_low 0 5p
+
+* CHARGE CHANNEL, LOW GAIN
+* 1 fC, five times the high-gain step for the five times larger Cint
+vref_kick_low vref_kick_low_s 0 0.7
+rref_kick_low vref_kick_low_s vref_kick_low 50
+vtin_kick_low tin_kick_low_s 0 0.7
+rtin_kick_low tin_kick_low_s tin_kick_low 150meg
+ctin_kick_low tin_kick_low 0 2p
+xk_low vdd 0 vref_kick_low in_kick_low tin_kick_low out_kick_low 0 clk_kick_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sync_kick_low channel_path
+cj_kick_low in_kick_low vref_kick_low 1p
+rj_kick_low in_kick_low vref_kick_low 1g
+ikick_low in_kick_low vref_kick_low pwl(0 0 {t_int_inject} 0 {t_int_inject+20n} 10n {t_int_inject+100n} 10n {t_int_inject+120n} 0
++ {t_track} 0 {t_track+20n} 10n {t_track+100n} 10n {t_track+120n} 0 {t_int} 0 {t_int+20n} 10n {t_int+100n} 10n {t_int+120n} 0)
+cl_kick_low out_kick_low 0 5p
+
+* QUIET CHANNEL, LOW GAIN
+vref_quiet_low vref_quiet_low_s 0 0.7
+rref_quiet_low vref_quiet_low_s vref_quiet_low 50
+vtin_quiet_low tin_quiet_low_s 0 0.7
+rtin_quiet_low tin_quiet_low_s tin_quiet_low 150meg
+ctin_quiet_low tin_quiet_low 0 2p
+xq_low vdd 0 vref_quiet_low in_quiet_low tin_quiet_low out_quiet_low 0 clk_quiet_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sync_quiet_low channel_path
+cj_quiet_low in_quiet_low vref_quiet_low 1p
+rj_quiet_low in_quiet_low vref_quiet_low 1g
+cl_quiet_low out_quiet_low 0 5p
 .csparam vsup={vdd}
 .csparam t_az_inject={t_az_inject} t_rst_inject={t_rst_inject} t_int_inject={t_int_inject}
 .csparam t_az={t_az} t_rst={t_rst} t_track={t_track} t_int={t_int}
 
 .control
-save v(sync) v(xv.ctia) v(xk.ctia) v(xq.ctia)
+save v(sync) v(xv.ctia) v(xk.ctia) v(xq.ctia) v(xv_low.ctia) v(xk_low.ctia) v(xq_low.ctia)
 tran 20n 228u 0 50n
 let vhalf = vsup / 2
 meas tran t0 when v(sync)=$&vhalf rise=1
@@ -81,11 +122,15 @@ meas tran t1 when v(sync)=$&vhalf rise=2
 let vref_rise = v(xv.ctia) - v(xq.ctia)
 let vref_fall = -1 * vref_rise
 let charge_rise = v(xk.ctia) - v(xq.ctia)
+let vref_rise_low = v(xv_low.ctia) - v(xq_low.ctia)
+let vref_fall_low = -1 * vref_rise_low
+let charge_rise_low = v(xk_low.ctia) - v(xq_low.ctia)
 
 * Each window runs from the step until the next switch edge, and the peak is never taken
 * below the end. A Vref step must pass and end beyond 1.6 mV of its 2 mV, above the part
 * that Caz carries straight to the output. A charge step must pass and end beyond 4 mV,
-* half of 0.2 fC on the 24 fF Cint of cap high.
+* half of 0.2 fC on the 24 fF Cint of cap high, and in low gain under half of 1 fC on the
+* 112 fF of Cint and Cint2 at cap high.
 
 * AUTO-ZERO, TEST INJECT
 let ta = t_az_inject - 0.1u
@@ -185,16 +230,120 @@ let int_step_mv = 1e3 * (int_end - int_start)
 let int_short = int_end lt level
 let int_pct = 100 * (max(int_top, int_end) - int_end) / (int_end - int_start)
 
+* AUTO-ZERO, TEST INJECT, LOW GAIN
+let ta = t_az_inject - 0.1u
+let tb = t_az_inject
+let tc = t0 + 19.5u
+meas tran low_az_inject_start find vref_rise_low at=$&ta
+meas tran low_az_inject_top max vref_rise_low from=$&tb to=$&tc
+meas tran low_az_inject_end find vref_rise_low at=$&tc
+let level = low_az_inject_start + 1.6m
+meas tran low_az_inject_t80 when vref_rise_low=$&level rise=1 from=$&tb to=$&tc
+let low_az_inject_t80_us = 1e6 * (low_az_inject_t80 - tb)
+let low_az_inject_step_mv = 1e3 * (low_az_inject_end - low_az_inject_start)
+let low_az_inject_short = low_az_inject_end lt level
+let low_az_inject_pct = 100 * (max(low_az_inject_top, low_az_inject_end) - low_az_inject_end) / (low_az_inject_end - low_az_inject_start)
+
+* RESET, TEST INJECT, STEP DOWN, LOW GAIN
+let ta = t_rst_inject - 0.1u
+let tb = t_rst_inject
+let tc = t0 + 26.9u
+meas tran low_rst_inject_start find vref_fall_low at=$&ta
+meas tran low_rst_inject_top max vref_fall_low from=$&tb to=$&tc
+meas tran low_rst_inject_end find vref_fall_low at=$&tc
+let level = low_rst_inject_start + 1.6m
+meas tran low_rst_inject_t80 when vref_fall_low=$&level rise=1 from=$&tb to=$&tc
+let low_rst_inject_t80_us = 1e6 * (low_rst_inject_t80 - tb)
+let low_rst_inject_step_mv = 1e3 * (low_rst_inject_end - low_rst_inject_start)
+let low_rst_inject_short = low_rst_inject_end lt level
+let low_rst_inject_pct = 100 * (max(low_rst_inject_top, low_rst_inject_end) - low_rst_inject_end) / (low_rst_inject_end - low_rst_inject_start)
+
+* INTEGRATION, TEST INJECT, CC1 ALONE
+let ta = t_int_inject - 0.1u
+let tb = t_int_inject
+let tc = t0 + 76.5u
+meas tran low_int_inject_start find charge_rise_low at=$&ta
+meas tran low_int_inject_top max charge_rise_low from=$&tb to=$&tc
+meas tran low_int_inject_end find charge_rise_low at=$&tc
+let level = low_int_inject_start + 4m
+meas tran low_int_inject_t50 when charge_rise_low=$&level rise=1 from=$&tb to=$&tc
+let low_int_inject_t50_us = 1e6 * (low_int_inject_t50 - tb)
+let low_int_inject_step_mv = 1e3 * (low_int_inject_end - low_int_inject_start)
+let low_int_inject_short = low_int_inject_end lt level
+let low_int_inject_pct = 100 * (max(low_int_inject_top, low_int_inject_end) - low_int_inject_end) / (low_int_inject_end - low_int_inject_start)
+
+* AUTO-ZERO, NORMAL, LOW GAIN
+let ta = t_az - 0.1u
+let tb = t_az
+let tc = t1 + 19.5u
+meas tran low_az_start find vref_rise_low at=$&ta
+meas tran low_az_top max vref_rise_low from=$&tb to=$&tc
+meas tran low_az_end find vref_rise_low at=$&tc
+let level = low_az_start + 1.6m
+meas tran low_az_t80 when vref_rise_low=$&level rise=1 from=$&tb to=$&tc
+let low_az_t80_us = 1e6 * (low_az_t80 - tb)
+let low_az_step_mv = 1e3 * (low_az_end - low_az_start)
+let low_az_short = low_az_end lt level
+let low_az_pct = 100 * (max(low_az_top, low_az_end) - low_az_end) / (low_az_end - low_az_start)
+
+* RESET, NORMAL, STEP DOWN, LOW GAIN
+let ta = t_rst - 0.1u
+let tb = t_rst
+let tc = t1 + 26.9u
+meas tran low_rst_start find vref_fall_low at=$&ta
+meas tran low_rst_top max vref_fall_low from=$&tb to=$&tc
+meas tran low_rst_end find vref_fall_low at=$&tc
+let level = low_rst_start + 1.6m
+meas tran low_rst_t80 when vref_fall_low=$&level rise=1 from=$&tb to=$&tc
+let low_rst_t80_us = 1e6 * (low_rst_t80 - tb)
+let low_rst_step_mv = 1e3 * (low_rst_end - low_rst_start)
+let low_rst_short = low_rst_end lt level
+let low_rst_pct = 100 * (max(low_rst_top, low_rst_end) - low_rst_end) / (low_rst_end - low_rst_start)
+
+* INTEGRATION WHILE S_SH TRACKS, NORMAL, LOW GAIN
+let ta = t_track - 0.1u
+let tb = t_track
+let tc = t1 + 41.8u
+meas tran low_track_start find charge_rise_low at=$&ta
+meas tran low_track_top max charge_rise_low from=$&tb to=$&tc
+meas tran low_track_end find charge_rise_low at=$&tc
+let level = low_track_start + 4m
+meas tran low_track_t50 when charge_rise_low=$&level rise=1 from=$&tb to=$&tc
+let low_track_t50_us = 1e6 * (low_track_t50 - tb)
+let low_track_step_mv = 1e3 * (low_track_end - low_track_start)
+let low_track_short = low_track_end lt level
+let low_track_pct = 100 * (max(low_track_top, low_track_end) - low_track_end) / (low_track_end - low_track_start)
+
+* INTEGRATION, NORMAL, LOW GAIN
+let ta = t_int - 0.1u
+let tb = t_int
+let tc = t1 + 86.5u
+meas tran low_int_start find charge_rise_low at=$&ta
+meas tran low_int_top max charge_rise_low from=$&tb to=$&tc
+meas tran low_int_end find charge_rise_low at=$&tc
+let level = low_int_start + 4m
+meas tran low_int_t50 when charge_rise_low=$&level rise=1 from=$&tb to=$&tc
+let low_int_t50_us = 1e6 * (low_int_t50 - tb)
+let low_int_step_mv = 1e3 * (low_int_end - low_int_start)
+let low_int_short = low_int_end lt level
+let low_int_pct = 100 * (max(low_int_top, low_int_end) - low_int_end) / (low_int_end - low_int_start)
+
 * WORST LOOP
 * The figure is left unprinted, which fails the row, when a loop ends short of its level,
 * whether it responds too little or the wrong way.
 print az_inject_pct rst_inject_pct int_inject_pct az_pct rst_pct track_pct int_pct
 print az_inject_t80_us rst_inject_t80_us int_inject_t50_us az_t80_us rst_t80_us track_t50_us int_t50_us
 print az_inject_step_mv rst_inject_step_mv int_inject_step_mv az_step_mv rst_step_mv track_step_mv int_step_mv
+print low_az_inject_pct low_rst_inject_pct low_int_inject_pct low_az_pct low_rst_pct low_track_pct low_int_pct
+print low_az_inject_t80_us low_rst_inject_t80_us low_int_inject_t50_us low_az_t80_us low_rst_t80_us low_track_t50_us low_int_t50_us
+print low_az_inject_step_mv low_rst_inject_step_mv low_int_inject_step_mv low_az_step_mv low_rst_step_mv low_track_step_mv low_int_step_mv
 let short = az_inject_short + rst_inject_short + int_inject_short + az_short + rst_short + track_short + int_short
-let overshoot_pct = max(max(az_inject_pct, max(rst_inject_pct, int_inject_pct)), max(az_pct, max(rst_pct, max(track_pct, int_pct))))
+let short = short + low_az_inject_short + low_rst_inject_short + low_int_inject_short + low_az_short + low_rst_short + low_track_short + low_int_short
+let high_pct = max(max(az_inject_pct, max(rst_inject_pct, int_inject_pct)), max(az_pct, max(rst_pct, max(track_pct, int_pct))))
+let low_pct = max(max(low_az_inject_pct, max(low_rst_inject_pct, low_int_inject_pct)), max(low_az_pct, max(low_rst_pct, max(low_track_pct, low_int_pct))))
+let overshoot_pct = max(high_pct, low_pct)
 if short eq 0
-  print overshoot_pct
+  print overshoot_pct high_pct low_pct
 else
   echo "stability: $&short loops end short of their level, so no figure"
 end

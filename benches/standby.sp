@@ -1,0 +1,70 @@
+Elkray standby: one channel with its sequencer held in standby, supply current over a whole standby frame
+.include $ROOT/circuits/channel.spice
+
+* The sequencer's XSPICE gates draw no supply current, so this deck gives the channel's
+* transistors alone (analog_current_ua). The post script adds the sequencer's share from the
+* kit's Liberty tables over a standby frame, in which only the frame counter runs.
+
+* BENCH SOURCES
+* MODE 11 from the start, so the first frame (5.5 us) is already a standby frame. The
+* figure is taken over the second, once the bias has gone and the held gates have followed it.
+vdd_s vdd 0 {vdd}
+vref_src vref_s 0 0.7
+rref vref_s vref 50
+vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
+rrst rst_s rst_n 1k
+vmode mode_s 0 {vdd}
+rmode mode_s mode 1k
+vgain gain_s 0 0
+rgain gain_s gain 1k
+vtin tin_s 0 0.7
+rtin tin_s tin 150meg
+ctin tin 0 2p
+
+* CHANNEL AND DETECTOR
+* The whole channel with its own clock buffer, which keeps running in standby
+xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel
+cj in vref 1p
+rj in vref 1g
+cl out 0 5p
+csync sync 0 5p
+.csparam vsup={vdd}
+
+.control
+save v(sync) v(out) v(xch.xpath.ctia) v(xch.xpath.vbp) v(xch.xpath.vbn) v(xch.stby_d) i(vdd_s)
+tran 50n 2.11m 0 500n
+let vhalf = vsup / 2
+meas tran t1 when v(sync)=$&vhalf rise=1
+meas tran t2 when v(sync)=$&vhalf rise=2
+meas tran t3 when v(sync)=$&vhalf rise=3
+meas tran isup avg i(vdd_s) from=$&t2 to=$&t3
+let analog_current_ua = -1e6 * isup
+
+* STATE CHECK
+* The figure stands only for a channel in standby through the whole frame: the frame
+* counter keeps its 1050 cycles, the standby phase stays high from the first frame on,
+* and the bias outputs sit at their rails.
+let frame_error_us = 1e6 * max(abs(t2 - t1 - 1050u), abs(t3 - t2 - 1050u))
+let t_early = t1 + 2u
+meas tran stby_low min v(xch.stby_d) from=$&t_early to=$&t3
+meas tran vbp_low min v(xch.xpath.vbp) from=$&t2 to=$&t3
+meas tran vbn_high max v(xch.xpath.vbn) from=$&t2 to=$&t3
+let vbp_room_mv = 1000 * (vsup - vbp_low)
+let vbn_mv = 1000 * vbn_high
+let stby_low_v = stby_low
+print frame_error_us stby_low_v vbp_room_mv vbn_mv
+let asleep = stby_low gt 0.9 * vsup and vbp_room_mv lt 50 and vbn_mv lt 50
+if frame_error_us lt 0.1
+  if asleep
+    print analog_current_ua
+  else
+    echo "standby: the channel is not held in standby (standby phase $&stby_low_v V, vbp $&vbp_room_mv mV under VDD, vbn $&vbn_mv mV), so no figure"
+  end
+else
+  echo "standby: the frame counter's frames are off by $&frame_error_us us, so no figure"
+end
+print vsup
+.endc
+.end
