@@ -44,6 +44,9 @@ SIZES = {
     "xaz_n": ("nfet_01v8_lvt", 0.42, 0.6, 1),
     "xsum_n": ("nfet_01v8_lvt", 0.42, 0.6, 1),
     "xrst_n": ("nfet_01v8_lvt", 0.42, 0.15, 1),
+    "xlg_n": ("nfet_01v8_lvt", 0.42, 0.15, 1),
+    "xlg_p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "xhg_n": ("nfet_01v8_lvt", 0.42, 0.15, 1),
     "xcaz1": ("mim", 112, 112),
     "xcaz2": ("mim", 112, 112),
     "xcc2a": ("mim", 150, 150),
@@ -56,6 +59,7 @@ SIZES = {
     "xcc3": ("mim", 41.7, 41.7),
     "xcc4": ("mim", 77, 77),
     "xcint": ("mim", 3.05, 3.05),
+    "xcint2": ("mim", 6.15, 6.15),
     "xrz": ("res_high_po", 0.35, 11),
 }
 MOS = {name: row[:4] for name, row in SIZES.items() if "fet" in row[0]}
@@ -101,6 +105,9 @@ NETS = {
     "xaz_n": ("out", "az", "inm", "vref"),
     "xsum_n": ("vref", "sum_az", "in", "vref"),
     "xrst_n": ("out", "rst", "in", "vref"),
+    "xlg_n": ("cint2_b", "lg", "out", "vss"),
+    "xlg_p": ("cint2_b", "lg_b", "out", "vdd"),
+    "xhg_n": ("cint2_b", "hg", "vref", "vref"),
 }
 # labels of the OTA's inner nets, as the extracted netlist names them
 INNER = {net: "xota_" + net for net in ("tail", "x1", "x2", "vbp_h", "src_ref", "src_gate", "vbp_f", "src_f")}
@@ -128,6 +135,7 @@ RING_IN = 1030      # and inside it
 TRACK = 800         # pitch of straps, gate bars and bus lines
 WIRE = 300          # width of straps and bus lines
 OUTER_GAP = 2000    # extra room between a held node's strap and its neighbours
+CAPM_TO_MET3 = 1340  # capm to another net's met3 in Magic's rules (capm.11)
 
 
 def snap(value):
@@ -543,9 +551,9 @@ def top_plate(d, x, y, vx):
     return (x, y - 800, x + 1600, y + 800)
 
 
-def single(d, x0, y0):
-    """Cint: one cap_mim_m3_1 plate with its via3 column on the left. Returns the capm and the met4 strip."""
-    w, l = MIM["xcint"]
+def single(d, name, x0, y0):
+    """Cint or Cint2: one cap_mim_m3_1 plate with its via3 column on the left. Returns the capm and the met4 strip."""
+    w, l = MIM[name]
     capm = (x0, y0, x0 + w, y0 + l)
     d.box("capm", *capm)
     for vy in range(y0 + 140, y0 + l - 140 - 200 + 1, 400):
@@ -614,16 +622,21 @@ def line(d, layer, x, y0, y1, half=150):
 
 
 # FLOORPLAN
-# Caz and the out plate Cc2 sit side by side with the met3 bus between them. Under Caz come the switch strip,
-# its own channel and the input pair. The other OTA rows lie wholly inside Cc2's capm, so no plate edge
-# crosses a device (capm.10). Right of Cc2 a column holds the stacked holds and compensation capacitors over
-# the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2. The second source-gate hold
-# stands at the right edge.
+# Caz and the out plate Cc2 sit side by side with the met3 bus between them. Cint2 and Cint sit at the top of
+# the gap, where one met4 bar from Caz's SUM plate crosses both top plates' contacts. Under Caz come the switch
+# strip, its own channel and the input pair, with S_g1 left of the pair. The other OTA rows lie wholly inside
+# Cc2's capm, so no plate edge crosses a device (capm.10). Right of Cc2 a column holds the stacked holds and
+# compensation capacitors over the bias and Cc switches, joined to the bus by a band of met2 tracks under Cc2.
+# The second source-gate hold stands at the right edge.
 
-BUS = ["inm", "vss", "vdd", "vref", "tail", "x1", "x2", "ld1", "ld2", "bias_n", "vbp_h", "src_ref", "src_gate", "vbp",
-       "az", "az_b", "sum_az", "rst", "cc", "out"]
+# Cint2's free plate, which follows out in low gain, runs up the bus beside vdd and clear of the held bias nets.
+BUS = ["inm", "vss", "vdd", "cint2_b", "vref", "tail", "x1", "x2", "ld1", "ld2", "bias_n", "vbp_h", "src_ref",
+       "src_gate", "vbp", "az", "az_b", "sum_az", "rst", "cc", "out"]
 PORTS = ["vss", "vdd", "vref", "vbp", "az", "az_b", "sum_az", "rst", "cc", "out"]
-STRIP_NETS = ["vdd", "vref", "out", "az", "sum_az", "rst"]
+# The gates of S_g1 and S_g2 leave straight down to the bottom edge on met3, with no bus line of their own.
+GATE_PORTS = ["lg", "lg_b", "hg"]
+# the strip's channel: tracks from the switch strip and S_g1 to the bus
+STRIP_NETS = ["vdd", "vss", "vref", "cint2_b", "out", "az", "sum_az", "rst"]
 # risers from the rows below come first, then nets that also come down from the capacitors above
 BAND = ["vbp", "src_ref", "az_b", "x2", "cc", "rst", "az", "vss", "cc2", "vdd", "ccn", "cc3", "cc4", "out"]
 # The held bias nets keep clear of out: any coupling from out into them acts at DC, where a few fF of it
@@ -643,6 +656,9 @@ def build():
     # S_sum and S_rst share their SUM diffusion; S_az stands apart with the minimum INM diffusion
     cluster = [row(["xsum_n", "xrst_n"], "n", lvt=True, body="vref", outer="in", split=True)]
     az_rows = [row(["xaz_n"], "n", lvt=True, body="vref", outer="inm", split=True)]
+    # S_g2 shares the strip's p-well at Vref; the TG S_g1 takes the substrate and an n-well of its own
+    hg_rows = [row(["xhg_n"], "n", lvt=True, body="vref")]
+    lg_rows = [row(["xlg_n"], "n", lvt=True, body="vss"), row(["xlg_p"], "p", lvt=True, body="vdd")]
     half = MOS["xsrc"][3] // 2
     under = [row(["xref_copy"] * MOS["xref_copy"][3] + ["xtail"] * MOS["xtail"][3], "p", lvt=True, body="vdd",
                  shield=True),
@@ -660,13 +676,14 @@ def build():
     pair_top = pair_y + top
     local_y = {net: pair_top + 1000 + TRACK * k for k, net in enumerate(STRIP_NETS)}
     local_top = local_y[STRIP_NETS[-1]]
-    strip = cluster + az_rows
+    strip = hg_rows + cluster + az_rows
     strip_low = max(-measure(r, flip=True)[1] for r in strip)
     strip_high = max(measure(r, flip=True)[3] for r in strip)
     # room under the strip for the bottom of the deep n-well's ring and its tap
     strip_y = local_top + 1500 + DNWELL_OVER + RING_OUT + 1000 + strip_low
     held_y = strip_y + 900  # the outer strap of every split row, flipped
-    caz_y0 = max(strip_y + strip_high + 1000, held_y + 1900)
+    # a jumper's met3 on S_g2's top strap clears Caz's capm by 1.34 um (capm.11)
+    caz_y0 = max(strip_y + strip_high + 1500, held_y + 1900)
     w2, l2 = MIM[STACKS["caz"][0]]
     left_top = caz_y0 + l2 + 140
 
@@ -683,9 +700,9 @@ def build():
     hold_y0 = band_top + 2500
     comp_y0 = hold_y0 + MIM[STACKS["hold"][0]][1] + 2000
     right_top = comp_y0 + MIM[STACKS["comp"][0]][1] + 140
-    cint_l = MIM["xcint"][1]
-    # the bus ends under Cint, which sits at the top of the gap between Caz and Cc2
-    height = max(left_top + 100, right_top + 100, exit_top + 185 + 1600 + 240 + cint_l)
+    cint_l, cint2_l = MIM["xcint"][1], MIM["xcint2"][1]
+    # the bus ends under Cint2 and Cint, which sit side by side at the top of the gap between Caz and Cc2
+    height = max(left_top + 100, right_top + 100, exit_top + 185 + 1600 + 240 + max(cint_l, cint2_l))
 
     # HORIZONTAL PLAN
     caz_x0 = 200
@@ -720,8 +737,14 @@ def build():
     comp_caps = stack(d, "comp", fr_x0, comp_y0, island=False)
     cint_x0 = out_x - 4000
     cint_y0 = height - 100 - 140 - cint_l
-    cint_capm, cint_strip = single(d, cint_x0, cint_y0)
+    cint_capm, cint_strip = single(d, "xcint", cint_x0, cint_y0)
     d.box("met3", cint_capm[2], cint_y0 - 140, out_x, cint_capm[3] + 140)
+    # Cint2 left of Cint, its capm clear of Caz's bottom plate, over the end of its bus line. It is the taller, so
+    # the SUM bar at Cint's middle crosses its via3 strip.
+    cint2_x0 = caz_right + CAPM_TO_MET3
+    cint2_y0 = height - 100 - 140 - cint2_l
+    cint2_capm, _ = single(d, "xcint2", cint2_x0, cint2_y0)
+    reach["cint2_b"].append((cint2_capm[1] + cint2_capm[3]) // 2)
 
     # PAIR
     to_bus(place(d, pair, caz_right, pair_y, mirror=True), "left")
@@ -730,35 +753,57 @@ def build():
     strip_y += shift
     held_y += shift
     tracks = {net: [bus_x[net]] for net in STRIP_NETS}
+    channel_x = []
+
+    def down(jumpers):
+        """Takes jumpers down on met3 to their tracks, and a gate of S_g1 or S_g2 on to its port at the bottom edge."""
+        for jx, py, net in jumpers:
+            channel_x.append(jx)
+            if net in GATE_PORTS:
+                d.box("met3", jx - 150, 0, jx + 150, py + 150)
+                d.label("met3", net, jx, 200)
+            else:
+                line(d, "met3", jx, py, local_y[net])
+                via(d, jx, local_y[net], "met2", "met3")
+                tracks[net].append(jx)
+
     strip_x0 = caz_x0 + 3000
     x, sum_points, inm_points = strip_x0, [], []
+    # S_g2 first, clear of the SUM and INM straps
+    for r in hg_rows:
+        _, jumpers, x = jumpered(d, r, x, strip_y, flip=True)
+        down(jumpers)
+        x += 1500
     for r in cluster:
         kept, jumpers, x = jumpered(d, r, x, strip_y, keep=("in",), flip=True)
         sum_points += kept["in"]
-        for jx, py, net in jumpers:
-            line(d, "met3", jx, py, local_y[net])
-            via(d, jx, local_y[net], "met2", "met3")
-            tracks[net].append(jx)
+        down(jumpers)
         x += 1500
     sum_x = x
     x += 1500
     for r in az_rows:
         kept, jumpers, x = jumpered(d, r, x, strip_y, keep=("inm",), flip=True)
         inm_points += kept["inm"]
-        for jx, py, net in jumpers:
-            line(d, "met3", jx, py, local_y[net])
-            via(d, jx, local_y[net], "met2", "met3")
-            tracks[net].append(jx)
+        down(jumpers)
         x += 1500
     if x > caz_right:
         sys.exit("the switch strip is wider than Caz")
     tracks["vdd"].append(isolated_well(d, strip, strip_x0, local_y["vdd"]))
+
+    # S_G1 LEFT OF THE PAIR, on the pair's baseline and right of the strip's risers
+    x = max(channel_x) + 500
+    for r in lg_rows:
+        _, jumpers, x = jumpered(d, r, x, 500 - measure(r)[1])
+        down(jumpers)
+        x += 1500
+    if x > pair.box[0] or max(r.box[3] for r in lg_rows) > pair_top:
+        sys.exit("S_g1 runs into the pair or its channel")
     for net, xs in tracks.items():
         d.box("met2", min(xs) - 185, local_y[net] - WIRE // 2, max(xs) + 185, local_y[net] + WIRE // 2)
         via(d, bus_x[net], local_y[net], "met2", "met3")
         reach[net].append(local_y[net])
 
-    # SUM: the cluster's held straps up to Caz's met4, and across to Cint
+    # SUM: the cluster's held straps up to Caz's met4, and across to Cint over Cint2's strip
     d.box("met2", min(px for px, _ in sum_points), held_y - WIRE // 2, sum_x + 185, held_y + WIRE // 2)
     via(d, sum_x, held_y, "met2", "met4")
     d.box("met4", sum_x - 300, held_y - 300, sum_x + 300, caz["middle"][1] + 300)
@@ -878,8 +923,8 @@ def build():
         high = max(reach[net]) + 185
         if net == "out":
             high = cc2["plates"][0][1]
-        elif high > cint_y0 - 1600:
-            sys.exit(f"the bus line {net} runs into Cint")
+        elif net != "cint2_b" and high > min(cint_y0, cint2_y0) - 1600:
+            sys.exit(f"the bus line {net} runs into Cint or Cint2")
         d.box("met3", bus_x[net] - 150, low, bus_x[net] + 150, high)
         if net in PORTS:
             d.label("met3", net, bus_x[net], 200)
