@@ -36,23 +36,28 @@ class PowerError(ValueError):
 
 # DECK
 
-def deck_power(text):
-    """The deck's analog_power_uw, or None with the deck's reasons where its checks did not hold."""
-    values = re.findall(r"(?m)^analog_power_uw\s*=\s*(\S+)\s*$", text)
+def deck_value(text, name):
+    """The deck's one value of name, or None with the deck's reasons where its checks did not hold."""
+    values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
     refusals = [line.strip().strip('"') for line in text.splitlines() if "so no figure" in line]
     if refusals and values:
-        raise PowerError("the deck printed analog_power_uw and also refused it")
+        raise PowerError(f"the deck printed {name} and also refused it")
     if refusals:
         return None, refusals
     if len(values) != 1:
-        raise PowerError(f"the deck printed analog_power_uw {len(values)} times and gave no reason")
+        raise PowerError(f"the deck printed {name} {len(values)} times and gave no reason")
     try:
         value = float(values[0])
     except ValueError:
-        raise PowerError(f"analog_power_uw is {values[0]!r}, not a number") from None
+        raise PowerError(f"{name} is {values[0]!r}, not a number") from None
     if not math.isfinite(value):
-        raise PowerError(f"analog_power_uw is {values[0]}")
+        raise PowerError(f"{name} is {values[0]}")
     return value, []
+
+
+def deck_power(text):
+    """The deck's analog_power_uw, or None with the deck's reasons where its checks did not hold."""
+    return deck_value(text, "analog_power_uw")
 
 
 # LIBERTY
@@ -128,20 +133,22 @@ def run_tool(argv, folder, environment=None):
     return output
 
 
-def liberty_power(folder, liberty, pdk_root):
-    """Run the gates over the frame in Icarus and OpenSTA on the activity; the OpenSTA log."""
+def liberty_power(folder, liberty, pdk_root, testbench=TESTBENCH, scope=SCOPE, window=activity_window):
+    """Run the gates over the frame in Icarus and OpenSTA on the activity; the OpenSTA log.
+    The testbench writes activity.vcd with the sequencer at scope, and window checks what
+    it printed."""
     models = Path(pdk_root, CELL_LIBRARY, "verilog")
-    for path in (NETLIST, TESTBENCH, SCRIPT, models / "primitives.v", models / "sky130_fd_sc_hd.v"):
+    for path in (NETLIST, testbench, SCRIPT, models / "primitives.v", models / "sky130_fd_sc_hd.v"):
         if not path.is_file():
             raise PowerError(f"{path} is missing")
     vcd = Path(folder, "activity.vcd")
     vcd.unlink(missing_ok=True)
     run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
-              str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(NETLIST), str(TESTBENCH)], folder)
-    activity_window(run_tool(["vvp", "-n", "activity.vvp"], folder))
+              str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(NETLIST), str(testbench)], folder)
+    window(run_tool(["vvp", "-n", "activity.vvp"], folder))
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise PowerError("the activity testbench wrote no VCD")
-    environment = {"LIBERTY": str(liberty), "NETLIST": str(NETLIST), "SCOPE": SCOPE, "VCD": str(vcd)}
+    environment = {"LIBERTY": str(liberty), "NETLIST": str(NETLIST), "SCOPE": scope, "VCD": str(vcd)}
     return run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, environment)
 
 

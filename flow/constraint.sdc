@@ -5,7 +5,7 @@ set io_share 0.2
 
 create_clock -name clk -period $period [get_ports clk]
 
-set_input_delay [expr {$period * $io_share}] -clock clk [list [get_ports rst_n] [get_ports mode*]]
+set_input_delay [expr {$period * $io_share}] -clock clk [list [get_ports rst_n] [get_ports mode*] [get_ports gain]]
 set_output_delay [expr {$period * $io_share}] -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 

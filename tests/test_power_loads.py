@@ -21,7 +21,10 @@ PARAMETERS = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc
 
 # The phase and sync inputs step from an ideal source in 0.1 ns, and the charge each edge
 # draws over 0.2 us, divided by the step, is the load. The clock buffer drives its 10 fF
-# wire and the 21 dfrtp_1 clock pins of 1.788 fF in the tt Liberty.
+# wire and the clock pins of the synthesized sequencer's flip-flops (make logic), 1.788 fF
+# each in the tt Liberty.
+NETLIST = ROOT / "build" / "logic" / "sequencer_cells.v"
+CLOCK_PIN_FF = 1.788
 DECK = """\
 * driver loads for the Liberty power estimate
 {models}
@@ -32,7 +35,7 @@ vdd vdd 0 1.8
 vclk clk_s 0 pulse(0 1.8 0.1u 5n 5n 0.3u 1u)
 rclk clk_s clk_in 1k
 cwire clk 0 10f
-cpins clk 0 37.55f
+cpins clk 0 {clock_pins_ff}f
 vaz az_dn 0 pulse(0 1.8 0.6u 100p 100p 0.3u 1u)
 vsync sync_d 0 pulse(0 1.8 0.6u 100p 100p 0.3u 1u)
 vsum sum_dn 0 0
@@ -42,8 +45,11 @@ vt1 t1_d 0 0
 vt2 t2_d 0 0
 vt3 t3_dn 0 0
 vfrc frc_dn 0 0
-xdrv clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
-+ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd 0 drivers
+vlg lg_d 0 0
+vhg hg_dn 0 0
+vstby stby_d 0 0
+xdrv clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d
++ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b lg lg_b hg hg_b en en_b sync vdd 0 drivers
 caz az 0 20f
 caz_b az_b 0 20f
 csync sync 0 5p
@@ -77,6 +83,17 @@ def script_value(pattern):
     return float(values[0])
 
 
+def flip_flops():
+    """The number of flip-flops in the synthesized sequencer."""
+    if not NETLIST.is_file():
+        raise RuntimeError(f"{NETLIST} is missing; run make logic")
+    cells = re.findall(r"(?m)^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", NETLIST.read_text())
+    flops = [cell for cell in cells if re.match(r"sky130_fd_sc_hd__df", cell)]
+    if not flops or set(flops) != {"sky130_fd_sc_hd__dfrtp_1"}:
+        raise RuntimeError(f"the sequencer's flip-flops are {sorted(set(flops))}, not dfrtp_1 alone")
+    return len(flops)
+
+
 def measure():
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not installed")
@@ -86,7 +103,8 @@ def measure():
     models = "\n".join([f".param {item}" for item in PARAMETERS] + [f".include {MODELS / name}" for name in MODEL_FILES])
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder, "loads.sp")
-        path.write_text(DECK.format(models=models, drivers=ROOT / "circuits" / "drivers.spice"))
+        path.write_text(DECK.format(models=models, drivers=ROOT / "circuits" / "drivers.spice",
+                                    clock_pins_ff=f"{flip_flops() * CLOCK_PIN_FF:.2f}"))
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=folder)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error|failed", done.stdout + done.stderr):
         raise RuntimeError(f"ngspice: {(done.stdout + done.stderr)[-500:]}")
@@ -103,7 +121,7 @@ class LoadsTest(unittest.TestCase):
         self.assertLess(abs(given - measured), tolerance * measured, f"{given} against {measured} measured")
 
     def test_phase_output_load(self):
-        given = script_value(r"^set_load (\S+) \[get_ports \{az_n sum_n rst sh t1 t2 t3_n frc_n\}\]")
+        given = script_value(r"^set_load (\S+) \[get_ports \{az_n sum_n rst sh t1 t2 t3_n frc_n lg hg_n stby\}\]")
         self.assertNear(given, self.measured["phase_rise_pf"], 0.05)
         self.assertNear(given, self.measured["phase_fall_pf"], 0.05)
 

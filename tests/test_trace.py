@@ -11,24 +11,25 @@ trace = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(trace)
 
 HEADER = "time " + " ".join(trace.OUTPUTS)
+WIDTH = len(trace.OUTPUTS)
 
 
 def rtl_text(rows):
-    """Icarus trace: header, then sample number and nine bits; row 0 unknown, as before the first edge."""
-    lines = [HEADER, "0 " + " ".join("x" * 9)]
+    """Icarus trace: header, then sample number and a bit for each output; row 0 unknown, as before the first edge."""
+    lines = [HEADER, "0 " + " ".join("x" * WIDTH)]
     lines += [f"{number} " + " ".join(str(bit) for bit in bits) for number, bits in enumerate(rows, 1)]
     return "\n".join(lines + ["tests/logic/trace_tb.sv:52: $finish called at 4000000 (1ps)"]) + "\n"
 
 
 def gates_text(rows, levels=(0.0, 1.0)):
-    """ngspice wrdata table: time in seconds, nine levels; row 0 all low."""
+    """ngspice wrdata table: time in seconds, a level for each output; row 0 all low."""
     lines = [" " + "  ".join(f"{name:<14}" for name in HEADER.split())]
-    for number, bits in enumerate([[0] * 9] + rows):
+    for number, bits in enumerate([[0] * WIDTH] + rows):
         lines.append(f" {number * 1e-6:.8e}  " + "  ".join(f"{levels[bit]:.8e}" for bit in bits))
     return "\n".join(lines) + "\n"
 
 
-ROWS = [[0] * 9, [1, 0, 0, 0, 0, 0, 0, 0, 1], [0, 1, 1, 0, 1, 0, 0, 0, 1]]
+ROWS = [[0] * 12, [1, 0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0], [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0]]
 
 
 def run(gates, rtl):
@@ -64,7 +65,7 @@ class TraceTest(unittest.TestCase):
         self.assertEqual(run(gates_text(ROWS, levels=(0.0, 0.5)), rtl_text(ROWS))[0], 1)
 
     def test_unknown_rtl_output_after_first_edge_fails(self):
-        rtl = rtl_text(ROWS).replace("2 1 0 0 0 0 0 0 0 1", "2 1 0 0 x 0 0 0 0 1")
+        rtl = rtl_text(ROWS).replace("2 1 0 0 0 0 0 0 0 1 0 1 0", "2 1 0 0 x 0 0 0 0 1 0 1 0")
         self.assertEqual(run(gates_text(ROWS), rtl)[0], 1)
 
     def test_short_gate_trace_fails(self):

@@ -10,12 +10,14 @@ module activity_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [1:0] mode = 2'b00;
-    wire        sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n;
+    logic       gain = 1'b0;
+    wire        sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n, lg, hg_n, stby;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .mode(mode),
+        .clk(clk), .rst_n(rst_n), .mode(mode), .gain(gain),
         .sync(sync), .az_n(az_n), .sum_n(sum_n), .rst(rst), .sh(sh),
-        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n)
+        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n),
+        .lg(lg), .hg_n(hg_n), .stby(stby)
     );
 
     // STIMULUS, as in benches/power.sp

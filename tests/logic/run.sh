@@ -6,9 +6,12 @@ cd "$root" || exit 1
 build=${SIGNOFF_DIR:-$root/build/logic/bench}
 mkdir -p "$build" || exit 1
 
+# run_bench NAME FIGURE [ZERO...]: the bench prints FIGURE for signoff, and each ZERO
+# count, which must be 0, to the log alone
 run_bench() {
     name=$1
     figure=$2
+    shift 2
     image=$build/$name.vvp
     log=$build/$name.log
     rm -f "$image" "$log"
@@ -34,12 +37,20 @@ run_bench() {
         return 1
     fi
 
+    for zero in "$@"; do
+        if [ "$(grep -c "^$zero = 0\$" "$log")" -ne 1 ]; then
+            cat "$log" >&2
+            echo "$name: expected one '$zero = 0' line" >&2
+            return 1
+        fi
+    done
+
     grep -v "^$figure = " "$log" | grep -v '\$finish called' >&2
     grep "^$figure = " "$log"
 }
 
 run_bench sequencer_tb failures || exit 1
-run_bench reset_tb unknown_outputs || exit 1
+run_bench reset_tb unknown_outputs reset_word_errors || exit 1
 
 # GATES AGAINST RTL
 # The synthesized gates that the channel benches run (make logic) in ngspice, and the

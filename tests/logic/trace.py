@@ -1,16 +1,16 @@
 """Compares the sequencer's gate-level trace from ngspice with its RTL trace from Icarus.
 
 usage: trace.py GATES.dat RTL.log
-GATES.dat is the wrdata table of tests/logic/gates.sp (time and nine outputs between 0
+GATES.dat is the wrdata table of tests/logic/gates.sp (time and twelve outputs between 0
 and 1, one row a microsecond); RTL.log is the output of tests/logic/trace_tb.sv (a header,
-then the sample number and nine bits a row). Prints gate_mismatches = N, the number of
+then the sample number and twelve bits a row). Prints gate_mismatches = N, the number of
 samples after the first clock edge where any output differs, and exits 1 when either
 trace cannot be read in full.
 """
 
 import sys
 
-OUTPUTS = ["sync", "az_n", "sum_n", "rst", "sh", "t1", "t2", "t3_n", "frc_n"]
+OUTPUTS = ["sync", "az_n", "sum_n", "rst", "sh", "t1", "t2", "t3_n", "frc_n", "lg", "hg_n", "stby"]
 FIRST = 1     # sample 0 comes before the first clock edge, where neither simulator has reset yet
 REPORT = 10
 

@@ -6,17 +6,19 @@
 module trace_tb;
 
     localparam time PERIOD  = 1000ns;
-    localparam int  SAMPLES = 2401;    // 0 to 2400 us
+    localparam int  SAMPLES = 4601;    // 0 to 4600 us
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [1:0] mode = 2'b00;
-    logic       sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n;
+    logic       gain = 1'b0;
+    logic       sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n, lg, hg_n, stby;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .mode(mode),
+        .clk(clk), .rst_n(rst_n), .mode(mode), .gain(gain),
         .sync(sync), .az_n(az_n), .sum_n(sum_n), .rst(rst), .sh(sh),
-        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n)
+        .t1(t1), .t2(t2), .t3_n(t3_n), .frc_n(frc_n),
+        .lg(lg), .hg_n(hg_n), .stby(stby)
     );
 
     // STIMULUS, as in tests/logic/gates.sp
@@ -31,8 +33,8 @@ module trace_tb;
 
     initial begin
         #2200ns    rst_n = 1'b1;
-        #2298000ns rst_n = 1'b0;    // 2300.2 us
-        #2000ns    rst_n = 1'b1;    // 2302.2 us
+        #4498000ns rst_n = 1'b0;    // 4500.2 us
+        #2000ns    rst_n = 1'b1;    // 4502.2 us
     end
 
     initial begin
@@ -42,11 +44,17 @@ module trace_tb;
         #320us  mode = 2'b00;       // 1500 us
     end
 
+    initial begin
+        #400us  gain = 1'b1;
+        #4000us gain = 1'b0;        // 4400 us
+    end
+
     // TRACE
     initial begin
-        $display("time sync az_n sum_n rst sh t1 t2 t3_n frc_n");
+        $display("time sync az_n sum_n rst sh t1 t2 t3_n frc_n lg hg_n stby");
         for (int k = 0; k < SAMPLES; k++) begin
-            $display("%0d %b %b %b %b %b %b %b %b %b", k, sync, az_n, sum_n, rst, sh, t1, t2, t3_n, frc_n);
+            $display("%0d %b %b %b %b %b %b %b %b %b %b %b %b", k, sync, az_n, sum_n, rst, sh, t1, t2, t3_n,
+                     frc_n, lg, hg_n, stby);
             #(PERIOD);
         end
         $finish;
