@@ -1,4 +1,4 @@
-Elkray model: open-loop core over the swing, Cint and the rest of SUM
+Elkray model: open-loop core over the swing, Cint and the rest of SUM, in either gain range
 
 * CORE IN NORMAL INTEGRATION
 * S_az, S_sum and S_rst open, Cc3 in, S_sh closed so that C_H loads the output. The
@@ -12,7 +12,7 @@ vdd_s vdd 0 {vdd}
 vref_s vref_s 0 0.7
 rref vref_s vref 50
 xbias vbn vbp vdd 0 vdd 0 bias
-xcore in vref ctia 0 vdd 0 0 vdd 0 vdd vdd vbp vdd 0 core
+xcore in vref ctia 0 vdd 0 0 vdd lg lg_b hg vbp vdd 0 core
 xcds ctia hold vdd 0 vdd 0 cds
 xfol hold out vbn vdd 0 follower
 xtest vref in vref hold 0 vdd 0 vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed
@@ -20,6 +20,15 @@ cl out 0 5p
 vshift ctia fb 0
 vdrive in vref dc 0 ac 1
 cshort ctia 0 1e-18 $ 1 kF to hold the output at AC, in the last run
+
+* GAIN RANGE
+* High gain: S_g2 holds Cint2's free plate on Vref, so Cint2 adds to SUM. The model bench
+* runs the deck again in low gain, with lines at the start of the control section that
+* alter these sources (lg to VDD, lg_b and hg to 0), so S_g1 ties the plate to the output.
+vlg lg 0 0
+vlg_b lg_b 0 {vdd}
+vhg hg 0 {vdd}
+.csparam vsup={vdd}
 
 * channel wiring estimates
 cw_vbp vbp 0 50f

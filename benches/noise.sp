@@ -1,10 +1,10 @@
-Elkray output noise: .noise of the auto-zero, integration and hold states, dark
+Elkray output noise: .noise of the auto-zero, integration and hold states, dark, in either gain range
 
 * HELD CHANNEL PATH
 * One state of the frame per instance, its switch gates at bench DC levels
-.subckt held_path vdd vref in ctia hold out az az_b sum sum_b sh sh_b
+.subckt held_path vdd vref in ctia hold out az az_b sum sum_b sh sh_b lg lg_b hg
 xbias vbn vbp vdd 0 vdd 0 bias
-xcore in vref ctia az az_b sum 0 vdd 0 vdd vdd vbp vdd 0 core
+xcore in vref ctia az az_b sum 0 vdd lg lg_b hg vbp vdd 0 core
 xcds ctia hold sh sh_b vdd 0 cds
 xfol hold out vbn vdd 0 follower
 xtest vref in vref hold 0 vdd 0 vdd 0 0 vdd vdd 0 testmux $ normal mode, S_t3 closed
@@ -31,10 +31,19 @@ lsrc xcore.xota.src_f xcore.xota.src_gate 1e20
 vdd_s vdd 0 {vdd} ac 0
 vref_s vref_s 0 0.7
 
+* GAIN RANGE
+* High gain: S_g2 holds Cint2's free plate on Vref, so Cint2 adds to SUM. The model bench
+* runs the deck again in low gain, with lines at the start of the control section that
+* alter these sources (lg to VDD, lg_b and hg to 0), so S_g1 ties the plate to the output.
+vlg lg 0 0
+vlg_b lg_b 0 {vdd}
+vhg hg 0 {vdd}
+.csparam vsup={vdd}
+
 * AUTO-ZERO SAMPLE
 * S_az and S_sum closed, reset open, Cc2 and Cc3 in
 rref_sample vref_s vref_sample 50
-xsample vdd vref_sample in_sample ctia_sample hold_sample out_sample vdd 0 vdd 0 0 vdd held_path
+xsample vdd vref_sample in_sample ctia_sample hold_sample out_sample vdd 0 vdd 0 0 vdd lg lg_b hg held_path
 cj_sample in_sample vref_sample 1p
 rj_sample in_sample vref_sample 1g noisy=0
 cl_sample out_sample 0 5p
@@ -42,14 +51,14 @@ cl_sample out_sample 0 5p
 * INTEGRATION
 * S_sh tracks. Rj is left out because its path is the auto-zero term.
 rref_track vref_s vref_track 50
-xtrack vdd vref_track in_track ctia_track hold_track out_track 0 vdd 0 vdd vdd 0 held_path
+xtrack vdd vref_track in_track ctia_track hold_track out_track 0 vdd 0 vdd vdd 0 lg lg_b hg held_path
 cj_track in_track vref_track 1p
 cl_track out_track 0 5p
 isum 0 in_track dc 0 ac 1p $ Cint probe
 
 * HOLD
 rref_held vref_s vref_held 50
-xheld vdd vref_held in_held ctia_held hold_held out_held 0 vdd 0 vdd 0 vdd held_path
+xheld vdd vref_held in_held ctia_held hold_held out_held 0 vdd 0 vdd 0 vdd lg lg_b hg held_path
 cj_held in_held vref_held 1p
 rj_held in_held vref_held 1g noisy=0
 cl_held out_held 0 5p

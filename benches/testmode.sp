@@ -1,30 +1,34 @@
-Elkray test mode: three inject frames and a force-mode Vref sweep
+Elkray test mode: three inject frames and a force-mode Vref sweep in high gain, three inject frames in low gain
 .include $ROOT/circuits/channel.spice
 
 * BENCH SOURCES
 * frames start at 60.5, 140.5, 220.5 and 300.5 us; TIN steps 10, 20 and 30 mV
-* below Vref in the auto-zero of the inject frames
+* below Vref in the auto-zero of the inject frames. GAIN and MODE change at 370 us, after
+* the last force sample, for three low-gain inject frames at 380.5, 460.5 and 540.5 us
+* with TIN 50, 100 and 150 mV below Vref
 vdd_s vdd 0 {vdd}
 * Vref holds 0.70 V for the first sample of the force frame and then rises 0.1 V at
-* cycle 12.25 and every 10 cycles after, midway between clock edges
+* cycle 12.25 and every 10 cycles after, midway between clock edges, and returns to
+* 0.70 V at 376.77 us
 vref_src vref_s 0 pwl(0 0.7 312.75u 0.7 312.77u 0.8 322.75u 0.8 322.77u 0.9 332.75u 0.9 332.77u 1.0
-+ 342.75u 1.0 342.77u 1.1 352.75u 1.1 352.77u 1.2 362.75u 1.2 362.77u 1.3)
++ 342.75u 1.0 342.77u 1.1 352.75u 1.1 352.77u 1.2 362.75u 1.2 362.77u 1.3 376.75u 1.3 376.77u 0.7)
 rref vref_s vref 50
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
 rrst rst_s rst_n 1k
-vmode1 mode1_s 0 pwl(0 0 260u 0 260.005u {vdd})
+vmode1 mode1_s 0 pwl(0 0 260u 0 260.005u {vdd} 370u {vdd} 370.005u 0)
 rmode1 mode1_s mode1 1k
-vmode0 mode0_s 0 pwl(0 {vdd} 260u {vdd} 260.005u 0)
+vmode0 mode0_s 0 pwl(0 {vdd} 260u {vdd} 260.005u 0 370u 0 370.005u {vdd})
 rmode0 mode0_s mode0 1k
-vgain gain_s 0 0
+vgain gain_s 0 pwl(0 0 370u 0 370.005u {vdd})
 rgain gain_s gain 1k
 
 * TEST PAD
 * 150 MOhm off chip with a bench ammeter, 2 pF of pad
 .param cpad=2p
-vtin tin_s 0 pwl(0 0.7 61.5u 0.7 61.52u 0.69 141.5u 0.69 141.52u 0.68 221.5u 0.68 221.52u 0.67)
+vtin tin_s 0 pwl(0 0.7 61.5u 0.7 61.52u 0.69 141.5u 0.69 141.52u 0.68 221.5u 0.68 221.52u 0.67
++ 381.5u 0.67 381.52u 0.65 461.5u 0.65 461.52u 0.60 541.5u 0.60 541.52u 0.55)
 rtin tin_s tin_r 150meg
 vamm tin_r tin 0
 ctin tin 0 {cpad}
@@ -37,9 +41,9 @@ cl out 0 5p
 csync sync 0 5p
 
 .control
-save v(out) v(sync) v(mode0) v(mode1) v(tin_s) v(vref) v(in) v(xch.xpath.ctia) v(xch.xpath.hold) i(vamm)
+save v(out) v(sync) v(mode0) v(mode1) v(gain) v(tin_s) v(vref) v(in) v(xch.xpath.ctia) v(xch.xpath.hold) i(vamm)
 + @ctin[i] @cj[i]
-tran 20n 382u 0 100n
+tran 20n 622u 0 100n
 let t = time
 let sync = v(sync)
 let out = v(out)
@@ -55,6 +59,7 @@ set wr_singlescale
 set wr_vecnames
 let mode0 = v(mode0)
 let mode1 = v(mode1)
-wrdata testmode.dat sync mode0 mode1 out tin_level vref sum ctia hold i_test i_detector
+let gain = v(gain)
+wrdata testmode.dat sync mode0 mode1 gain out tin_level vref sum ctia hold i_test i_detector
 .endc
 .end

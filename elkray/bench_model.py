@@ -15,7 +15,18 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"frame": "benches/model_frame.sp", "core": "benches/model_core.sp", "follower": "benches/model_follower.sp",
          "dark": "benches/model_dark.sp", "noise": "benches/noise.sp", "junction": "benches/model_junction.sp"}
 JUNCTION_NODES = {"SUM": "in", "INM": "xcore.inm"}     # as the junction deck names them
-PHOTOCURRENT = 5e-12
+PHOTOCURRENT = model.PHOTOCURRENT["high"]
+PHOTOCURRENT_LOW = model.PHOTOCURRENT["low"]
+
+# LOW GAIN
+# The core, dark and noise decks run again in low gain, with these lines at the start of
+# their control sections: the core's range pins in the core and noise decks, the GAIN pin
+# of the sequencer in the dark deck. The follower, the junctions on SUM and INM and the
+# transistor frame are the high range's alone.
+LOW_GAIN_SOURCES = ["alter vlg dc = $&vsup", "alter vlg_b dc = 0", "alter vhg dc = 0"]
+LOW_GAIN = {"core": LOW_GAIN_SOURCES, "noise": LOW_GAIN_SOURCES, "dark": ["alter vgain dc = $&vsup"]}
+CINT2_AGREEMENT = 0.1       # Cint2 in the feedback against Cint2 gone from the rest of SUM, share
+CLOSED_LOOP_AGREEMENT = 0.1     # the noise deck's closed-loop Cint against the core's, share
 GAIN_FREQUENCY = 1.0            # Hz of the open-loop gain run
 UNITY_FREQUENCY = 1e3           # Hz of the roll-off run
 FOLLOWER_FILE = "follower.dat"
@@ -124,10 +135,21 @@ def before_end_of_control(body, lines):
     return "\n".join(body[:place[0]] + list(lines) + body[place[0]:])
 
 
-def compose(deck, header, netlist, root=ROOT, control=()):
+def after_start_of_control(body, lines):
+    """The body with lines added at the start of its control section, before its first analysis."""
+    body = body.split("\n")
+    place = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(place) != 1:
+        raise BenchError("the deck needs exactly one .control for the lines that the bench adds")
+    return "\n".join(body[:place[0] + 1] + list(lines) + body[place[0] + 1:])
+
+
+def compose(deck, header, netlist, root=ROOT, control=(), first=()):
     title, body = read_deck(deck, netlist, root)
     if control:
         body = before_end_of_control(body, control)
+    if first:
+        body = after_start_of_control(body, first)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
@@ -164,8 +186,11 @@ def need(found, names, source):
     return [found[name] for name in names]
 
 
-def start(name, folder, header, netlist):
-    return launch(Path(folder, name), compose(ROOT / DECKS[name], header, netlist))
+def start(name, folder, header, netlist, gain_range="high"):
+    """A deck's run in a folder of its name, with _low after it in low gain."""
+    if gain_range == "high":
+        return launch(Path(folder, name), compose(ROOT / DECKS[name], header, netlist))
+    return launch(Path(folder, f"{name}_low"), compose(ROOT / DECKS[name], header, netlist, first=LOW_GAIN[name]))
 
 
 def launch(place, deck):
@@ -269,18 +294,42 @@ def read_follower(path):
         raise BenchError(f"{path}: {error}") from None
 
 
-def channel(core, dark, follower, noise, junctions, temperature, cap_corner):
+def range_parameters(core, dark, noise, gain_range="high"):
+    """The parameters of one gain range from its core, dark and noise runs."""
     cint, rest = capacitances(core)
-    sample, settled, sample_level, settled_level = need(
-        dark, ["dark_sample_uv", "dark_settled_uv", "dark_sample_v", "dark_settled_v"], "dark run")
-    terms = {item.name: item.variance for item in noise["terms"]}
+    source = "dark run" if gain_range == "high" else "low-gain dark run"
+    sample, settled, sample_level, settled_level, lg_level = need(
+        dark, ["dark_sample_uv", "dark_settled_uv", "dark_sample_v", "dark_settled_v", "dark_lg_level"], source)
+    if (lg_level > 0.5) != (gain_range == "low"):
+        raise BenchError(f"{source}: S_g1's gate sits at {lg_level:.3g} of VDD, so the frame was not in {gain_range} gain")
+    return {"cint": cint, "c_chip": rest, "amplifier": amplifier(core), "bias": settled * 1e-6,
+            "bias_level": settled_level, "sample_bias": sample * 1e-6, "sample_level": sample_level,
+            "dark_current": dark_current(core), "noise": {item.name: item.variance for item in noise["terms"]}}
+
+
+def check_low_range(high, low, noise_low):
+    """The low-gain runs were in low gain: Cint2 left SUM for the feedback, and the noise deck saw it too."""
+    into_feedback = low["cint"] - high["cint"]
+    out_of_sum = high["c_chip"] - low["c_chip"]
+    if not into_feedback > 0 or abs(out_of_sum - into_feedback) > CINT2_AGREEMENT * into_feedback:
+        raise BenchError(f"low-gain core run: Cint grows by {into_feedback * 1e15:.4g} fF but the rest of SUM falls by "
+                         f"{out_of_sum * 1e15:.4g} fF, not one Cint2")
+    if abs(noise_low["cint"] - low["cint"]) > CLOSED_LOOP_AGREEMENT * low["cint"]:
+        raise BenchError(f"low-gain noise run: Cint reads {noise_low['cint'] * 1e15:.4g} fF against "
+                         f"{low['cint'] * 1e15:.4g} fF in the low-gain core run")
+
+
+def channel(core, dark, follower, noise, junctions, temperature, cap_corner, low=None):
+    """The channel's parameters; low holds the low-gain core, dark and noise runs, when there are any."""
+    parameters = range_parameters(core, dark, noise)
+    if low is not None:
+        core_low, dark_low, noise_low = low
+        low = range_parameters(core_low, dark_low, noise_low, "low")
+        check_low_range(parameters, low, noise_low)
     try:
-        return model.Channel(cint=cint, c_chip=rest, amplifier=amplifier(core), follower=follower,
-                             bias=settled * 1e-6, bias_level=settled_level,
-                             sample_bias=sample * 1e-6, sample_level=sample_level,
-                             dark_current=dark_current(core),
-                             junction_current=sum(junction.gross for junction in junctions), noise=terms,
-                             temperature=temperature, cap_corner=cap_corner)
+        return model.Channel(**parameters, follower=follower,
+                             junction_current=sum(junction.gross for junction in junctions),
+                             temperature=temperature, cap_corner=cap_corner, low=low)
     except ModelError as error:
         raise BenchError(str(error)) from None
 
@@ -331,13 +380,51 @@ def figures(channel_model, frame, noise):
     ]
 
 
+def low_figures(channel_model, noise_low):
+    """The low range's model figures at PHOTOCURRENT_LOW, with no transistor frame of its own."""
+    detector = model.Detector()
+    high = channel_model
+    low = channel_model.in_range("low")
+    reset, signal = model.held_levels(low, detector, PHOTOCURRENT_LOW)
+    gain = model.follower_gain(low, detector, PHOTOCURRENT_LOW)
+    lowest = model.lowest_gain(low, detector, PHOTOCURRENT_LOW)
+    published = model.published_efficiency(20 * math.log10(lowest), low.cint, model.INTEGRATION,
+                                           detector.rj, detector.cj)
+    terms = low.noise
+    total = model.output_noise(low, detector)
+    return [
+        ("cint_low_ff", 1e15 * low.cint),
+        ("cint2_ff", 1e15 * (low.cint - high.cint)),
+        ("cint_closed_loop_low_ff", 1e15 * noise_low["cint"]),
+        ("sum_capacitance_low_ff", 1e15 * low.c_chip),
+        ("gain_frame_low_range_db", 20 * math.log10(lowest)),
+        ("unity_low_mhz", low.amplifier.unity / (2 * math.pi) / 1e6),
+        ("dark_current_low_fa", 1e15 * low.dark_current),
+        ("bias_settled_low_uv", 1e6 * low.bias),
+        ("bias_at_reset_sample_low_uv", 1e6 * low.sample_bias),
+        ("follower_gain_low", gain),
+        ("efficiency_low_pct", 100 * model.efficiency(low, detector, PHOTOCURRENT_LOW)),
+        ("published_efficiency_low_pct", 100 * published),
+        ("integrator_low_mv", 1e3 * (signal - reset)),
+        ("swing_low_mv", 1e3 * model.swing(low, detector, PHOTOCURRENT_LOW)),
+        ("az_sample_low_mv", _millivolts(terms["az_sample"])),
+        ("integration_low_mv", _millivolts(terms["integration"])),
+        ("follower_low_mv", _millivolts(terms["follower"])),
+        ("flicker_cross_low_mv", _millivolts(terms["flicker_cross"])),
+        ("junction_low_mv", 1e3 * model.junction_noise(low)),
+        ("noise_low_mv", 1e3 * total),
+        ("noise_low_electrons", model.input_electrons(low, total)),
+        ("detector_noise_low_mv", 1e3 * model.detector_noise(low, detector, gain)),
+    ]
+
+
 def _millivolts(variance):
     return 1e3 * math.copysign(math.sqrt(abs(variance)), variance)
 
 
-def noise_estimate(folder, header, netlist, temperature):
-    place = Path(folder, "noise")
-    finish(*start("noise", folder, header, netlist))
+def noise_estimate(folder, header, netlist, temperature, gain_range="high"):
+    place, process = start("noise", folder, header, netlist, gain_range)
+    finish(place, process)
     return bench_noise.estimate(place, temperature)
 
 
@@ -362,12 +449,16 @@ def main(folder, header, netlist, temperature, cap_corner):
         follower = read_follower(folder / "follower" / FOLLOWER_FILE)
         dark = finish(*start("dark", folder, header, netlist))
         noise = noise_estimate(folder, header, netlist, temperature)
+        core_low = finish(*start("core", folder, header, netlist, "low"))
+        dark_low = finish(*start("dark", folder, header, netlist, "low"))
+        noise_low = noise_estimate(folder, header, netlist, temperature, "low")
     except BaseException:
         frame[1].kill()
         raise
     frame_values = finish(*frame)
 
-    channel_model = channel(core, dark, follower, noise, junctions, temperature, cap_corner)
+    channel_model = channel(core, dark, follower, noise, junctions, temperature, cap_corner,
+                            low=(core_low, dark_low, noise_low))
     (folder / "model_parameters.json").write_text(json.dumps(model.to_dict(channel_model), indent=1) + "\n")
     (folder / "junctions.csv").write_text(bench_noise.junctions_csv(junctions))
     print("junctions on SUM and INM in normal integration, from the devices' copies at the operating point:")
@@ -377,6 +468,10 @@ def main(folder, header, netlist, temperature, cap_corner):
           "shot noise (junction_mv), noise_electrons the same referred to the input in electrons, "
           "and detector_noise_mv the detector's own noise")
     for name, value in figures(channel_model, frame_values, noise):
+        print(f"{name} = {value:.6g}")
+    print(f"low-gain model figures (GAIN 1, Cint + Cint2) at {PHOTOCURRENT_LOW * 1e12:g} pA, from the core, dark and noise "
+          "decks run again in low gain with the same follower and junctions; no transistor frame checks them")
+    for name, value in low_figures(channel_model, noise_low):
         print(f"{name} = {value:.6g}")
 
 

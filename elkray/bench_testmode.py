@@ -1,4 +1,4 @@
-"""Figures of the test-mode bench: the tester's Cint and follower gain against the bench's own references."""
+"""Figures of the test-mode bench: the tester's Cint of each gain range and follower gain against the bench's own references."""
 import os
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ from . import tester
 RESISTANCE = 150e6          # bench resistor on TIN
 CYCLE = 1e-6
 FRAME = 80                  # cycles of a test frame
-COLUMNS = ("time", "sync", "mode0", "mode1", "out", "tin_level", "vref", "sum", "ctia", "hold",
+COLUMNS = ("time", "sync", "mode0", "mode1", "gain", "out", "tin_level", "vref", "sum", "ctia", "hold",
            "i_test", "i_detector")
 INJECT_SAMPLES = [47 + 2 * n for n in range(15)]      # tester samples, cycles from frame start
 FORCE_SAMPLES = [9.75 + 10 * n for n in range(7)]     # one a Vref level, 2.5 cycles before the next step
@@ -98,47 +98,63 @@ def figures(wave, folder=None):
     wave = dict(wave, q_feedback=q_feedback)
 
     # TESTER RECORDS
-    lines = ["record,level_v,time_s,out_v"]
-    inject, force = [], []
+    # An inject frame's range is the GAIN pin's level at its start, where the sequencer reads it
+    force_lines = []
+    inject = {"high": ([], []), "low": ([], [])}     # range: (record lines, (start, first, last sample))
+    force = []
     logic_high = 0.5 * wave["sync"].max()
     for start in frame_starts(wave):
         if start + FRAME * CYCLE > wave["time"][-1]:
             continue
         mode0, mode1 = at(wave, "mode0", start) > logic_high, at(wave, "mode1", start) > logic_high
         if mode0 and not mode1:
+            lines, frames = inject["low" if at(wave, "gain", start) > logic_high else "high"]
             times = start + np.array(INJECT_SAMPLES) * CYCLE
             step = float(np.mean(at(wave, "tin_level", times) - at(wave, "vref", times)))
             lines += [f"inject,{step:.6g},{time - start:.9g},{out:.9g}" for time, out in zip(times, at(wave, "out", times))]
-            inject.append((start, times[0], times[-1]))
+            frames.append((start, times[0], times[-1]))
         elif mode1 and not mode0:
             times = start + np.array(FORCE_SAMPLES) * CYCLE
             check_force_samples(wave, times)
-            lines += [f"force,{vref:.9g},,{out:.9g}" for vref, out in zip(at(wave, "vref", times), at(wave, "out", times))]
+            force_lines += [f"force,{vref:.9g},,{out:.9g}"
+                            for vref, out in zip(at(wave, "vref", times), at(wave, "out", times))]
             force.append(start)
-    if len(inject) != 3 or len(force) != 1:
-        raise ValueError(f"expected three inject frames and a force frame, found {len(inject)} and {len(force)}")
-    if folder is not None:
-        Path(folder, "tester_records.csv").write_text("\n".join(lines) + "\n")
+    high, low = (len(inject[name][1]) for name in ("high", "low"))
+    if high != 3 or low != 3 or len(force) != 1:
+        raise ValueError(f"expected three inject frames in each gain range and a force frame, found {high} in high "
+                         f"gain, {low} in low gain and {len(force)} force frame(s)")
 
-    records = tester.parse_records(lines)
-    gain = tester.follower_gain(*records.force_levels())
-    cint = tester.cint_from_ramps(records.inject_steps(), gain, RESISTANCE)
+    # one file a range, as the tester reads it (--range), the force records in both
+    header = ["record,level_v,time_s,out_v"]
+    files = {"high": header + inject["high"][0] + force_lines, "low": header + force_lines + inject["low"][0]}
+    if folder is not None:
+        for name, file in (("high", "tester_records.csv"), ("low", "tester_records_low.csv")):
+            Path(folder, file).write_text("\n".join(files[name]) + "\n")
+
+    records = {name: tester.parse_records(lines) for name, lines in files.items()}
+    gain = tester.follower_gain(*records["high"].force_levels())
+    cint = {name: tester.cint_from_ramps(records[name].inject_steps(), gain, RESISTANCE) for name in files}
 
     # BENCH REFERENCES
-    cint_ref = np.mean([window_slope(wave, "ctia", "q_feedback", first, last) for _, first, last in inject])
-    gain_ref = np.mean([window_slope(wave, "hold", "out", first, last) for _, first, last in inject])
-    if not cint_ref > 0:
-        raise ValueError(f"reference Cint came out non-positive ({cint_ref:.4g} F)")
+    cint_ref = {name: np.mean([window_slope(wave, "ctia", "q_feedback", first, last)
+                               for _, first, last in inject[name][1]]) for name in files}
+    gain_ref = np.mean([window_slope(wave, "hold", "out", first, last) for _, first, last in inject["high"][1]])
+    for name, value in cint_ref.items():
+        if not value > 0:
+            raise ValueError(f"reference Cint of the {name} range came out non-positive ({value:.4g} F)")
     if not gain_ref > 0:
         raise ValueError(f"reference gain came out non-positive ({gain_ref:.4g})")
 
     return {
-        "cint_ff": cint * 1e15,
-        "cint_reference_ff": cint_ref * 1e15,
+        "cint_ff": cint["high"] * 1e15,
+        "cint_reference_ff": cint_ref["high"] * 1e15,
         "gain": gain,
         "gain_reference": gain_ref,
-        "cint_error_pct": 100 * abs(cint - cint_ref) / cint_ref,
+        "cint_error_pct": 100 * abs(cint["high"] - cint_ref["high"]) / cint_ref["high"],
         "gain_error_pct": 100 * abs(gain - gain_ref) / gain_ref,
+        "cint_low_ff": cint["low"] * 1e15,
+        "cint_low_reference_ff": cint_ref["low"] * 1e15,
+        "cint_low_error_pct": 100 * abs(cint["low"] - cint_ref["low"]) / cint_ref["low"],
     }
 
 

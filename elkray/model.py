@@ -29,6 +29,19 @@ DETECTOR_RESISTANCE = 1e9
 # area capacitance (F/um2) and the growth of W and L (um) at each cap corner
 MIM = {"low": (1.78e-15, 0.055), "typ": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
 CINT_PLATE = (3.05, 3.05)       # drawn W and L of Cint, um
+CINT2_PLATE = (6.15, 6.15)      # drawn W and L of Cint2, um
+
+# GAIN RANGES
+# GAIN 0, high gain: Cint alone integrates, and Cint2 sits between SUM and Vref, where it
+# only adds to the summing node's capacitance. GAIN 1, low gain: Cint2 joins Cint. Each
+# range has its own capacitances, gain over the swing, offsets and noise terms, measured
+# by block runs in that range; the follower, the junctions on SUM and INM and the
+# temperature are shared. The low range's photocurrent gives about the same swing.
+RANGES = ("high", "low")
+PLATES = {"high": (CINT_PLATE,), "low": (CINT_PLATE, CINT2_PLATE)}
+PHOTOCURRENT = {"high": 5e-12, "low": 25e-12}
+RANGE_PARAMETERS = ("cint", "c_chip", "amplifier", "bias", "bias_level", "sample_bias", "sample_level",
+                    "dark_current", "noise")
 
 SOLVER_TOLERANCE = 1e-10
 TRIAL_STEP = 1e-4               # reset step on SUM of the second trial, V
@@ -66,12 +79,20 @@ def mim_capacitance(width, length, corner):
     return area * (width + growth) * (length + growth)
 
 
-def cint_spread(cint, corner):
-    """Cint at every cap corner, the stray measured at one corner kept as it is."""
+def cint_spread(cint, corner, plates=(CINT_PLATE,)):
+    """Cint at every cap corner, the stray measured at one corner kept as it is.
+
+    plates are the drawn W and L of each MIM plate that integrates: Cint's alone in high
+    gain, Cint's and Cint2's in low gain.
+    """
     if corner not in MIM:
         raise ModelError(f"cap corner {corner!r} is not one of {', '.join(MIM)}")
-    stray = cint - mim_capacitance(*CINT_PLATE, corner)
-    return {other: mim_capacitance(*CINT_PLATE, other) + stray for other in MIM}
+
+    def drawn(at):
+        return sum(mim_capacitance(width, length, at) for width, length in plates)
+
+    stray = cint - drawn(corner)
+    return {other: drawn(other) + stray for other in MIM}
 
 
 # BLOCKS
@@ -163,8 +184,23 @@ class Channel:
     noise: dict = field(default_factory=dict)      # variance of each .noise term at OUT, V^2
     temperature: float = 27.0
     cap_corner: str = "typ"
+    gain_range: str = "high"
+    low: dict = None        # the low range's RANGE_PARAMETERS, on a high-range channel that has them
 
     def __post_init__(self):
+        if self.gain_range not in RANGES:
+            raise ModelError(f"gain range {self.gain_range!r} is not one of {', '.join(RANGES)}")
+        if self.low is not None:
+            if self.gain_range != "high":
+                raise ModelError("only a high-range channel holds the low range's parameters")
+            if not isinstance(self.low, dict):
+                raise ModelError("the low range's parameters are not a table of names")
+            missing = [name for name in RANGE_PARAMETERS if name not in self.low]
+            unknown = [name for name in self.low if name not in RANGE_PARAMETERS]
+            if missing or unknown:
+                raise ModelError(f"the low range's parameters lack {', '.join(missing) or 'nothing'} "
+                                 f"and hold unknown {', '.join(unknown) or 'nothing'}")
+            self.in_range("low")
         self.cint = _positive(self.cint, "Cint")
         self.c_chip = _at_least_zero(self.c_chip, "SUM capacitance")
         self.junction_current = _finite(self.junction_current, "junction current")
@@ -174,6 +210,19 @@ class Channel:
             setattr(self, name, _finite(getattr(self, name), name.replace("_", " ")))
         for name, value in self.noise.items():
             self.noise[name] = _finite(value, f"noise term {name}")
+
+    def in_range(self, name):
+        """The channel in a gain range: itself, or its low range's parameters with the shared ones."""
+        if name not in RANGES:
+            raise ModelError(f"gain range {name!r} is not one of {', '.join(RANGES)}")
+        if name == self.gain_range:
+            return self
+        if self.low is None:
+            raise ModelError(f"the parameters hold no {name} range: the model bench of this commit measures it")
+        try:
+            return Channel(**{**self.__dict__, **self.low, "gain_range": name, "low": None})
+        except ModelError as error:
+            raise ModelError(f"low range: {error}") from None
 
 
 # INTEGRATOR
@@ -372,35 +421,60 @@ def _table(values, name, rising=False, positive=False, size=None):
     return array
 
 
-def to_dict(channel):
+def _range_dict(parameters):
+    """A range's parameters as plain numbers and lists."""
+    amplifier = parameters["amplifier"]
     return {
-        "cint": channel.cint, "c_chip": channel.c_chip,
-        "amplifier": {"levels": channel.amplifier.levels.tolist(), "gain": channel.amplifier.gain.tolist(),
-                      "unity": channel.amplifier.unity},
+        "cint": parameters["cint"], "c_chip": parameters["c_chip"],
+        "amplifier": {"levels": amplifier.levels.tolist(), "gain": amplifier.gain.tolist(), "unity": amplifier.unity},
+        "bias": parameters["bias"], "bias_level": parameters["bias_level"],
+        "sample_bias": parameters["sample_bias"], "sample_level": parameters["sample_level"],
+        "dark_current": parameters["dark_current"], "noise": dict(parameters["noise"]),
+    }
+
+
+def to_dict(channel):
+    """The high range's parameters and the shared ones at the top, and the low range's under "low"."""
+    if channel.gain_range != "high":
+        raise ModelError("the parameters are written from the high-range channel")
+    data = _range_dict(channel.__dict__)
+    data.update({
         "follower": {"hold": channel.follower.hold.tolist(), "out": channel.follower.out.tolist()},
-        "bias": channel.bias, "bias_level": channel.bias_level,
-        "sample_bias": channel.sample_bias, "sample_level": channel.sample_level,
-        "dark_current": channel.dark_current, "junction_current": channel.junction_current, "noise": channel.noise,
+        "junction_current": channel.junction_current,
         "temperature": channel.temperature, "cap_corner": channel.cap_corner,
+    })
+    if channel.low is not None:
+        data["low"] = _range_dict(channel.low)
+    return data
+
+
+def _range_from_dict(data):
+    amplifier = data["amplifier"]
+    return {
+        "cint": data["cint"], "c_chip": data["c_chip"],
+        "amplifier": Amplifier(np.asarray(amplifier["levels"]), np.asarray(amplifier["gain"]), amplifier["unity"]),
+        "bias": data["bias"], "bias_level": data["bias_level"],
+        "sample_bias": data["sample_bias"], "sample_level": data["sample_level"],
+        "dark_current": data["dark_current"], "noise": dict(data["noise"]),
     }
 
 
 def from_dict(data):
+    """A channel from to_dict's table; one written before the low range was measured has no "low"."""
     if not isinstance(data, dict):
         raise ModelError("the parameters are not a table of names")
+    where = "parameter"
     try:
-        amplifier = data["amplifier"]
         follower = data["follower"]
+        parameters = _range_from_dict(data)
+        where = "low range parameter"
+        low = None if data.get("low") is None else _range_from_dict(data["low"])
         return Channel(
-            cint=data["cint"], c_chip=data["c_chip"],
-            amplifier=Amplifier(np.asarray(amplifier["levels"]), np.asarray(amplifier["gain"]), amplifier["unity"]),
-            follower=Follower(np.asarray(follower["hold"]), np.asarray(follower["out"])),
-            bias=data["bias"], bias_level=data["bias_level"],
-            sample_bias=data["sample_bias"], sample_level=data["sample_level"],
-            dark_current=data["dark_current"], junction_current=data["junction_current"], noise=dict(data["noise"]),
-            temperature=data["temperature"], cap_corner=str(data["cap_corner"]))
+            **parameters, follower=Follower(np.asarray(follower["hold"]), np.asarray(follower["out"])),
+            junction_current=data["junction_current"],
+            temperature=data["temperature"], cap_corner=str(data["cap_corner"]), low=low)
     except KeyError as error:
-        raise ModelError(f"parameter {error.args[0]!r} is missing") from None
+        raise ModelError(f"{where} {error.args[0]!r} is missing") from None
     except (TypeError, AttributeError):
         raise ModelError("a parameter group is not a table of names") from None
 
@@ -438,7 +512,11 @@ def quantity(text):
 
 
 def report(channel, detector, photocurrent, t_int):
-    lines = [f"detector Cj {detector.cj * 1e12:.4g} pF, Rj {detector.rj / 1e9:.4g} GOhm, "
+    """The figures of a channel in its gain range (channel.in_range gives it)."""
+    integrating = "Cint" if channel.gain_range == "high" else "Cint + Cint2"
+    lines = [f"gain range {channel.gain_range} (GAIN {RANGES.index(channel.gain_range)}): {integrating} "
+             f"{channel.cint * 1e15:.4g} fF, the rest of SUM {channel.c_chip * 1e15:.4g} fF",
+             f"detector Cj {detector.cj * 1e12:.4g} pF, Rj {detector.rj / 1e9:.4g} GOhm, "
              f"Iph {photocurrent * 1e12:.4g} pA, t_int {t_int * 1e6:.6g} us",
              f"parameters measured at {channel.temperature:g} C, cap corner {channel.cap_corner}"]
     lowest = lowest_gain(channel, detector, photocurrent, t_int)
@@ -450,7 +528,7 @@ def report(channel, detector, photocurrent, t_int):
               f"published_efficiency_pct = {100 * published:.4f}",
               f"swing_mv = {1e3 * volts:.4f}"]
 
-    spread = cint_spread(channel.cint, channel.cap_corner)
+    spread = cint_spread(channel.cint, channel.cap_corner, PLATES[channel.gain_range])
     for corner, cint in spread.items():
         other = Channel(**{**channel.__dict__, "cint": cint})
         lines.append(f"swing_cap_{corner}_mv = {1e3 * swing(other, detector, photocurrent, t_int):.4f}")
@@ -472,18 +550,23 @@ def main(arguments=None):
                                      description="Expected efficiency, swing and noise of the channel with a given detector")
     parser.add_argument("--cj", type=quantity, required=True, help="detector capacitance, F (1p)")
     parser.add_argument("--rj", type=quantity, required=True, help="detector shunt resistance, ohm (1g)")
-    parser.add_argument("--iph", type=quantity, required=True, help="photocurrent leaving IN, A (5p)")
+    parser.add_argument("--gain", choices=RANGES, default="high",
+                        help="gain range: high (GAIN 0, Cint) or low (GAIN 1, Cint + Cint2); default high")
+    parser.add_argument("--iph", type=quantity,
+                        help="photocurrent leaving IN, A (default 5p in high gain, 25p in low gain)")
     parser.add_argument("--t-int", type=quantity, default=INTEGRATION, help="integration time, s (default 1m)")
     parser.add_argument("--parameters", type=Path, default=DEFAULT_PARAMETERS,
                         help=f"a corner's parameters written by the model bench (default {DEFAULT_PARAMETERS}, from make frame)")
     options = parser.parse_args(arguments)
+    if options.iph is None:
+        options.iph = PHOTOCURRENT[options.gain]
     try:
         if options.iph < 0:
             raise ModelError("the photocurrent must not be negative")
         _positive(options.t_int, "t_int")
         if options.parameters == DEFAULT_PARAMETERS and not DEFAULT_PARAMETERS.exists():
             raise ModelError(f"{DEFAULT_PARAMETERS} is missing: make frame writes it, or give --parameters")
-        channel = load(options.parameters)
+        channel = load(options.parameters).in_range(options.gain)
         detector = Detector(options.cj, options.rj)
         print("\n".join(report(channel, detector, options.iph, options.t_int)))
     except ModelError as error:

@@ -11,6 +11,32 @@ COLUMNS = ("record", "level_v", "time_s", "out_v")
 KINDS = ("force", "inject", "slope")
 
 
+@dataclass(frozen=True)
+class Range:
+    """What the tester applies and expects in test inject in one gain range."""
+    steps: tuple            # TIN - Vref of the three inject frames, V
+    cint: float             # nominal Cint, F
+    cint_min: float         # Cint a ramp may imply, F
+    cint_max: float
+
+    def expected_slope(self, step, gain, resistance, cint=None):
+        """Ramp slope k for a TIN step: the pad draws (Vref - TIN)/R out of SUM onto Cint."""
+        return -gain * step / (resistance * (self.cint if cint is None else cint))
+
+
+# The low range's steps are five times the high range's, as its Cint is, so both ranges
+# ramp alike: with a follower gain of 0.98, about 3.2 V/ms for each 10 mV of high-range
+# step or 50 mV of low-range step, 0.09 to 0.27 V over the 15 samples. The windows hold
+# each range's Cint over the cap corners (17 to 24 fF; 86 to 115 fF with Cint2) with room
+# for the summing node's offset, and lie far apart, so a file of the other range, or a
+# die whose GAIN pin does not take, is refused.
+RANGES = {
+    "high": Range(steps=(-0.010, -0.020, -0.030), cint=20.5e-15, cint_min=12e-15, cint_max=40e-15),
+    "low": Range(steps=(-0.050, -0.100, -0.150), cint=100e-15, cint_min=60e-15, cint_max=200e-15),
+}
+STEP_TOLERANCE = 0.1        # share of a nominal step by which a record's level may differ
+
+
 class RecordError(ValueError):
     pass
 
@@ -69,6 +95,46 @@ def cint_from_ramps(steps, gain, resistance=DEFAULT_RESISTANCE):
     if not cint > 0.0:
         raise ValueError(f"Cint came out non-positive ({cint:.4g} F); check the sign of the TIN steps and slopes")
     return cint
+
+
+def _steps_match(levels, chosen):
+    """Each nominal step of a range stands once among the levels, within STEP_TOLERANCE, and nothing else."""
+    if len(levels) != len(chosen.steps):
+        return False
+    return all(sum(abs(abs(level) - abs(step)) <= STEP_TOLERANCE * abs(step) for level in levels) == 1
+               for step in chosen.steps)
+
+
+def check_range(steps, gain, resistance, name):
+    """Refuse inject steps and ramps that are not those of a gain range.
+
+    steps holds (TIN - Vref, ramp slope k) pairs. The TIN levels must be the range's steps
+    (_steps_match); their sign is free, since a pad above Vref ramps the other way and the
+    law holds. Each ramp must imply a Cint, -G (TIN - Vref)/(R k), inside the range's window.
+    """
+    if name not in RANGES:
+        raise ValueError(f"unknown range {name!r}; expected one of {', '.join(RANGES)}")
+    chosen = RANGES[name]
+    gain = _positive(gain, "follower gain")
+    resistance = _positive(resistance, "resistance")
+    levels = [level for level, _ in steps]
+    if not _steps_match(levels, chosen):
+        found = ", ".join(f"{1e3 * level:+.4g}" for level in sorted(levels, key=abs))
+        wanted = ", ".join(f"{1e3 * step:+.4g}" for step in chosen.steps)
+        others = [other for other, item in RANGES.items() if other != name and _steps_match(levels, item)]
+        hint = f"; they are the {others[0]} range's, give --range {others[0]}" if others else ""
+        raise ValueError(f"inject steps {found} mV from Vref are not the {name} range's {wanted} mV{hint}")
+    for level, slope in steps:
+        if slope == 0.0:
+            raise ValueError(f"the ramp of the {1e3 * level:+.4g} mV step is flat")
+        implied = -gain * level / (resistance * slope)
+        if not chosen.cint_min <= implied <= chosen.cint_max:
+            low, high = sorted(abs(chosen.expected_slope(level, gain, resistance, cint))
+                               for cint in (chosen.cint_max, chosen.cint_min))
+            raise ValueError(f"the {1e3 * level:+.4g} mV step ramps at {slope * 1e-3:.4g} V/ms, where the {name} range "
+                             f"expects {low * 1e-3:.3g} to {high * 1e-3:.3g} V/ms in magnitude (Cint "
+                             f"{chosen.cint_min * 1e15:.3g} to {chosen.cint_max * 1e15:.3g} fF; the ramp implies "
+                             f"{implied * 1e15:.4g} fF)")
 
 
 def cint_single(v_in, v_ref0, k, resistance, gain):
@@ -228,6 +294,8 @@ def read_records(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m elkray.tester")
     parser.add_argument("records", help="CSV with columns record,level_v,time_s,out_v")
+    parser.add_argument("--range", choices=tuple(RANGES), default="high",
+                        help="gain range of the inject records, whose TIN steps and ramps are checked (default high)")
     parser.add_argument("--resistance", type=float, default=DEFAULT_RESISTANCE, help="TIN series resistor, ohm")
     parser.add_argument("--gain", type=float, help="follower gain; overrides the force records for Cint")
     parser.add_argument("--vref0", type=float, help="summing node voltage for equation 4 on slope records, V")
@@ -246,7 +314,9 @@ def main(argv=None):
             raise ValueError("no follower gain: give --gain or include force records")
 
         if records.inject:
-            cint = cint_from_ramps(records.inject_steps(), gain, args.resistance)
+            steps = records.inject_steps()
+            cint = cint_from_ramps(steps, gain, args.resistance)
+            check_range(steps, gain, args.resistance, args.range)
             results.append(("cint_ff", cint * 1e15))
 
         if records.slope:

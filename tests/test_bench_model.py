@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from elkray import bench_model, model
+from elkray import bench_model, bench_noise, model
 from elkray.bench_model import BenchError
+from elkray.model import ModelError
 
 SHIFTS = (-50, 0, 100, 300, 600)
 GAINS = (2.6e4, 2.7e4, 2.72e4, 2.65e4, 2.2e4)
@@ -160,6 +161,83 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(bench_model.dark_current(bench_model.values(log)), -6.4e-15, delta=1e-21)
 
 
+# LOW GAIN
+
+DARK = {"dark_sample_uv": 11.0, "dark_settled_uv": 16.4, "dark_sample_v": 0.706, "dark_settled_v": 0.7065,
+        "dark_lg_level": 0.0}
+CINT2 = 79.4e-15
+
+
+def noise_run(cint, variance=1e-7):
+    terms = [bench_noise.Term(name, variance, {}) for name in ("az_sample", "integration", "follower", "flicker_cross")]
+    return {"cint": cint, "terms": terms}
+
+
+class LowGain(unittest.TestCase):
+    def runs(self, cint2=CINT2, rest_drop=CINT2, noise_cint=None, lg_level=1.0):
+        high = bench_model.range_parameters(bench_model.values(core_log()), DARK, noise_run(CINT))
+        core_low = bench_model.values(core_log(cint=CINT + cint2, rest=REST - rest_drop))
+        dark_low = dict(DARK, dark_sample_uv=16.8, dark_lg_level=lg_level)
+        noise_low = noise_run(CINT + cint2 if noise_cint is None else noise_cint, 2e-8)
+        return high, core_low, dark_low, noise_low
+
+    def test_low_range_parameters(self):
+        high, core_low, dark_low, noise_low = self.runs()
+        low = bench_model.range_parameters(core_low, dark_low, noise_low, "low")
+        bench_model.check_low_range(high, low, noise_low)
+        self.assertAlmostEqual(low["cint"] / (CINT + CINT2), 1, delta=1e-6)
+        self.assertAlmostEqual(low["c_chip"] / (REST - CINT2), 1, delta=1e-5)
+        self.assertAlmostEqual(low["sample_bias"], 16.8e-6, delta=1e-15)
+        self.assertEqual(low["noise"]["integration"], 2e-8)
+
+    def test_cint2_must_leave_sum_for_the_feedback(self):
+        for cint2, drop in ((0.0, 0.0), (CINT2, 0.0), (CINT2, 0.8 * CINT2)):
+            high, core_low, dark_low, noise_low = self.runs(cint2=cint2, rest_drop=drop, noise_cint=CINT + CINT2)
+            low = bench_model.range_parameters(core_low, dark_low, noise_low, "low")
+            with self.assertRaisesRegex(BenchError, "not one Cint2", msg=(cint2, drop)):
+                bench_model.check_low_range(high, low, noise_low)
+
+    def test_noise_run_must_be_in_low_gain(self):
+        high, core_low, dark_low, noise_low = self.runs(noise_cint=CINT)
+        low = bench_model.range_parameters(core_low, dark_low, noise_low, "low")
+        with self.assertRaisesRegex(BenchError, "low-gain noise run"):
+            bench_model.check_low_range(high, low, noise_low)
+
+    def test_dark_run_must_be_in_its_range(self):
+        high, core_low, dark_low, noise_low = self.runs(lg_level=0.0)
+        with self.assertRaisesRegex(BenchError, "not in low gain"):
+            bench_model.range_parameters(core_low, dark_low, noise_low, "low")
+        with self.assertRaisesRegex(BenchError, "not in high gain"):
+            bench_model.range_parameters(core_low, dict(DARK, dark_lg_level=1.0), noise_low)
+
+    def test_channel_holds_both_ranges(self):
+        high, core_low, dark_low, noise_low = self.runs()
+        follower = model.Follower(np.linspace(0.5, 1.6, 12), 0.98 * np.linspace(0.5, 1.6, 12) - 0.46)
+        junction = bench_noise.Junction("SUM", None, "source", "source", 1e-15, 1e-15)
+        chosen = bench_model.channel(bench_model.values(core_log()), DARK, follower, noise_run(CINT), [junction],
+                                     27.0, "typ", low=(core_low, dark_low, noise_low))
+        self.assertAlmostEqual(chosen.in_range("low").cint / (CINT + CINT2), 1, delta=1e-6)
+        self.assertIs(chosen.in_range("low").follower, chosen.follower)
+        self.assertIsNone(bench_model.channel(bench_model.values(core_log()), DARK, follower, noise_run(CINT), [junction],
+                                              27.0, "typ").low)
+
+    def test_control_lines_go_first(self):
+        body = "v1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end"
+        self.assertEqual(bench_model.after_start_of_control(body, ["alter v1 dc = 2"]),
+                         "v1 a 0 1\n.control\nalter v1 dc = 2\nop\nprint v(a)\n.endc\n.end")
+        with self.assertRaises(BenchError):
+            bench_model.after_start_of_control("v1 a 0 1\n.end", ["alter v1 dc = 2"])
+
+    def test_decks_hold_what_the_low_gain_lines_alter(self):
+        for name, lines in bench_model.LOW_GAIN.items():
+            deck = bench_model.inline((bench_model.ROOT / bench_model.DECKS[name]).read_text().split("\n"),
+                                      bench_model.ROOT)
+            elements = {line.split()[0].lower() for line in deck if line.split()}
+            self.assertIn(".csparam vsup={vdd}", [line.strip() for line in deck], name)
+            for line in lines:
+                self.assertIn(line.split()[1], elements, (name, line))
+
+
 # FOLLOWER SWEEP
 
 class Follower(unittest.TestCase):
@@ -223,6 +301,31 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["junction_current_fa"], 900.0, delta=1e-9)
         self.assertAlmostEqual(found["noise_electrons"], found["noise_mv"] * 1e-3 / 0.98 * 20e-15 / 1.602176634e-19,
                                delta=1e-6)
+
+    def test_low_range_figures(self):
+        # an amplifier of nearly endless gain and no offset or dark current, so the swing is Iph t_int / Cint
+        low = {"cint": 100e-15, "c_chip": 0.42e-12, "amplifier": model.Amplifier(np.array([0.6, 1.4]), np.array([1e9, 1e9]),
+                                                                                  1e11),
+               "bias": 0.0, "bias_level": 0.71, "sample_bias": 0.0, "sample_level": 0.71, "dark_current": 0.0,
+               "noise": {"az_sample": 0.04e-6, "integration": 0.2e-6, "follower": 0.02e-6, "flicker_cross": 4e-9}}
+        both = model.Channel(**{**self.channel.__dict__, "low": low})
+        found = dict(bench_model.low_figures(both, {"cint": 100.1e-15}))
+        self.assertAlmostEqual(found["cint_low_ff"], 100.0, delta=1e-9)
+        self.assertAlmostEqual(found["cint2_ff"], 80.0, delta=1e-9)
+        self.assertAlmostEqual(found["sum_capacitance_low_ff"], 420.0, delta=1e-9)
+        # 25 pA for 1 ms onto 100 fF
+        self.assertAlmostEqual(found["integrator_low_mv"], 250.0, delta=1e-3)
+        self.assertAlmostEqual(found["swing_low_mv"], 0.98 * found["integrator_low_mv"], delta=1e-6)
+        junction = math.sqrt(1.602176634e-19 * 0.9e-12 * 1e-3) / 100e-15 * 0.98
+        self.assertAlmostEqual(found["junction_low_mv"], 1e3 * junction, delta=1e-9)
+        self.assertAlmostEqual(found["noise_low_mv"], 1e3 * math.sqrt(0.264e-6 + junction ** 2), delta=1e-9)
+        self.assertAlmostEqual(found["noise_low_electrons"],
+                               found["noise_low_mv"] * 1e-3 / 0.98 * 100e-15 / 1.602176634e-19, delta=1e-6)
+        self.assertGreater(found["efficiency_low_pct"], 99.99)
+        self.assertEqual(dict(bench_model.figures(both, {"frame_swing_mv": 240.0, "frame_integrator_mv": 240.0 / 0.98},
+                                                  self.noise)), self.found(240.0))
+        with self.assertRaises(ModelError):
+            bench_model.low_figures(self.channel, {"cint": 100e-15})
 
     def test_zero_frame_swing_fails(self):
         with self.assertRaises(BenchError):

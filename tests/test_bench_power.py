@@ -189,11 +189,12 @@ class SequencerTest(unittest.TestCase):
         liberty = Path(os.environ["PDK_ROOT"], bench_power.CELL_LIBRARY, "lib", LIBERTY_TT)
         with tempfile.TemporaryDirectory() as folder:
             total, clock_pf = bench_power.parse_report(bench_power.liberty_power(folder, liberty, os.environ["PDK_ROOT"]))
-        # 1.07 uW and 37.6 fF at the netlist of this writing
+        # 1.07 uW and 37.6 fF at the netlist of this writing; 1.31 uW and 48.3 fF (27 flip-flops)
+        # once the sequencer read GAIN and gained standby (commit 500f945)
         self.assertGreater(total, 0.9e-6)
-        self.assertLess(total, 1.25e-6)
+        self.assertLess(total, 1.45e-6)
         self.assertGreater(clock_pf, 0.030)
-        self.assertLess(clock_pf, 0.045)
+        self.assertLess(clock_pf, 0.055)
 
     def test_window_other_than_the_frame_fails(self):
         with self.assertRaisesRegex(bench_power.PowerError, "window_ns"):

@@ -197,6 +197,108 @@ class SpreadAndNoise(unittest.TestCase):
             model.output_noise(channel(noise={"az_sample": 1e-6}), Detector())
 
 
+# GAIN RANGES
+
+LOW_TERMS = {"az_sample": 0.04e-6, "integration": 0.1e-6, "follower": 0.02e-6, "flicker_cross": 0.002e-6}
+HIGH_TERMS = {"az_sample": 1e-6, "integration": 2e-6, "follower": 0.02e-6, "flicker_cross": 0.2e-6}
+
+
+def low_parameters(cint=100e-15, c_chip=90e-15, gain=1e9, unity=1e11, noise=None):
+    return {"cint": cint, "c_chip": c_chip, "amplifier": flat_amplifier(gain, unity), "bias": 0.0, "bias_level": 0.7,
+            "sample_bias": 0.0, "sample_level": 0.7, "dark_current": 0.0, "noise": dict(noise or LOW_TERMS)}
+
+
+def two_ranges(**low):
+    chosen = channel(c_chip=170e-15, noise=dict(HIGH_TERMS))
+    return Channel(**{**chosen.__dict__, "low": low_parameters(**low)})
+
+
+class GainRanges(unittest.TestCase):
+    def test_low_range_takes_its_own_parameters_and_shares_the_rest(self):
+        both = two_ranges()
+        low = both.in_range("low")
+        self.assertIs(both.in_range("high"), both)
+        self.assertEqual((low.gain_range, low.cint, low.c_chip, low.noise), ("low", 100e-15, 90e-15, LOW_TERMS))
+        self.assertIs(low.follower, both.follower)
+        self.assertEqual((low.junction_current, low.temperature), (both.junction_current, both.temperature))
+        self.assertEqual(both.cint, 20e-15)
+
+    def test_missing_or_unknown_range_fails(self):
+        with self.assertRaisesRegex(ModelError, "no low range"):
+            channel().in_range("low")
+        with self.assertRaises(ModelError):
+            two_ranges().in_range("medium")
+        parameters = low_parameters()
+        del parameters["noise"]
+        with self.assertRaises(ModelError):
+            Channel(**{**channel().__dict__, "low": parameters})
+        with self.assertRaises(ModelError):
+            Channel(**{**channel().__dict__, "low": low_parameters(cint=-1e-15)})
+
+    def test_low_range_swing(self):
+        # 25 pA for 1 ms onto 100 fF is 250 mV at the integrator, 245 mV through the follower's 0.98
+        low = two_ranges().in_range("low")
+        reset, signal = model.held_levels(low, Detector(0.0, math.inf), 25e-12)
+        self.assertAlmostEqual(signal - reset, 0.25, delta=1e-7)
+        self.assertAlmostEqual(model.swing(low, Detector(0.0, math.inf), 25e-12), 0.245, delta=1e-7)
+
+    def test_low_range_efficiency(self):
+        # as in the high range, with Cint + Cint2 = 100 fF and the rest of SUM 90 fF
+        gain, rj, cj, current = 2e3, 1e9, 1e-12, 25e-12
+        low = two_ranges(gain=gain).in_range("low")
+        tau = rj * (cj + 90e-15 + (1 + gain) * 100e-15)
+        detector = gain * rj * current * (math.exp(-WINDOW / tau) - math.exp(-(WINDOW + model.INTEGRATION) / tau))
+        ideal = current * model.INTEGRATION / (100e-15 + 190e-15 / gain)
+        self.assertAlmostEqual(model.efficiency(low, Detector(cj, rj), current) / (detector / ideal), 1, delta=1e-5)
+
+    def test_low_range_noise(self):
+        low = two_ranges().in_range("low")
+        # 1 pA of junction current: q 1 pA 1 ms / (100 fF)^2 through 0.98, 25 times less than on 20 fF
+        junction = 1.602176634e-34 / 100e-15 ** 2 * 0.98 ** 2
+        self.assertAlmostEqual(model.junction_noise(low) ** 2, junction, delta=1e-18)
+        noise = model.output_noise(low, Detector())
+        self.assertAlmostEqual(noise, math.sqrt(0.162e-6 + junction), delta=1e-12)
+        self.assertAlmostEqual(model.input_electrons(low, noise), noise / 0.98 * 100e-15 / 1.602176634e-19, delta=1e-6)
+        # Rj halved doubles the auto-zero term's gain; Cj 2 pF takes the noise gain from 1 + 1.09/0.1 to 1 + 2.09/0.1
+        ratio = (1 + 2.09e-12 / 100e-15) / (1 + 1.09e-12 / 100e-15)
+        expected = 0.16e-6 + 0.1e-6 * ratio ** 2 + 0.02e-6 + 0.002e-6 * 2 * ratio + junction
+        self.assertAlmostEqual(model.output_noise(low, Detector(2e-12, 0.5e9)), math.sqrt(expected), delta=1e-12)
+
+    def test_low_range_cint_spread(self):
+        # plates of 3.05 and 6.15 um: 1.78 fF/um2 x (3.105^2 + 6.205^2), 2.0 x (3.2^2 + 6.3^2), 2.23 x (3.295^2 + 6.395^2)
+        spread = model.cint_spread(99.86e-15 + 1e-15, "typ", model.PLATES["low"])
+        self.assertAlmostEqual(spread["low"], 85.694629e-15 + 1e-15, delta=1e-21)
+        self.assertAlmostEqual(spread["typ"], 100.86e-15, delta=1e-21)
+        self.assertAlmostEqual(spread["high"], 115.4093015e-15 + 1e-15, delta=1e-21)
+        self.assertEqual(model.cint_spread(21.48e-15, "typ"), model.cint_spread(21.48e-15, "typ", model.PLATES["high"]))
+
+    def test_plates_are_the_drawn_ones(self):
+        text = (ROOT / "circuits" / "core.spice").read_text()
+        for name, plate in (("xcint", model.CINT_PLATE), ("xcint2", model.CINT2_PLATE)):
+            line = next(line for line in text.split("\n") if line.split()[:1] == [name])
+            sizes = dict(word.split("=") for word in line.split() if "=" in word)
+            self.assertEqual((float(sizes["w"]), float(sizes["l"])), plate, name)
+
+    def test_round_trip_with_the_low_range(self):
+        data = model.to_dict(two_ranges())
+        self.assertEqual(data["low"]["cint"], 100e-15)
+        again = model.from_dict(json.loads(json.dumps(data)))
+        self.assertEqual(model.to_dict(again), data)
+        self.assertEqual(again.in_range("low").noise, LOW_TERMS)
+        with self.assertRaises(ModelError):
+            model.to_dict(two_ranges().in_range("low"))
+
+    def test_garbled_low_range_fails(self):
+        data = json.loads(json.dumps(model.to_dict(two_ranges())))
+        del data["low"]["c_chip"]
+        with self.assertRaisesRegex(ModelError, "low range parameter 'c_chip'"):
+            model.from_dict(data)
+        data = json.loads(json.dumps(model.to_dict(two_ranges())))
+        data["low"]["cint"] = "ninety"
+        with self.assertRaises(ModelError):
+            model.from_dict(data)
+
+
 # PARAMETERS
 
 class Parameters(unittest.TestCase):
@@ -280,6 +382,45 @@ class CommandLine(unittest.TestCase):
             done = self.run_model(*arguments, "--parameters", str(self.path))
             self.assertNotEqual(done.returncode, 0, arguments)
             self.assertNotIn("swing_mv", done.stdout)
+
+    def test_photocurrent_defaults_to_5_pa_in_high_gain(self):
+        done = self.run_model("--cj", "1p", "--rj", "1g", "--parameters", str(self.path))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("Iph 5 pA", done.stdout)
+        self.assertIn("gain range high", done.stdout)
+
+    def test_low_gain(self):
+        data = json.loads(self.path.read_text())
+        # the loop settles five times faster in low gain, so the bias at V_R is the settled one
+        data["low"] = {**{name: data[name] for name in model.RANGE_PARAMETERS}, "cint": 100e-15, "c_chip": 0.42e-12,
+                       "sample_bias": data["bias"],
+                       "noise": {"az_sample": 0.04e-6, "integration": 0.2e-6, "follower": 1e-8, "flicker_cross": 4e-9}}
+        self.path.write_text(json.dumps(data))
+        done = self.run_model("--gain", "low", "--cj", "1p", "--rj", "1g", "--parameters", str(self.path))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("Iph 25 pA", done.stdout)
+        self.assertIn("Cint + Cint2 100 fF", done.stdout)
+        found = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+        # 25 pA for 1 ms onto 100 fF through the follower's 0.98
+        self.assertAlmostEqual(float(found["swing_mv"]), 0.98 * 250, delta=5)
+        self.assertGreater(float(found["efficiency_pct"]), 99.0)
+        junction = math.sqrt(1.602176634e-19 * 0.9e-12 * 1e-3) / 100e-15 * 0.98
+        self.assertAlmostEqual(float(found["junction_mv"]), 1e3 * junction, delta=1e-4)
+        noise = float(found["noise_mv"])
+        self.assertAlmostEqual(noise, 1e3 * math.sqrt(0.254e-6 + junction ** 2), delta=1e-4)
+        self.assertAlmostEqual(float(found["noise_electrons"]), noise * 1e-3 / 0.98 * 100e-15 / 1.602176634e-19, delta=0.1)
+        self.assertGreater(float(found["swing_cap_low_mv"]), float(found["swing_cap_high_mv"]))
+        done = self.run_model("--gain", "low", "--cj", "1p", "--rj", "1g", "--iph", "5p", "--parameters", str(self.path))
+        found = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+        self.assertAlmostEqual(float(found["swing_mv"]), 0.98 * 50, delta=1)
+
+    def test_low_gain_without_its_parameters_fails(self):
+        done = self.run_model("--gain", "low", "--cj", "1p", "--rj", "1g", "--parameters", str(self.path))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no low range", done.stderr)
+        self.assertNotIn("swing_mv", done.stdout)
+        done = self.run_model("--gain", "medium", "--cj", "1p", "--rj", "1g", "--parameters", str(self.path))
+        self.assertNotEqual(done.returncode, 0)
 
     def test_missing_parameter_file_fails(self):
         done = self.run_model("--cj", "1p", "--rj", "1g", "--iph", "5p", "--parameters", str(self.path) + ".absent")

@@ -42,8 +42,11 @@ vt1 t1_d 0 0
 vt2 t2_d 0 0
 vt3 t3_dn 0 0
 vfrc frc_dn 0 0
-xdrv clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn sync_d
-+ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b sync vdd 0 drivers
+vlg lg_d 0 0
+vhg hg_dn 0 0
+vstby stby_d 0 0
+xdrv clk_in clk az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync_d
++ az az_b sum_az sum_az_b rst rst_b sh sh_b t1 t1_b t2 t2_b t3 t3_b frc frc_b lg lg_b hg hg_b en en_b sync vdd 0 drivers
 caz az 0 20f
 caz_b az_b 0 20f
 csync sync 0 5p

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from elkray.tester import (
+    RANGES,
     RecordError,
+    check_range,
     cint_from_ramps,
     cint_single,
     follower_gain,
@@ -30,6 +32,8 @@ FOLLOWER_OFFSET = -0.48
 SUM_OFFSET_VOLTAGE = 0.4e-3
 SUM_OFFSET_CURRENT = 3e-12
 STEPS = (-0.010, -0.020, -0.030)
+LOW_STEPS = (-0.050, -0.100, -0.150)
+LOW_CINT = 100e-15
 SAMPLE_TIMES = np.arange(47, 77, 2) * 1e-6
 
 
@@ -53,13 +57,13 @@ def ramp_steps(**options):
     return [(step, ramp_slope(*ramp(step, **options))) for step in STEPS]
 
 
-def records_csv(force=True, steps=STEPS, order=1):
+def records_csv(force=True, steps=STEPS, order=1, cint=CINT):
     lines = ["record,level_v,time_s,out_v"]
     if force:
         for vref, vout in zip(*force_sweep()):
             lines.append(f"force,{float(vref)!r},,{float(vout)!r}")
     for step in steps[::order]:
-        for time, out in zip(*ramp(step)):
+        for time, out in zip(*ramp(step, cint=cint)):
             lines.append(f"inject,{step!r},{float(time)!r},{float(out)!r}")
     return "\n".join(lines) + "\n"
 
@@ -385,9 +389,9 @@ class CommandLineTest(unittest.TestCase):
         self.assertAlmostEqual(found["cint_ff"], 20.0, places=3)
 
     def test_gain_option(self):
-        result = run_tester(self.write(records_csv(force=False)), "--gain", GAIN / 2, "--resistance", RESISTANCE)
+        result = run_tester(self.write(records_csv(force=False)), "--gain", GAIN * 0.8, "--resistance", RESISTANCE)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(figures(result.stdout)["cint_ff"], 10.0, places=3)
+        self.assertAlmostEqual(figures(result.stdout)["cint_ff"], 16.0, places=3)
 
     def test_no_gain(self):
         result = run_tester(self.write(records_csv(force=False)))
@@ -411,6 +415,89 @@ class CommandLineTest(unittest.TestCase):
         result = run_tester(self.write(text), "--gain", GAIN)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("non-positive", result.stderr)
+
+
+# GAIN RANGES
+
+class RangeTest(unittest.TestCase):
+    def low_steps(self, cint=LOW_CINT, steps=LOW_STEPS):
+        return [(step, ramp_slope(*ramp(step, cint=cint))) for step in steps]
+
+    def test_nominal_steps_and_ramps(self):
+        self.assertEqual(RANGES["high"].steps, STEPS)
+        self.assertEqual(RANGES["low"].steps, LOW_STEPS)
+        # 50 mV through 150 MOhm onto 100 fF, through the follower's 0.85: 2.833 V/ms, as 10 mV onto 20 fF
+        self.assertAlmostEqual(RANGES["low"].expected_slope(-0.05, GAIN, RESISTANCE, 100e-15), 2833.33, delta=0.01)
+        self.assertAlmostEqual(RANGES["high"].expected_slope(-0.01, GAIN, RESISTANCE, 20e-15), 2833.33, delta=0.01)
+
+    def test_low_range_cint_is_the_same_law(self):
+        steps = self.low_steps()
+        self.assertAlmostEqual(cint_from_ramps(steps, GAIN, RESISTANCE) / LOW_CINT, 1.0, places=9)
+        check_range(steps, GAIN, RESISTANCE, "low")
+        check_range(steps[::-1], GAIN, RESISTANCE, "low")
+
+    def test_each_range_refuses_the_others_steps(self):
+        with self.assertRaisesRegex(ValueError, "give --range low"):
+            check_range(self.low_steps(), GAIN, RESISTANCE, "high")
+        with self.assertRaisesRegex(ValueError, "give --range high"):
+            check_range(ramp_steps(), GAIN, RESISTANCE, "low")
+
+    def test_missing_or_extra_step_refused(self):
+        steps = self.low_steps()
+        for broken in (steps[:2], steps + [(-0.2, 2 * steps[2][1])], [steps[0], steps[0], steps[2]]):
+            with self.assertRaisesRegex(ValueError, "not the low range's"):
+                check_range(broken, GAIN, RESISTANCE, "low")
+
+    def test_ramps_of_the_other_range_refused(self):
+        # low-range steps on a die whose Cint2 never joined: ramps five times too steep
+        with self.assertRaisesRegex(ValueError, "ramps at"):
+            check_range(self.low_steps(cint=CINT), GAIN, RESISTANCE, "low")
+        with self.assertRaisesRegex(ValueError, "ramps at"):
+            check_range(ramp_steps(cint=LOW_CINT), GAIN, RESISTANCE, "high")
+
+    def test_unknown_range(self):
+        with self.assertRaises(ValueError):
+            check_range(ramp_steps(), GAIN, RESISTANCE, "medium")
+
+
+class RangeCommandLineTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.low = Path(self.folder.name) / "low.csv"
+        self.low.write_text(records_csv(steps=LOW_STEPS, cint=LOW_CINT))
+
+    def test_low_range(self):
+        result = run_tester("--range", "low", self.low)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        found = figures(result.stdout)
+        self.assertEqual(sorted(found), ["cint_ff", "gain"])
+        self.assertAlmostEqual(found["gain"], GAIN, places=5)
+        self.assertAlmostEqual(found["cint_ff"], 100.0, places=2)
+
+    def test_default_range_is_high(self):
+        result = run_tester(self.low)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("give --range low", result.stderr)
+        self.assertEqual(result.stdout, "")
+        high = Path(self.folder.name) / "high.csv"
+        high.write_text(records_csv())
+        for arguments in ((high,), ("--range", "high", high)):
+            result = run_tester(*arguments)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result.stdout)["cint_ff"], 20.0, places=3)
+
+    def test_stuck_gain_refused(self):
+        self.low.write_text(records_csv(steps=LOW_STEPS, cint=CINT))
+        result = run_tester("--range", "low", self.low)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ramps at", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_unknown_range(self):
+        result = run_tester("--range", "medium", self.low)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
 
 
 # PUBLISHED DATA

@@ -1,5 +1,5 @@
 * core of an earlier cut, extracted by Magic, with the PMOS halves of the switches on SUM and INM
-.subckt core in vref out az az_b sum_az rst cc vbp vdd vss
+.subckt core in vref out az az_b sum_az rst cc lg lg_b hg vbp vdd vss
 X0 xota_tail xota_vbp_h vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=2
 X1 xota_vbp_h az_b xota_vbp_f vdd sky130_fd_pr__pfet_01v8_lvt ad=0.12 pd=1.4 as=0.12 ps=1.4 w=0.42 l=0.35
 X2 inm in sky130_fd_pr__cap_mim_m3_2 l=112 w=112

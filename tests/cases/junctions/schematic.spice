@@ -23,7 +23,7 @@ xrst_p out rst_b sum vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=1.43 pd=2.58 ps=13.1
 .ends reset
 
-.subckt core in vref out az az_b sum_az rst cc vbp vdd vss
+.subckt core in vref out az az_b sum_az rst cc lg lg_b hg vbp vdd vss
 xota vref inm out az az_b rst cc vbp vdd vss ota
 xaz in inm out vref az az_b sum_az sum_az_b vdd vss autozero
 xrst in out rst rst_b vdd vss reset

@@ -163,13 +163,20 @@ The tester measures the follower gain in test force and Cint in test inject, bot
 
 ### Cint, test inject
 
-1. Set MODE to 01 before a frame start, with Vref at 0.70 V.
-2. Set TIN 10 mV below Vref during the frame's auto-zero (cycles 0 to 19). The T-switch carries (Vref - TIN)/150 MOhm out of SUM, and Cint integrates it from cycle 27, when S_rst opens.
+1. Set MODE to 01 before a frame start, with Vref at 0.70 V, and GAIN to the range to be measured (0 high gain, 1 low gain), which the channel also reads at the frame start.
+2. Set TIN to the range's first step below Vref during the frame's auto-zero (cycles 0 to 19). The T-switch carries (Vref - TIN)/150 MOhm out of SUM, and the range's Cint integrates it from cycle 27, when S_rst opens.
 3. Sample OUT 15 times, at cycles 47, 49, ... 75 from the frame start, while S_sh tracks the integrator.
-4. Repeat with TIN 20 and 30 mV below Vref, one frame each.
+4. Repeat with the range's other two steps, one frame each.
 5. Fit the ramp slope k for each step. Cint = -G / (R dk/dV_TIN), where G is the follower gain and R the pad resistor.
 
+| Range | GAIN | Cint | TIN below Vref | Ramp over the 15 samples, G 0.98 |
+|---|---|---|---|---|
+| high | 0 | Cint, about 20.5 fF | 10, 20, 30 mV | about 0.09, 0.18, 0.27 V |
+| low | 1 | Cint + Cint2, about 100 fF | 50, 100, 150 mV | about 0.09, 0.18, 0.27 V |
+
+The low range's steps are five times the high range's, as its Cint is, so both ranges ramp alike.
 Fitting k against the TIN step removes the summing node's offset and any leakage into SUM, so the procedure needs no separate reading of the summing node voltage.
+The follower gain of one force frame serves both ranges.
 
 ### Records and the command
 
@@ -181,9 +188,10 @@ The tester writes one CSV file a die with the columns record, level_v, time_s an
 | inject | TIN - Vref, V | time from frame start, s | OUT, V |
 | slope | TIN - Vref, V | empty | fitted k, V/s |
 
-`python3 -m elkray.tester RECORDS.csv` prints the follower gain (`gain`) and Cint in fF (`cint_ff`).
+`python3 -m elkray.tester RECORDS.csv` prints the follower gain (`gain`) and Cint in fF (`cint_ff`) of the high range, and `python3 -m elkray.tester --range low RECORDS.csv` those of the low range, from a file of that range's inject records.
 `--resistance` gives the measured pad resistor in ohm, and `--gain` replaces the force records.
 A file with too few levels, a missing column or an unreadable number is refused with a message.
+So is a file whose inject steps are not the range's (each within 10 % of a step of the table, the sign free) or whose ramps are not: each ramp must imply a Cint, -G (TIN - Vref)/(R k), of 12 to 40 fF in high gain and 60 to 200 fF in low gain, which refuses a die whose GAIN does not take.
 
 ### From output voltage to photocurrent
 
