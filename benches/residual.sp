@@ -19,10 +19,12 @@ xbias vbn vbp vdd 0 vdd 0 bias
 
 * SWITCH GATES
 * az and sum_az close in reset and in each frame's auto-zero; rst closes in cycles 22 to 26
+* and again from one cycle after V_S to one cycle before the next frame, as in cycles 1043 to 1048
 vaz az 0 pwl(0 {vdd} {f1+20u} {vdd} {f1+20u+tr} 0 {f2} 0 {f2+tr} {vdd} {f2+20u} {vdd} {f2+20u+tr} 0)
 vazb az_b 0 pwl(0 0 {f1+20u} 0 {f1+20u+tr} {vdd} {f2} {vdd} {f2+tr} 0 {f2+20u} 0 {f2+20u+tr} {vdd})
 vsum sum_az 0 pwl(0 {vdd} {f1+21u} {vdd} {f1+21u+tr} 0 {f2} 0 {f2+tr} {vdd} {f2+21u} {vdd} {f2+21u+tr} 0)
 vrst rst 0 pwl(0 0 {f1+22u} 0 {f1+22u+tr} {vdd} {f1+27u} {vdd} {f1+27u+tr} 0
++ {f1+tclose+twin+1u} 0 {f1+tclose+twin+1u+tr} {vdd} {f2-1u} {vdd} {f2-1u+tr} 0
 + {f2+22u} 0 {f2+22u+tr} {vdd} {f2+27u} {vdd} {f2+27u+tr} 0)
 vcc cc 0 {vdd}
 

@@ -35,6 +35,8 @@ module sequencer (
     localparam logic [10:0] SH_S_FIRST    = 11'd1002;
     localparam logic [10:0] SH_S_LAST     = 11'd1041;  // opens at 1042 (V_S)
     localparam logic [10:0] SH_TEST_LAST  = 11'd76;    // opens at 77
+    localparam logic [10:0] CLEAR_FIRST   = 11'd1043;  // S_rst again after V_S, to the
+    localparam logic [10:0] CLEAR_LAST    = 11'd1048;  // edge before the next auto-zero
     localparam logic [10:0] LAST_NORMAL   = 11'd1049;
     localparam logic [10:0] LAST_TEST     = 11'd79;
 
@@ -107,6 +109,10 @@ module sequencer (
     // which gives every node of the channel a DC path, and Cint2's free plate
     // on Vref. It is the all-zero output word, so the channel also sits in it
     // before the first clock edge and at a simulator's operating point.
+    // In a normal frame S_rst closes again once V_S is held, so the integrator
+    // leaves any overload and returns to Vref with SUM before auto-zero starts.
+    // Auto-zero then starts from the same state after every frame, and its 20
+    // cycles need not also bring the second stage out of saturation.
     // Cint2's two switches break before they make: each closes only on the
     // edge after the other has opened.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -127,7 +133,8 @@ module sequencer (
             sync  <= (next_cycle == 11'd0);
             az_n  <= !(resting || force_hold || (next_cycle <= AZ_LAST));
             sum_n <= !(resting || force_hold || (next_cycle <= SUM_LAST));
-            rst   <= !resting && !force_hold && (next_cycle >= RST_FIRST) && (next_cycle <= RST_LAST);
+            rst   <= !resting && !force_hold && (((next_cycle >= RST_FIRST) && (next_cycle <= RST_LAST))
+                     || (!inject && (next_cycle >= CLEAR_FIRST) && (next_cycle <= CLEAR_LAST)));
             if (resting)
                 sh   <= 1'b0;
             else if (inject)

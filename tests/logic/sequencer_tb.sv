@@ -124,7 +124,7 @@ module sequencer_tb;
             K_NORMAL: begin
                 s_az  = in_range(cycle, 0, 19);
                 s_sum = in_range(cycle, 0, 20);
-                s_rst = in_range(cycle, 22, 26);
+                s_rst = in_range(cycle, 22, 26) || in_range(cycle, 1043, 1048);
                 s_sh  = in_range(cycle, 23, 41) || in_range(cycle, 1002, 1041);
                 s_t3  = 1;
             end
