@@ -6,8 +6,10 @@ Elkray detector bias after auto-zero, dark, averaged over the integration of a f
 * holds its integration state with no clock edge, which would set most of the time points.
 * RST_N restarts the sequencer 50 ns before the second burst, when a free-running sequencer
 * would start the next frame, so the second frame follows 1050 us of the first. Of a
-* whole first frame only S_sh's V_S tracking (cycles 1002 to 1041) is missing. In 30 ns of
-* reset the channel is in its auto-zero state, as at any frame start.
+* whole first frame only S_sh's V_S tracking (cycles 1002 to 1041) and S_rst's closing
+* after it (cycles 1043 to 1048) are missing; the dark integrator sits within a few mV of
+* Vref at that point either way. In 30 ns of reset the channel is in its auto-zero state,
+* as at any frame start.
 .param frame2=1055.5u
 vdd_s vdd 0 {vdd}
 vref_src vref_s 0 0.7

@@ -247,3 +247,15 @@ The total with every term missed the 1.6 mV design target at ff_hot. Each attemp
 The pair carried the integration term with the mirror. Its headroom at ff_hot, where the bias current is twice that at ss_cold, allows the mirror no higher Vgs, so the mirror's noise could not be cut by a lower W/L; a wider pair at the same area gave the most gm1 for the least capacitance on SUM, and L = 3 um held the gain over 86 dB. The mirror's 1/f noise fell with area at the same W/L, which needs two devices in series because the kit bins L only to 20 um.
 A larger Caz cut the auto-zero term but added its bottom plate's capacitance to SUM and left more of the last frame on Caz: with 100 pF, sample_residual missed its 0.1 mV at ss_cold even with short switches. The longer S_az and S_sum filter the second stage's and Rz's noise before Caz samples it, up to the point where the residual grows.
 The chosen design (the last but one row) reads 1.476 mV at ff_hot on the extracted core, with junction_mv 0.457 mV. Its noise gain there is about 81, with 0.40 pF on SUM besides the detector, against 0.53 pF before.
+
+## Memory of an overload
+
+A frame at 120 pA, ten times full scale, left the next 5 pA frame 1.79 % above a channel held at 5 pA, at ss_cold against the 0.2 % aim (`signoff sim signoff/elkray.toml overload --corner ss_cold --schematic`, the first cut of the overload bench).
+The cause was the auto-zero loop, not the held bias gates. In the overload the integrator output sat at VDD with the second stage's driver off and x2 some 0.55 V under its operating point, and SUM fell 53 mV under Vref. When the next auto-zero closed S_sum and S_az, the second stage first had to slew back out of saturation through 100 pF of Miller capacitance, and then the loop settled from a 25 mV error on INM with a time constant near 3 us. After the 20 cycles of auto-zero 56 to 86 uV were left on Caz, which the detector's Rj turns into 72 fA of dark current and 1.8 % of the swing. The held source gate differed by only 22 uV.
+Fix: in a normal frame the sequencer closes S_rst again in cycles 1043 to 1048, once V_S is held. The reset loop pulls the integrator out of saturation and SUM back to Vref before auto-zero starts, so auto-zero starts from the same state after every frame. The same bench then read 0.009 %.
+
+## Cint2 in the drawn core
+
+The first layout with Cint2 failed LVS with its free plate shorted to Vref: the met3 risers of the S_g1 gate stood at the same x as those of S_g2 coming down from the switch strip, and the overlapping spans merged. The gate was moved right of every riser from the strip.
+Magic then flagged capm.11 (KLayout capm.2b_a) twice: S_g2's row put a met3 jumper pad 1.25 um from Caz's plate, where 1.34 um is needed, and the first Cint2 stood 0.64 um from the output's met3. KLayout's version of the rule skips met3 that touches a bottom plate, so only Magic saw the second. Caz now sits 1.5 um above the strip, and Cint2 keeps 1.34 um from any met3 of another net.
+A first routing put the free plate's track beside az and its bus beside out, which coupled 6.6 fF from az and 1.7 fF from the held source gate onto a node that follows the output in low gain. The bus now runs between vdd and vref, with 0.05 fF or less from either.
