@@ -102,6 +102,7 @@ crossings: logic
 	    done; \
 	done
 	-$(SWEEP) crossing_frame_12pA_ss_cold_low_passives power --corner ss_cold_low_passives --at iph=12p
+	-$(SWEEP) crossing_inl_ss_cold_low_passives inl --corner ss_cold_low_passives
 
 mismatch: logic
 	$(SWEEP) mismatch_tt bias --corner tt --samples 300

@@ -5,6 +5,7 @@ A capacitive transimpedance amplifier (CTIA) with input offset storage holds the
 A sample-and-hold takes the integrator output after reset and at the end of integration, a low-threshold NMOS source follower drives the output pin, and the tester forms the correlated double sample.
 A test mode injects a known current through the TIN pad and forces the follower input from Vref, so a production tester can measure each die's integration capacitance and follower gain.
 The headline figure is an injection efficiency of at least 98.5 % at 5 pA.
+A GAIN pin adds an 80 fF capacitor to the feedback for a low-gain range of 60 pA full scale, and MODE 11 puts the channel in standby with its bias off.
 
 ```
  Vref --+----------------------------+------------------(OTA +)
@@ -13,8 +14,10 @@ The headline figure is an injection efficiency of at least 98.5 % at 5 pA.
  Iph    |               |  Cint     |                 |        |
  Cj Rj  +-- (off-chip)  +--S_rst----+                 +- S_az -+--S_sh--+-- HOLD -- follower -- OUT
                         |                                                |   C_H
+                        +---||--- Cint2 plate --S_g1-- CTIA              |
+                        |  Cint2             \--S_g2-- Vref             |
  TIN ---- T-switch -----+                               Vref --- S_frc --+
- CLK, RST_N, MODE[1:0] -> sequencer (SystemVerilog) -> drivers -> switch gates;  bias -> OTA, follower
+ CLK, RST_N, MODE[1:0], GAIN -> sequencer (SystemVerilog) -> drivers -> switch gates;  bias (enable) -> OTA, follower
 ```
 
 The OTA's compensation follows the state of the channel: Cc2 (90 pF) joins in auto-zero to narrow the noise bandwidth of the stored offset, Cc4 in reset, Cc3 in normal integration, and Cc1 alone in test-inject integration, where the test pad's capacitance slows the loop.
@@ -40,12 +43,13 @@ The label becomes extracted once the whole channel is drawn (Elkray channel arch
 
 | Bench | Rows | From the layout | From schematics |
 |---|---|---|---|
-| frame, inl, bias, testmode, stability | injection_efficiency, function_typical, function_corners, inl, bias_error, bias_error_stretch, offset_before_az, cint_recovery, gain_recovery, cint_recovery_pad_5pf, stability | core | drivers, bias, cds, follower, testmux |
+| frame, inl, bias, testmode, stability, overload | injection_efficiency, function_typical, function_corners, inl, bias_error, bias_error_stretch, offset_before_az, cint_recovery, gain_recovery, cint_recovery_pad_5pf, stability, efficiency_low_gain, swing_low_gain, inl_low_gain, cint_recovery_low_gain, overload_recovery | core | drivers, bias, cds, follower, testmux |
+| standby | standby_current, standby_transistors | core | drivers, bias, cds, follower, testmux, and the sequencer as XSPICE gates; the running logic's current from the kit's Liberty tables |
 | power | power | core | drivers, bias, cds, follower, testmux, and the sequencer as XSPICE gates; the sequencer's own power from the kit's Liberty tables |
 | residual | sample_residual | core | bias, cds, follower |
 | model | noise, detector_noise, model_agreement | core, in the frame, dark, open-loop and noise decks | drivers, bias, cds, follower, testmux (the follower deck has no core) |
 | ota | ota_gain_swing | none | the OTA alone (circuits/ota.spice) and bias |
-| startup | startup | none | bias |
+| startup | startup, startup_enable | none | bias |
 | integrator (signoff/core.toml) | injection_efficiency | core | bias, cds |
 
 The paper, logic and flow benches simulate no analog block.
@@ -115,14 +119,14 @@ Hold RST_N low for 1.5 ms after VDD reaches its level at power-up (datasheet, Pi
 
 | Cell | File | Contents |
 |---|---|---|
-| core | circuits/core.spice, drawn by layout/core.py | two-stage Miller OTA (ota.spice), auto-zero with S_az and S_sum (autozero.spice), reset switch (reset.spice), Cint; the three switches are NMOS in an isolated p-well at Vref |
+| core | circuits/core.spice, drawn by layout/core.py | two-stage Miller OTA (ota.spice), auto-zero with S_az and S_sum (autozero.spice), reset switch (reset.spice), Cint, and Cint2 with its switches S_g1 (TG to the integrator output) and S_g2 (to Vref); S_az, S_sum, S_rst and S_g2 are NMOS in an isolated p-well at Vref |
 | cds | circuits/cds.spice | S_sh TG and the 1 pF hold capacitor |
 | follower | circuits/follower.spice | nfet_01v8_lvt in deep n-well with its body on its source, NMOS sink |
 | testmux | circuits/testmux.spice | T-switch from TIN to SUM, S_frc from Vref to HOLD |
-| bias | circuits/bias.spice | beta multiplier on res_high_po with a static start-up branch |
+| bias | circuits/bias.spice | beta multiplier on res_high_po with a start-up branch that senses the core's own current, and an enable that holds every node at a rail in standby |
 | drivers | circuits/drivers.spice | clock input buffer, skew-matched gate pairs for every switch, SYNC driver |
 
-The top level, circuits/channel.spice, joins these blocks with the sequencer (logic/sequencer.sv). `make logic` synthesizes it with Yosys twice: to simple gates and flip-flops, which logic/xspice.py writes as ngspice's XSPICE primitives for every transient bench, and onto sky130_fd_sc_hd. The XSPICE gates draw no supply current, so the power bench's post script (elkray/bench_power.py) runs the sky130_fd_sc_hd netlist in Icarus with the kit's cell models over the same normal frame and prices its switching activity with OpenSTA from the kit's Liberty tables: the logic's share of the power row is a Liberty figure, not a transistor simulation. logic/cells.py writes the same netlist as the kit's transistor-level cells for `make power-cells`, which runs the whole frame with them outside CI as the cross-check. Its run at commit a0f936c reads 51.467 uW at tt against the power bench's 52.073 uW in the CI run of commit 958ade5; the datasheet's Electrical characteristics give the parts and the reason for their 1.2 % difference. The sequencer's own benches run the RTL in Icarus, and the logic bench also runs the XSPICE gates in ngspice under the same stimulus and counts the samples where they differ from the RTL.
+The top level, circuits/channel.spice, joins these blocks with the sequencer (logic/sequencer.sv). `make logic` synthesizes it with Yosys twice: to simple gates and flip-flops, which logic/xspice.py writes as ngspice's XSPICE primitives for every transient bench, and onto sky130_fd_sc_hd. The XSPICE gates draw no supply current, so the power bench's post script (elkray/bench_power.py) runs the sky130_fd_sc_hd netlist in Icarus with the kit's cell models over the same normal frame and prices its switching activity with OpenSTA from the kit's Liberty tables: the logic's share of the power row is a Liberty figure, not a transistor simulation. logic/cells.py writes the same netlist as the kit's transistor-level cells for `make power-cells`, which runs the whole frame with them outside CI as the cross-check. Its run at commit a0f936c, before the low-gain range and standby, read 51.467 uW at tt against the power bench's 52.073 uW in the CI run of commit 958ade5; the datasheet's Electrical characteristics give the parts and the reason for their 1.2 % difference. It has not been run on the present sequencer, which has 27 flip-flops against 21. The standby bench prices the logic that keeps running in standby (the frame counter, with every other register clocked and holding) by the same method, from a standby frame's activity (elkray/bench_standby.py). The sequencer's own benches run the RTL in Icarus, and the logic bench also runs the XSPICE gates in ngspice under the same stimulus and counts the samples where they differ from the RTL.
 The core is drawn by one gdstk script, layout/core.py (`make gds` writes build/gds/core.gds). It is the only block with a layout, so the benches simulate it as extracted and the other blocks as schematics (Results).
 The sizing tables in sizing/ are generated by sizing/tables.py (`make sizing`).
 The tester's extraction code is elkray/tester.py, and `python3 -m elkray.tester FILE.csv` prints the follower gain and Cint from a file of tester records, in high gain, or in low gain with `--range low`, where it checks the TIN steps and ramps of that range.

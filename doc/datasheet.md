@@ -2,14 +2,17 @@
 
 Elkray is one readout channel of a 128x1 ultraviolet line sensor on SKY130.
 It holds a photodiode at zero bias with an auto-zeroed capacitive transimpedance amplifier (CTIA), integrates the photocurrent on a 20 fF MIM capacitor for 1 ms, and samples the integrator after reset and at the end of integration for correlated double sampling (CDS) in the tester or the column ADC.
+A second, 80 fF capacitor joins the first in the low-gain range, and a standby mode turns the bias off between uses.
 A low-threshold NMOS source follower drives the output pin.
 A test mode lets a production tester measure each die's integration capacitance (Cint) and follower gain, so that output voltage can be turned into photocurrent.
 
 - Injection efficiency of at least 98.5 % at 5 pA with a 1 pF, 1 GOhm detector
-- Full scale of 12 pA in 1 ms (0.6 V at the integrator)
+- Full scale of 12 pA in 1 ms (0.6 V at the integrator), or 60 pA in the low-gain range
 - Detector bias held within 1 mV of Vref after auto-zero
 - 1.62 to 1.98 V supply, 0 to 70 C, about 52 uW at 1.8 V
-- Test inject through a 150 MOhm pad resistor and test force from Vref
+- Test inject through a 150 MOhm pad resistor in either range, and test force from Vref
+- Standby under 1 uA at 1.8 V with the frame counter running
+- The frame after a tenfold overload reads within 0.2 % of a steady one
 
 ## Block diagram
 
@@ -20,8 +23,10 @@ A test mode lets a production tester measure each die's integration capacitance 
  Iph    |               |  Cint     |                 |        |
  Cj Rj  +-- (off-chip)  +--S_rst----+                 +- S_az -+--S_sh--+-- HOLD -- follower -- OUT
                         |                                                |   C_H
+                        +---||--- Cint2 plate --S_g1-- CTIA              |
+                        |  Cint2             \--S_g2-- Vref             |
  TIN ---- T-switch -----+                               Vref --- S_frc --+
- CLK, RST_N, MODE[1:0] -> sequencer -> drivers -> switch gates;  bias -> OTA, follower
+ CLK, RST_N, MODE[1:0], GAIN -> sequencer -> drivers -> switch gates;  bias (enable) -> OTA, follower
 ```
 
 The OTA is a two-stage Miller amplifier.
@@ -29,6 +34,11 @@ In auto-zero, S_az closes it in unity feedback and S_sum ties SUM to Vref, so Ca
 The reset switch S_rst then clears Cint, and integration runs until the second sample.
 S_az, S_sum and S_rst are NMOS switches in an isolated p-well whose body is Vref, so their diffusions on SUM and INM sit at zero bias: they leak nothing net into the summing node, and only their shot noise remains.
 The compensation follows the state of the channel (Cc2 in auto-zero, Cc4 in reset, Cc3 in normal integration, Cc1 alone in test-inject integration), and the OTA's two bias references are sampled in auto-zero and held through integration.
+
+Cint2 (79 fF) has its top plate on SUM, so the summing node gains no switch diffusion.
+In low gain (GAIN high) S_g1 ties its free plate to the integrator output and the feedback capacitance is about 100 fF; in high gain S_g2 holds the plate on Vref, where Cint2 only adds to the summing node's capacitance.
+The reset switch clears both capacitors.
+In a normal frame S_rst closes a second time once V_S is held, so that an integrator driven into its rail by an overload is back at Vref, with SUM, before the next auto-zero starts.
 
 ## Pins
 
