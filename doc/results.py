@@ -33,7 +33,7 @@ EXTRACTED_CORE = "* core, extracted by Magic"
 CAVEATS = {"offset_before_az": "understated: the samples vary threshold only"}
 
 TIMING_NAMES = ("AZ_LAST", "SUM_LAST", "RST_FIRST", "RST_LAST", "SH_R_FIRST", "SH_R_LAST", "SH_S_FIRST", "SH_S_LAST",
-                "SH_TEST_LAST", "LAST_NORMAL", "LAST_TEST")
+                "SH_TEST_LAST", "CLEAR_FIRST", "CLEAR_LAST", "LAST_NORMAL", "LAST_TEST", "WAKE_FRAMES")
 LOCALPARAM = re.compile(r"localparam\s+logic\s*\[[^\]]*\]\s*(\w+)\s*=\s*\d+'d(\d+)\s*;")
 
 
@@ -264,26 +264,61 @@ def phases(path=SEQUENCER):
 def timing_tables(path=SEQUENCER):
     p = phases(path)
     normal, test = p["LAST_NORMAL"] + 1, p["LAST_TEST"] + 1
+    # S_rst's second window must close after the edge that holds V_S and open before the frame ends
+    if not p["SH_S_LAST"] + 1 < p["CLEAR_FIRST"] <= p["CLEAR_LAST"] < p["LAST_NORMAL"]:
+        raise ResultsError(f"{path}: S_rst's second window, {p['CLEAR_FIRST']} to {p['CLEAR_LAST']}, "
+                           "is not between V_S and the end of the frame")
+    # A change of range opens the closed switch of Cint2 on the frame start's edge (cycle 0)
+    # and closes the other on the next edge (cycle 1), which must still be in auto-zero.
+    if p["AZ_LAST"] < 1:
+        raise ResultsError(f"{path}: the change of range at cycles 0 and 1 is no longer in auto-zero")
+    wake = p["WAKE_FRAMES"]
+    wake_ms = wake * normal / 1000
     switches = [
-        f"| Switch | Normal ({normal} cycles) | Test inject ({test} cycles) | Test force ({test} cycles) |",
-        "|---|---|---|---|",
-        f"| S_az, S_sum | 0 to {p['AZ_LAST']}, 0 to {p['SUM_LAST']} | 0 to {p['AZ_LAST']}, 0 to {p['SUM_LAST']} | whole frame |",
-        f"| S_rst | {p['RST_FIRST']} to {p['RST_LAST']} | {p['RST_FIRST']} to {p['RST_LAST']} | open |",
+        f"| Switch | Normal ({normal} cycles) | Test inject ({test} cycles) | Test force ({test} cycles) "
+        f"| Standby and wake ({normal} cycles) |",
+        "|---|---|---|---|---|",
+        f"| S_az, S_sum | 0 to {p['AZ_LAST']}, 0 to {p['SUM_LAST']} | 0 to {p['AZ_LAST']}, 0 to {p['SUM_LAST']} "
+        "| whole frame | whole frame |",
+        f"| S_rst | {p['RST_FIRST']} to {p['RST_LAST']}, {p['CLEAR_FIRST']} to {p['CLEAR_LAST']} "
+        f"| {p['RST_FIRST']} to {p['RST_LAST']} | open | open |",
         f"| S_sh | {p['SH_R_FIRST']} to {p['SH_R_LAST']} (V_R), {p['SH_S_FIRST']} to {p['SH_S_LAST']} (V_S) "
-        f"| {p['SH_R_FIRST']} to {p['SH_TEST_LAST']} (tracks the ramp) | open |",
-        "| T-switch (S_t1, S_t2) | open, mid node on Vref | closed | open, mid node on Vref |",
-        "| S_frc | open | open | whole frame |",
+        f"| {p['SH_R_FIRST']} to {p['SH_TEST_LAST']} (tracks the ramp) | open | open |",
+        "| T-switch (S_t1, S_t2) | open, mid node on Vref | closed | open, mid node on Vref | open, mid node on Vref |",
+        "| S_frc | open | open | whole frame | whole frame |",
+        "| S_g1, Cint2 to the integrator output | closed in low gain | closed in low gain | closed in low gain | open |",
+        "| S_g2, Cint2 to Vref | closed in high gain | closed in high gain | closed in high gain | closed |",
+        "| Bias | on | on | on | off in standby, on in the wake frames |",
+    ]
+    ranges = [
+        "| Change at a frame start, in auto-zero | Cycle 0 | From cycle 1 |",
+        "|---|---|---|",
+        "| into low gain (GAIN 1), after high gain, standby, wake or RST_N low | S_g2 opens | S_g1 closed |",
+        "| out of low gain, into high gain (GAIN 0), standby or wake | S_g1 opens | S_g2 closed |",
     ]
     events = [
-        "| Event | Normal | Test inject | Test force |",
-        "|---|---|---|---|",
+        "| Event | Normal | Test inject | Test force | Standby and wake |",
+        "|---|---|---|---|---|",
         f"| integration | cycle {p['RST_LAST'] + 1} to {p['SH_S_LAST'] + 1}, {p['SH_S_LAST'] - p['SH_R_LAST']} us between "
-        f"the samples | cycle {p['RST_LAST'] + 1} to {p['SH_TEST_LAST'] + 1}, {p['SH_TEST_LAST'] - p['RST_LAST']} us | none |",
-        f"| V_R held on OUT | cycles {p['SH_R_LAST'] + 1} to {p['SH_S_FIRST'] - 1} | none | none |",
-        f"| V_S held on OUT | cycle {p['SH_S_LAST'] + 1} to cycle {p['SH_R_FIRST'] - 1} of the next frame | none | none |",
-        "| OUT | V_R, then V_S | integrator output while it ramps | follower of Vref |",
+        f"the samples | cycle {p['RST_LAST'] + 1} to {p['SH_TEST_LAST'] + 1}, {p['SH_TEST_LAST'] - p['RST_LAST']} us | none | none |",
+        f"| V_R held on OUT | cycles {p['SH_R_LAST'] + 1} to {p['SH_S_FIRST'] - 1} | none | none | none |",
+        f"| V_S held on OUT | cycle {p['SH_S_LAST'] + 1} to cycle {p['SH_R_FIRST'] - 1} of the next frame | none | none | none |",
+        f"| integrator cleared after V_S | cycles {p['CLEAR_FIRST']} to {p['CLEAR_LAST']}, before the next auto-zero "
+        "| none | none | none |",
+        "| OUT | V_R, then V_S | integrator output while it ramps | follower of Vref "
+        "| follower of Vref in the wake frames, follower unbiased in standby |",
     ]
-    return "\n".join(switches) + "\n\n" + "\n".join(events)
+    frames = [
+        "| Frame | MODE read at its start | Channel | Bias |",
+        "|---|---|---|---|",
+        f"| standby | 11 | reset state, {normal} cycles, SYNC in cycle 0 | off |",
+        f"| wake, {wake} frames ({wake_ms:g} ms) | other than 11, after a standby frame; 11 returns to standby "
+        f"| reset state, {normal} cycles each, SYNC in cycle 0 | on |",
+        "| after the wake frames | other than 11 | the mode read at its start | on |",
+        "| while RST_N is low | none | reset state, no SYNC; the first frame after RST_N rises runs in the mode read at its start "
+        "| on |",
+    ]
+    return "\n\n".join("\n".join(block) for block in (switches, ranges, events, frames))
 
 
 # WRITING

@@ -331,27 +331,55 @@ class PinTest(unittest.TestCase):
 
 
 class TimingTest(unittest.TestCase):
-    def test_sequencer_phases(self):
-        lines = results.timing_tables(ROOT / "logic" / "sequencer.sv").split("\n")
-        self.assertEqual(lines[0], "| Switch | Normal (1050 cycles) | Test inject (80 cycles) | Test force (80 cycles) |")
-        self.assertIn("| S_rst | 22 to 26 | 22 to 26 | open |", lines)
-        self.assertIn("| integration | cycle 27 to 1042, 1000 us between the samples | cycle 27 to 77, 50 us | none |", lines)
-        self.assertIn("| V_S held on OUT | cycle 1042 to cycle 22 of the next frame | none | none |", lines)
-
-    def test_other_values_move_the_table(self):
-        text = (ROOT / "logic" / "sequencer.sv").read_text().replace("11'd1041;", "11'd1031;")
+    def sequencer(self, *replacements):
+        text = (ROOT / "logic" / "sequencer.sv").read_text()
+        for old, new in replacements:
+            self.assertIn(old, text)
+            text = text.replace(old, new)
         path = Path(tempfile.mkdtemp()) / "sequencer.sv"
         path.write_text(text)
+        return path
+
+    def test_sequencer_phases(self):
+        lines = results.timing_tables(ROOT / "logic" / "sequencer.sv").split("\n")
+        self.assertEqual(lines[0], "| Switch | Normal (1050 cycles) | Test inject (80 cycles) | Test force (80 cycles) "
+                                   "| Standby and wake (1050 cycles) |")
+        self.assertIn("| S_rst | 22 to 26, 1043 to 1048 | 22 to 26 | open | open |", lines)
+        self.assertIn("| S_g1, Cint2 to the integrator output | closed in low gain | closed in low gain | closed in low gain "
+                      "| open |", lines)
+        self.assertIn("| S_g2, Cint2 to Vref | closed in high gain | closed in high gain | closed in high gain | closed |", lines)
+        self.assertIn("| Bias | on | on | on | off in standby, on in the wake frames |", lines)
+        self.assertIn("| integration | cycle 27 to 1042, 1000 us between the samples | cycle 27 to 77, 50 us | none | none |", lines)
+        self.assertIn("| V_S held on OUT | cycle 1042 to cycle 22 of the next frame | none | none | none |", lines)
+        self.assertIn("| integrator cleared after V_S | cycles 1043 to 1048, before the next auto-zero | none | none | none |", lines)
+        self.assertIn("| into low gain (GAIN 1), after high gain, standby, wake or RST_N low | S_g2 opens | S_g1 closed |", lines)
+        self.assertIn("| standby | 11 | reset state, 1050 cycles, SYNC in cycle 0 | off |", lines)
+        self.assertIn("| wake, 2 frames (2.1 ms) | other than 11, after a standby frame; 11 returns to standby "
+                      "| reset state, 1050 cycles each, SYNC in cycle 0 | on |", lines)
+
+    def test_other_values_move_the_table(self):
+        path = self.sequencer(("11'd1041;", "11'd1031;"), ("11'd1043;", "11'd1040;"), ("11'd1048;", "11'd1045;"),
+                              ("WAKE_FRAMES = 2'd2;", "WAKE_FRAMES = 2'd3;"))
         table = results.timing_tables(path)
         self.assertIn("1002 to 1031 (V_S)", table)
         self.assertIn("cycle 27 to 1032, 990 us between the samples", table)
+        self.assertIn("| S_rst | 22 to 26, 1040 to 1045 |", table)
+        self.assertIn("| wake, 3 frames (3.15 ms) |", table)
 
     def test_missing_phase_fails(self):
-        text = (ROOT / "logic" / "sequencer.sv").read_text().replace("SH_TEST_LAST", "SH_TEST_END")
-        path = Path(tempfile.mkdtemp()) / "sequencer.sv"
-        path.write_text(text)
+        for old, new in (("SH_TEST_LAST", "SH_TEST_END"), ("CLEAR_LAST ", "CLEAR_END "), ("WAKE_FRAMES = 2'd2", "WAKE_FRAMES = 2'b10")):
+            with self.subTest(old=old), self.assertRaises(results.ResultsError):
+                results.timing_tables(self.sequencer((old, new)))
+
+    def test_second_reset_window_outside_its_place_fails(self):
+        # S_rst closing on the edge that holds V_S, reversed, or running to the frame's last cycle
+        for first, last in (("11'd1042", "11'd1048"), ("11'd1046", "11'd1044"), ("11'd1043", "11'd1049")):
+            with self.subTest(first=first, last=last), self.assertRaises(results.ResultsError):
+                results.timing_tables(self.sequencer(("11'd1043;", f"{first};"), ("11'd1048;", f"{last};")))
+
+    def test_change_of_range_outside_auto_zero_fails(self):
         with self.assertRaises(results.ResultsError):
-            results.timing_tables(path)
+            results.timing_tables(self.sequencer(("AZ_LAST       = 11'd19;", "AZ_LAST       = 11'd0;")))
 
 
 class DocumentsTest(unittest.TestCase):

@@ -100,12 +100,13 @@ Each of these stands on the open list in signoff/pending.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | 1.8 V nominal, 0 to 70 C |
 | VREF | analog input | 0.70 V, 50 ohm source; 0.70 to 1.30 V in test force | reference and detector common |
-| IN | analog input | 0 to 12 pA out of the pin | photodiode cathode (summing node), Cj 1 pF, Rj 1 GOhm |
-| TIN | analog input | Vref - 30 mV to Vref | test pad, 150 MOhm off chip, 2 to 5 pF of pad |
+| IN | analog input | 0 to 12 pA out of the pin in high gain, 0 to 60 pA in low gain | photodiode cathode (summing node), Cj 1 pF, Rj 1 GOhm |
+| TIN | analog input | Vref - 150 mV to Vref | test pad, 150 MOhm off chip, 2 to 5 pF of pad |
 | OUT | analog output | about 0.2 to 0.9 V, 5 pF | source follower |
 | CLK | digital input | 1 MHz, 5 ns edges | frame clock |
-| RST_N | digital input | CMOS levels | sequencer reset, active low; the channel sits in auto-zero while low |
-| MODE[1:0] | digital input | CMOS levels | 00 normal, 01 test inject, 10 test force, 11 normal as 00; read at each frame start |
+| RST_N | digital input | CMOS levels | sequencer reset, active low; the channel sits in the reset state (auto-zero) with the bias on while low, which also ends standby |
+| MODE[1:0] | digital input | CMOS levels | 00 normal, 01 test inject, 10 test force, 11 standby; read at each frame start |
+| GAIN | digital input | CMOS levels | 0 high gain (Cint 20 fF, 0 to 12 pA), 1 low gain (Cint + Cint2 100 fF, 0 to 60 pA); read at each frame start |
 | SYNC | digital output | 5 pF | high in the first cycle of each frame |
 <!-- pins: end -->
 
