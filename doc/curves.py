@@ -8,6 +8,12 @@ import numpy as np
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 INL_CURRENTS_PA = (0, 3, 6, 9, 12)
+INL_LOW_CURRENTS_PA = (0, 15, 30, 45, 60)
+# each range's currents and the names of its OUT samples (reset, signal) and follower gain in the inl run log
+INL_RANGES = {
+    "high": (INL_CURRENTS_PA, "vr", "vs", "gain"),
+    "low": (INL_LOW_CURRENTS_PA, "lr", "ls", "gain_low"),
+}
 FULL_SWING = 0.6            # V at the integrator, the INL row's reference
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 NOISE_TERMS = ("az_sample_mv", "integration_mv", "follower_mv", "flicker_cross_mv", "junction_mv")
@@ -68,17 +74,21 @@ def read_records(path):
 
 # INL
 
-def inl_residuals(measures, where="inl"):
-    """Distance of each CDS swing from the line through the 0 and 12 pA swings, in percent of gain x 0.6 V."""
+def inl_residuals(measures, where="inl", gain_range="high"):
+    """Distance of each CDS swing of a range from the line through its first and last swings,
+    in percent of that range's follower gain x 0.6 V."""
+    if gain_range not in INL_RANGES:
+        raise CurveError(f"{where}: no range {gain_range!r}")
+    currents, reset_name, signal_name, gain_name = INL_RANGES[gain_range]
     swings = []
-    for current in INL_CURRENTS_PA:
-        reset, signal = require(measures, (f"vr{current}", f"vs{current}"), where)
+    for current in currents:
+        reset, signal = require(measures, (f"{reset_name}{current}", f"{signal_name}{current}"), where)
         swings.append(signal - reset)
-    (gain,) = require(measures, ("gain",), where)
+    (gain,) = require(measures, (gain_name,), where)
     if not gain > 0:
-        raise CurveError(f"{where}: follower gain {gain:g} is not positive")
+        raise CurveError(f"{where}: follower gain {gain_name} = {gain:g} is not positive")
     swings = np.array(swings)
-    share = np.array(INL_CURRENTS_PA) / INL_CURRENTS_PA[-1]
+    share = np.array(currents) / currents[-1]
     line = swings[0] + share * (swings[-1] - swings[0])
     return 100 * (swings - line) / (gain * FULL_SWING)
 
@@ -99,18 +109,21 @@ def plot_frame(run, target, plt, frame=Path("spec") / "power" / "tt" / "frame.da
 
 
 def plot_inl(run, target, plt):
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in CORNERS:
-        log = run / "spec" / "inl" / corner / "run.log"
-        residuals = inl_residuals(read_measures(log), str(log))
-        axes.plot(INL_CURRENTS_PA, residuals, marker="o", label=corner)
-    axes.axhline(0.3, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(-0.3, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("photocurrent (pA)")
-    axes.set_ylabel("residual (% of 0.6 V)")
-    axes.set_title("INL: CDS swing against the end-point line")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axes, gain_range in zip(panels, ("high", "low")):
+        currents = INL_RANGES[gain_range][0]
+        for corner in CORNERS:
+            log = run / "spec" / "inl" / corner / "run.log"
+            residuals = inl_residuals(read_measures(log), str(log), gain_range)
+            axes.plot(currents, residuals, marker="o", label=corner)
+        axes.axhline(0.3, color="grey", linestyle="--", linewidth=0.8)
+        axes.axhline(-0.3, color="grey", linestyle="--", linewidth=0.8)
+        axes.set_xlabel("photocurrent (pA)")
+        axes.set_title(f"{gain_range.capitalize()} gain, {currents[0]} to {currents[-1]} pA")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("residual (% of 0.6 V)")
+    panels[0].legend(fontsize=8)
+    figure.suptitle("INL: CDS swing against the end-point line", fontsize=11)
     finish(figure, target)
 
 

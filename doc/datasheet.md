@@ -152,7 +152,7 @@ The output noise is an estimate on the model, as the specification asks: .noise 
 
 ![One frame at 5 pA](curve_frame.png)
 
-![INL residuals](curve_inl.png)
+![INL residuals in high gain and in low gain](curve_inl.png)
 
 ![Test inject ramps and the Vref sweep](curve_testmode.png)
 
