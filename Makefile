@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV = build/venv
 
-.PHONY: all logic logic-bench flow sizing frame curves docs schematic gds picture test clean sweeps crossings mismatch frames powerup gmin power-cells
+.PHONY: all logic logic-bench flow sizing frame curves docs schematic gds picture test clean sweeps crossings mismatch frames powerup gmin power-cells settling
 
 all: logic
 
@@ -122,13 +122,20 @@ powerup: logic
 power-cells: logic
 	$(SWEEP) power_cells_tt power_cells --corner tt
 
+# frames at 5 pA at ss_cold after power-up (scenario 0), after waking from standby (1) and
+# after a 120 pA overload frame (2), each from the same power-up; up to two hours a run
+settling: logic
+	$(SWEEP) settling_ss_cold_scenario0 settling --corner ss_cold --at scenario=0
+	$(SWEEP) settling_ss_cold_scenario1 settling --corner ss_cold --at scenario=1
+	$(SWEEP) settling_ss_cold_scenario2 settling --corner ss_cold --at scenario=2
+
 gmin: logic
 	$(SWEEP) gmin_frame_ff_hot frame --corner ff_hot --at gmin_run=1e-17
 	$(SWEEP) gmin_bias_ff_hot bias --corner ff_hot --samples 0 --at gmin_run=1e-17
 	$(SWEEP) base_frame_ff_hot frame --corner ff_hot
 	$(SWEEP) base_bias_ff_hot bias --corner ff_hot --samples 0
 
-sweeps: crossings mismatch frames powerup gmin
+sweeps: crossings mismatch frames powerup settling gmin
 	$(PYTHON) sweeps/table.py build/sweeps doc/sweeps.md
 
 $(VENV)/bin/python:
