@@ -17,6 +17,8 @@ class SweepTableTest(unittest.TestCase):
     def write(self, name, text):
         path = self.folder / name
         path.write_text(text)
+        if path.suffix == ".txt":
+            path.with_suffix(".commit").write_text("abc1234\n")
         return path
 
     # FIGURE LINES
@@ -27,6 +29,24 @@ class SweepTableTest(unittest.TestCase):
         self.assertEqual((bench, where), ("residual", "ss_cold"))
         self.assertEqual(figures, {"step_mv": "493.9", "residual_mv": "0.0015"})
         self.assertEqual(verdicts, [])
+
+    # COMMITS
+
+    def test_commit_of_a_run(self):
+        log = self.write("c.txt", "residual tt: residual_mv=0.0015\n")
+        self.write("c.commit", "abc1234\n")
+        self.assertEqual(table.run_commit(log), "abc1234")
+        self.assertIn("| c | abc1234 | residual | tt |", table.figure_table([log]))
+
+    def test_missing_or_garbled_commit_fails(self):
+        log = self.write("d.txt", "residual tt: residual_mv=0.0015\n")
+        log.with_suffix(".commit").unlink()
+        with self.assertRaises(table.SweepError):
+            table.run_commit(log)
+        for text in ("", "abc\ndef\n"):
+            self.write("d.commit", text)
+            with self.subTest(text=text), self.assertRaises(table.SweepError):
+                table.run_commit(log)
 
     def test_failed_run_is_recorded_as_failed(self):
         path = self.write("b.txt", "power tt: ngspice: Error: x\nrow power, not measured: 1 of 1 runs gave no value\n")
@@ -102,6 +122,7 @@ class SettlingTest(unittest.TestCase):
     def write(self, scenario, swings, where=None, corner="ss_cold", **options):
         path = self.folder / f"settling_{corner}_scenario{scenario}.txt"
         path.write_text(settling_line(swings, where or f"{corner} scenario={scenario}", **options))
+        path.with_suffix(".commit").write_text("abc1234\n")
         return path
 
     def runs(self, power_up=POWER_UP, wake=WAKE, overload=OVERLOAD):
@@ -120,6 +141,7 @@ class SettlingTest(unittest.TestCase):
         self.assertIn("After an overload frame, every frame from frame 1 on agrees with the last (frame 3) within 0.05 %; "
                       "frame 1 ends 1.05 ms after the overload frame ends.", text)
         self.assertIn("a standby frame and 2 wake frames, reading 0.21, 0.12 and 0.11 mV, or the overload frame, reading 712.4 mV", text)
+        self.assertIn("(`make settling`, at abc1234)", text)
 
     def test_no_frame_within_the_limit_says_so(self):
         text = table.settling_section(self.runs(overload=[712.4, 199.0, 199.5, 199.8, 200.0]))
