@@ -368,7 +368,11 @@ Where a fix is still being built, the row names the run that will show it.
        clocked logic, and waking from standby restarts the bias from zero current with
        VDD steady, which the supply-ramp start-up row never shows.
      - erodes the standby figures
-     - Later work: standby current by the power bench's method, a level-sensed start-up,
-       and a start-up row from the enable edge (Elkray channel architecture, Step 1).
-     - the standby current and the enable-edge start-up row at every corner, when that
-       work lands
+     - The standby bench adds the logic that keeps running in standby from the kit's
+       Liberty tables with a standby frame's activity (elkray/bench_standby.py), as the
+       power bench does for a normal frame. The bias's start-up branch senses the core's
+       own current through ng, and the enable holds x low in standby so that the branch
+       restarts the core when the enable rises. The start-up bench runs an enable edge
+       with VDD steady beside its two supply ramps.
+     - standby_current at tt, standby_transistors and startup_enable at every corner, in
+       the next clean-clone CI run
