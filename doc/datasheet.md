@@ -105,6 +105,27 @@ A new MODE or GAIN value takes effect at the next frame start.
 The reset state is auto-zero with S_t3, S_frc and S_g2 also closed, so every node has a DC path.
 RST_N low puts the channel into the reset state with the bias on, and ends standby.
 
+### Low-gain range
+
+GAIN high at a frame start puts Cint2 into the feedback for that frame, so the range changes without a lost frame.
+Full scale becomes 60 pA in 1 ms, and an input of 25 pA swings OUT about as far as 5 pA does in high gain.
+The low range's noise at the output is about a third of the high range's, and about twice as many electrons at the input.
+
+### Standby and waking
+
+MODE 11 at a frame start turns the bias off and holds every switch in the reset state, so each node keeps a DC path and OUT follows Vref through an unbiased follower.
+The frame counter runs on, SYNC still marks each 1050-cycle frame, and MODE is read at every frame start.
+The supply current in standby includes the clock buffer and the sequencer's flip-flops, which are clocked in every cycle.
+A frame start with another MODE ends standby with two wake frames in the reset state with the bias on, 2.1 ms, which covers the 1.5 ms hold asked for at power-up.
+The first frame in the new mode follows them, with the held bias gates at their references as after power-up.
+The bias restarts from its zero-current state within a few microseconds of the enable edge (startup_enable).
+
+### Overload
+
+A photocurrent above full scale drives the integrator into its top rail and pulls SUM below Vref.
+S_rst closes again in cycles 1043 to 1048 of every normal frame, after V_S is held, and brings the integrator and SUM back to Vref before the next auto-zero, so the next frame starts from the state it always starts from (overload_recovery).
+While S_rst returns the charge of an overloaded frame, SUM rises up to about 0.2 V above Vref for about a microsecond (the overload bench at ss_cold).
+
 ## Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high), ss_hot (1.62 V, 70 C, high) and ff_hot (1.98 V, 70 C, low).
