@@ -133,22 +133,21 @@ def run_tool(argv, folder, environment=None):
     return output
 
 
-def liberty_power(folder, liberty, pdk_root, testbench=TESTBENCH, scope=SCOPE, window=activity_window):
+def liberty_power(folder, liberty, pdk_root, plusargs=(), window=activity_window):
     """Run the gates over the frame in Icarus and OpenSTA on the activity; the OpenSTA log.
-    The testbench writes activity.vcd with the sequencer at scope, and window checks what
-    it printed."""
+    The testbench writes activity.vcd, and window checks what it printed."""
     models = Path(pdk_root, CELL_LIBRARY, "verilog")
-    for path in (NETLIST, testbench, SCRIPT, models / "primitives.v", models / "sky130_fd_sc_hd.v"):
+    for path in (NETLIST, TESTBENCH, SCRIPT, models / "primitives.v", models / "sky130_fd_sc_hd.v"):
         if not path.is_file():
             raise PowerError(f"{path} is missing")
     vcd = Path(folder, "activity.vcd")
     vcd.unlink(missing_ok=True)
     run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
-              str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(NETLIST), str(testbench)], folder)
-    window(run_tool(["vvp", "-n", "activity.vvp"], folder))
+              str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(NETLIST), str(TESTBENCH)], folder)
+    window(run_tool(["vvp", "-n", "activity.vvp", *plusargs], folder))
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise PowerError("the activity testbench wrote no VCD")
-    environment = {"LIBERTY": str(liberty), "NETLIST": str(NETLIST), "SCOPE": scope, "VCD": str(vcd)}
+    environment = {"LIBERTY": str(liberty), "NETLIST": str(NETLIST), "SCOPE": SCOPE, "VCD": str(vcd)}
     return run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, environment)
 
 

@@ -15,9 +15,6 @@ from pathlib import Path
 from elkray import bench_power
 from elkray.bench_power import PowerError
 
-ROOT = Path(__file__).resolve().parents[1]
-TESTBENCH = ROOT / "tests" / "logic" / "standby_activity_tb.sv"
-SCOPE = "standby_activity_tb/dut"
 FRAME_CYCLES = bench_power.FRAME_NS // 1000    # a standby frame keeps the normal length
 
 SUPPLY_TOLERANCE = 0.001    # V, between the deck's vsup and the corner's VDD
@@ -53,8 +50,7 @@ def standby_window(text):
 
 def liberty_power(folder, liberty, pdk_root):
     """The OpenSTA log of the sequencer's cells over one standby frame."""
-    return bench_power.liberty_power(folder, liberty, pdk_root, testbench=TESTBENCH, scope=SCOPE,
-                                     window=standby_window)
+    return bench_power.liberty_power(folder, liberty, pdk_root, plusargs=("+mode=3",), window=standby_window)
 
 
 # FIGURES

@@ -189,6 +189,8 @@ class SequencerTest(unittest.TestCase):
         liberty = Path(os.environ["PDK_ROOT"], bench_power.CELL_LIBRARY, "lib", LIBERTY_TT)
         with tempfile.TemporaryDirectory() as folder:
             total, clock_pf = bench_power.parse_report(bench_power.liberty_power(folder, liberty, os.environ["PDK_ROOT"]))
+            vvp = Path(folder, "vvp.log").read_text()
+        self.assertIn("standby_cycles = 0\n", vvp)
         # 1.32 uW and 48.3 fF (27 flip-flops) at the netlist of this writing
         self.assertGreater(total, 1.1e-6)
         self.assertLess(total, 1.5e-6)

@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 // The synthesized sequencer in the kit's cell models under the power bench's stimulus,
-// dumping its nets over one normal frame for the Liberty power estimate.
+// dumping its nets over one frame for the Liberty power estimate.
 module activity_tb;
 
     localparam time PERIOD = 1000ns;
-    localparam int  FRAME  = 1050;    // cycles of a normal frame
+    localparam int  FRAME  = 1050;    // cycles of a normal or standby frame
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,6 +21,14 @@ module activity_tb;
     );
 
     // STIMULUS, as in benches/power.sp
+    // MODE holds the value of +mode=N from the start (00 without it), so with +mode=3 the
+    // first frame after the reset release is a standby frame, and so is every frame after it.
+    int mode_value;
+
+    initial
+        if ($value$plusargs("mode=%d", mode_value))
+            mode = mode_value[1:0];
+
     initial begin
         #500ns;
         forever begin
@@ -36,8 +44,9 @@ module activity_tb;
     // The dump starts a quarter period after the first SYNC edge, in the clock's high
     // half, and lasts exactly one frame, so no clock edge or its ripple sits on either
     // end of the window. The frame repeats, so this is the activity of the deck's own
-    // window from that edge.
+    // window from that edge. stby is sampled once a cycle in the window.
     time first_sync, second_sync;
+    int  standby_cycles = 0;
 
     initial begin
         @(posedge sync) first_sync = $time;
@@ -45,7 +54,11 @@ module activity_tb;
         $dumpfile("activity.vcd");
         // two levels, so that each cell's own ports are dumped, which OpenSTA reads as pins
         $dumpvars(2, dut);
-        #(FRAME * PERIOD);
+        repeat (FRAME) begin
+            if (stby === 1'b1)
+                standby_cycles++;
+            #(PERIOD);
+        end
         $dumpflush;
         $display("window_start_ns = %0d", first_sync + PERIOD / 4);
         $display("window_ns = %0d", FRAME * PERIOD);
@@ -53,6 +66,7 @@ module activity_tb;
             $display("sync_period_ns = %0d", second_sync - first_sync);
         else
             $display("sync_period_ns = none");
+        $display("standby_cycles = %0d", standby_cycles);
         $finish;
     end
 
