@@ -321,11 +321,17 @@ Where a fix is still being built, the row names the run that will show it.
        in running frames they settle near 7 ms at ss_cold, and after the 1.5 ms power-up
        hold frame 2 differs from frame 1 by 0.24 % there.
      - erodes the first frames' accuracy
-     - Later work: the low-gain, standby and overload work (Elkray channel architecture,
-       Step 1) shows where frames settle after power-up, wake-up and overload, and the
-       datasheet will state the time after which frames agree within 0.05 %.
-     - the overload, standby and power-up runs of that work, with a run of ten frames at
-       ss_cold and the overload row
+     - Most of the early frames' drift came from the auto-zero loop, not the held gates:
+       the first auto-zero after reset starts with the integrator at Vref, each later one
+       from the integrator's level at the end of the frame before, and the loop does not
+       quite settle in its 20 cycles. An overload, which leaves the second stage in
+       saturation, made it worse (1.79 % on the next frame; Design failures, Memory of an overload). S_rst now
+       closes again in cycles 1043 to 1048, so every auto-zero starts with the integrator
+       at Vref. The datasheet states where frames settle after power-up, waking and
+       overload.
+     - make settling at ss_cold (Runs outside CI, Settling): after power-up, waking and
+       an overload frame every frame agrees with the tenth within 0.05 %; the
+       overload_recovery row at every corner
    * - E1
      - Priced in deck-frames, separate low-gain, efficiency, overload and test-mode decks
        would add roughly as much again as the landed benches.
