@@ -59,8 +59,9 @@ In a normal frame S_rst closes a second time once V_S is held, so that an integr
 
 Hold RST_N low for 1.5 ms after VDD reaches its level at power-up.
 The OTA's held source gate settles through its filter PMOS while RST_N is low, with a time constant near 0.13 ms at ss, 1.62 V, 0 C, the slowest corner.
-In the power-up runs of `make powerup` (VDD, Vref and TIN ramped from zero in 10 us, two frames at 5 pA after the hold; Runs outside CI, Power-up), the first frame at ss_cold reads 196.39 mV after a 0.5 ms hold, 199.66 mV after 1 ms and 199.73 mV after 1.5 ms (runs at commit a0f936c).
-The second frame reads 0.25 % above the first at ss_cold and 0.36 % at ss_hot in the same runs, while the OTA's held bias gates, refreshed only in auto-zero, still settle in running frames; the time after which frames agree within 0.05 % is not yet stated.
+In the settling runs at that corner (`make settling` at commit 42b7ecf; Runs outside CI, Settling), ten frames at 5 pA after the 1.5 ms hold all agree with the tenth within 0.05 %, the first reading 0.037 % low.
+The first frame after the two wake frames that end standby reads 0.036 % under the last of the ten that follow, and the first frame after a 120 pA overload frame 0.022 % under the last of its ten.
+So the first frame after the hold, after the wake frames and after an overload frame is valid to 0.05 %.
 
 ## Timing
 
