@@ -76,6 +76,10 @@ vtail_probe_x tail_probe_x xd5.xcore.xota_tail 0
 .param gmin_run=1e-15
 .csparam gmin_run={gmin_run}
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 option gmin=$&gmin_run
 save v(out_d0) v(out_d5) v(out_i0) v(out_i5) v(out_l0) v(out_l25) v(out_m0) v(out_m25) v(sync_d5) v(xl25.ctia) v(xd5.ctia) v(in_d5) v(vref) v(tail_probe_s) v(tail_probe_x)

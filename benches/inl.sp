@@ -95,6 +95,10 @@ iph_l60 in_l60 vref pwl(0 0 1u 60p)
 vtail_probe_s tail_probe_s xp12.xcore.xota.tail 0
 vtail_probe_x tail_probe_x xp12.xcore.xota_tail 0
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 save v(sync_p12) v(out_p0) v(out_p3) v(out_p6) v(out_p9) v(out_p12) v(xp12.hold)
 save v(out_l0) v(out_l15) v(out_l30) v(out_l45) v(out_l60) v(xl60.hold) v(xl60.ctia) v(xp12.ctia) v(tail_probe_s) v(tail_probe_x)

@@ -64,6 +64,11 @@ rj_held in_held vref_held 1g noisy=0
 cl_held out_held 0 5p
 ihold 0 hold_held dc 0 ac 1p $ follower gain probe
 
+* With S_g1 closed, the held state's operating point took ngspice's default gmin and source
+* stepping past their limits at ss_cold once (with a slip in the S/H switch); finer steps
+* reach it and leave a converged point where it was
+.option itl1=1000 itl6=1000 gminsteps=100 srcsteps=100
+
 .control
 set wr_singlescale
 set wr_vecnames

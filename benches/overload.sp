@@ -30,6 +30,10 @@ iph_s in_s vref pwl(0 0 1u {iph})
 cl_s out_s 0 5p
 .csparam vsup={vdd}
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 save v(out_o) v(out_s) v(sync_o) v(xo.ctia) v(xs.ctia) v(in_o) v(vref)
 tran 20n 2.11m 0 200n

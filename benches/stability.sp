@@ -113,6 +113,10 @@ cl_quiet_low out_quiet_low 0 5p
 .csparam t_az_inject={t_az_inject} t_rst_inject={t_rst_inject} t_int_inject={t_int_inject}
 .csparam t_az={t_az} t_rst={t_rst} t_track={t_track} t_int={t_int}
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 save v(sync) v(xv.ctia) v(xk.ctia) v(xq.ctia) v(xv_low.ctia) v(xk_low.ctia) v(xq_low.ctia)
 tran 20n 228u 0 50n

@@ -32,6 +32,10 @@ cl out 0 5p
 csync sync 0 5p
 .csparam vsup={vdd}
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 save v(sync) v(out) v(xch.xpath.ctia) v(xch.xpath.vbp) v(xch.xpath.vbn) v(xch.stby_d) i(vdd_s)
 tran 50n 2.11m 0 500n

@@ -40,6 +40,10 @@ rj in vref 1g
 cl out 0 5p
 csync sync 0 5p
 
+* KLU: with several channels and the extracted core, the default sparse solver took about
+* twice as long for the same figures
+.option klu
+
 .control
 save v(out) v(sync) v(mode0) v(mode1) v(gain) v(tin_s) v(vref) v(in) v(xch.xpath.ctia) v(xch.xpath.hold) i(vamm)
 + @ctin[i] @cj[i]
