@@ -13,6 +13,11 @@ vref_src vref_s 0 0.7
 rref vref_s vref 50
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k
+* The channel's clock buffer gets the same clock from 1000.5 us, in step with the bench's,
+* so that its sharp edges, which set most of the time points, start only shortly before
+* the measured frame. Until then the sequencer takes the bench clock directly.
+vclk_buffer clk_buffer_s 0 pulse(0 {vdd} 1000.5u 5n 5n 495n 1u)
+rclk_buffer clk_buffer_s clk_channel 1k
 vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
 rrst rst_s rst_n 1k
 vmode mode_s 0 {vdd}
@@ -24,8 +29,11 @@ rtin tin_s tin 150meg
 ctin tin 0 2p
 
 * CHANNEL AND DETECTOR
-* The whole channel with its own clock buffer, which keeps running in standby
-xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel
+* The whole channel with its own clock buffer, which keeps running in standby; the
+* buffer's output drives no load beyond its wire, as in the power bench, whose post
+* script adds the flip-flops' clock pins
+xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xch vdd 0 vref in tin out clk_channel clk_buffer sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj in vref 1p
 rj in vref 1g
 cl out 0 5p
@@ -37,7 +45,7 @@ csync sync 0 5p
 .option klu
 
 .control
-save v(sync) v(out) v(xch.xpath.ctia) v(xch.xpath.vbp) v(xch.xpath.vbn) v(xch.stby_d) i(vdd_s)
+save v(sync) v(out) v(xch.ctia) v(xch.vbp) v(xch.vbn) v(stby_d) i(vdd_s)
 tran 50n 2.11m 0 500n
 let vhalf = vsup / 2
 meas tran t1 when v(sync)=$&vhalf rise=1
@@ -53,9 +61,9 @@ let analog_current_ua = -1e6 * isup
 * running in standby shows in the current itself.
 let frame_error_us = 1e6 * max(abs(t2 - t1 - 1050u), abs(t3 - t2 - 1050u))
 let t_early = t1 + 2u
-meas tran stby_low min v(xch.stby_d) from=$&t_early to=$&t3
-meas tran vbp_low min v(xch.xpath.vbp) from=$&t2 to=$&t3
-meas tran vbn_high max v(xch.xpath.vbn) from=$&t2 to=$&t3
+meas tran stby_low min v(stby_d) from=$&t_early to=$&t3
+meas tran vbp_low min v(xch.vbp) from=$&t2 to=$&t3
+meas tran vbn_high max v(xch.vbn) from=$&t2 to=$&t3
 let vbp_room_mv = 1000 * (vsup - vbp_low)
 let vbn_mv = 1000 * vbn_high
 let stby_low_v = stby_low
