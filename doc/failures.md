@@ -259,3 +259,12 @@ Fix: in a normal frame the sequencer closes S_rst again in cycles 1043 to 1048, 
 The first layout with Cint2 failed LVS with its free plate shorted to Vref: the met3 risers of the S_g1 gate stood at the same x as those of S_g2 coming down from the switch strip, and the overlapping spans merged. The gate was moved right of every riser from the strip.
 Magic then flagged capm.11 (KLayout capm.2b_a) twice: S_g2's row put a met3 jumper pad 1.25 um from Caz's plate, where 1.34 um is needed, and the first Cint2 stood 0.64 um from the output's met3. KLayout's version of the rule skips met3 that touches a bottom plate, so only Magic saw the second. Caz now sits 1.5 um above the strip, and Cint2 keeps 1.34 um from any met3 of another net.
 A first routing put the free plate's track beside az and its bus beside out, which coupled 6.6 fF from az and 1.7 fF from the held source gate onto a node that follows the output in low gain. The bus now runs between vdd and vref, with 0.05 fF or less from either.
+
+## CI time with both ranges
+
+The first clean-clone CI run with the low-gain channels in the frame, INL, stability and test-mode decks and the new overload and standby benches (commit 408b237) took 57 minutes and 320 CPU-minutes, against the 30-minute aim and the 180 CPU-minute limit. Some runs outside CI shared the machine for its first ten minutes, but the decks themselves had grown most: a frame run took 22 minutes and an INL run 32, against 5 and 7 with half the channels.
+Fix: the decks with several channels or long runs solve with KLU. A frame run at tt gave the same figures to seven digits in 12.7 instead of 22 minutes on a loaded machine, and the stability, overload, standby and test-mode runs at ss_cold gave theirs within the last digit or two. The standby bench also runs the channel's clock buffer only from shortly before the measured frame, since the buffer's edges set most of its time points.
+
+## Planted S/H fault and the low-gain noise run
+
+In the same run the planted fault sh_pmos_gate was not caught: with the S/H PMOS on the wrong gate, the model bench's noise deck in low gain found no operating point at ss_cold, so the model bench failed instead of printing a figure that misses model_agreement. ngspice's default gmin and source stepping gave up; 100 steps of each (with 1000 iterations) reach the operating point, and the fault-free figures at tt are unchanged to every printed digit.
