@@ -4,12 +4,13 @@ Elkray frame: detector and ideal channels, dark and 5 pA in high gain, dark and 
 * BENCH SOURCES
 .param iph=5p iph_low=25p
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/clock.inc
 
 * SHARED SEQUENCER
-* The bench clock drives the sequencer's input directly and every channel's clock buffer
-* idles. The buffer's sharp edges would set most of the time points of a frame, and the
-* power bench and the whole-channel benches run it.
-xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+* The digital bench clock drives the sequencer and every channel's clock buffer idles.
+* The buffer's sharp edges would set most of the time points of a frame, and the power
+* bench and the whole-channel benches run it.
+xseq dclk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
 
 * DETECTOR CHANNEL, DARK
 vdd_d0 vdd_d0 0 {vdd}
@@ -40,7 +41,7 @@ cl_i5 out_i5 0 5p
 * The low-gain channels take their phases from a sequencer of their own with GAIN high,
 * on the same clock and reset, so their frames run in step with the others.
 vgain_low gain_low 0 {vdd}
-xseq_low clk rst_n mode mode gain_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l phases
+xseq_low dclk rst_n mode mode gain_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sequence
 vdd_l0 vdd_l0 0 {vdd}
 xl0 vdd_l0 0 vref in_l0 tin out_l0 0 clk_l0 sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sync_l0 channel_path
 cj_l0 in_l0 vref 1p

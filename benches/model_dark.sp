@@ -3,6 +3,7 @@ Elkray model: detector bias after reset, dark, in either gain range
 
 * BENCH SOURCES
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/analog_clock.inc
 
 * SEQUENCER AND CHANNEL
 * GAIN low, high gain. The model bench runs the deck again in low gain with a line at the

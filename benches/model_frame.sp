@@ -4,6 +4,7 @@ Elkray model: one channel's frame at 5 pA with the detector
 * BENCH SOURCES
 .param iph=5p
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/analog_clock.inc
 
 * SEQUENCER
 * The bench clock drives the sequencer directly and the channel's clock buffer idles,

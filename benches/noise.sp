@@ -64,10 +64,12 @@ rj_held in_held vref_held 1g noisy=0
 cl_held out_held 0 5p
 ihold 0 hold_held dc 0 ac 1p $ follower gain probe
 
-* With S_g1 closed, the held state's operating point took ngspice's default gmin and source
-* stepping past their limits at ss_cold once (with a slip in the S/H switch); finer steps
-* reach it and leave a converged point where it was
-.option itl1=1000 itl6=1000 gminsteps=100 srcsteps=100
+
+* More Newton iterations for the operating point and its source stepping: at ss_cold the
+* low-gain hold state found none within ngspice's defaults with a slip in the S/H switch.
+* Finer gmin and source steps as well led instead to a saturated integrator at ss_cold and
+* ss_hot, so they are left at their defaults.
+.option itl1=1000 itl6=1000
 
 .control
 set wr_singlescale

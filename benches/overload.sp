@@ -4,11 +4,12 @@ Elkray overload: a frame at 120 pA, then one at 5 pA, against a channel held at 
 * BENCH SOURCES
 .param iph=5p iph_over=120p
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/clock.inc
 
 * SHARED SEQUENCER
-* The bench clock drives the sequencer's input directly and every channel's clock buffer
+* The digital bench clock drives the sequencer and every channel's clock buffer
 * idles, as in the frame bench.
-xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xseq dclk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
 
 * OVERLOADED CHANNEL
 * Ten times full scale through the first frame, which starts at 5.5 us, and 5 pA from the

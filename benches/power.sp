@@ -9,6 +9,7 @@ Elkray power: one channel with its sequencer over a normal frame at 5 pA
 .param iph=5p
 vdd_s vdd 0 {vdd}
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/analog_clock.inc
 
 * CHANNEL AND DETECTOR
 * The whole channel with its own clock buffer, whose edges are part of the figure

@@ -27,6 +27,7 @@ xpath vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2
 .param iph=5p
 vdd_s vdd 0 {vdd}
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/analog_clock.inc
 
 * CHANNEL AND DETECTOR
 * The cells take their supply through their own zero-volt source, so that their share,

@@ -2,10 +2,8 @@
 vref_src vref_s 0 0.7
 rref vref_s vref 50
 
-* CLOCK AND RESET
-* 1 MHz with 5 ns edges; RST_N rises at 5.2 us, so the first frame starts at 5.5 us
-vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_s clk 1k
+* RESET
+* RST_N rises at 5.2 us, so the first frame starts at 5.5 us
 vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
 rrst rst_s rst_n 1k
 

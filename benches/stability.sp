@@ -4,8 +4,7 @@ Elkray loop stability: small steps in the test-inject and normal loops, in both 
 * BENCH SOURCES
 * a test-inject frame starts at 60.5 us and a normal frame at 140.5 us
 vdd_s vdd 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_s clk 1k
+.include $ROOT/benches/clock.inc
 vrst rst_s 0 pwl(0 0 60.2u 0 60.205u {vdd})
 rrst rst_s rst_n 1k
 vmode1 mode1_s 0 0
@@ -21,9 +20,9 @@ rgain gain_s gain 1k
 .param t_az=148.8u t_rst=165.0u t_track=168.8u t_int=198.8u
 
 * SHARED SEQUENCER
-* The bench clock drives the sequencer directly and the channels' clock buffers idle,
+* The digital bench clock drives the sequencer and the channels' clock buffers idle,
 * because the buffer's edges would set most of the time points
-xseq clk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xseq dclk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
 
 * VREF CHANNEL
 * Vref steps 2 mV up in each auto-zero and back down in reset, once C_H is on
@@ -71,7 +70,7 @@ cl_quiet out_quiet 0 5p
 * LOW GAIN
 * The same three channels on a sequencer of their own with GAIN high
 vgain_low gain_low 0 {vdd}
-xseq_low clk rst_n mode1 mode0 gain_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l phases
+xseq_low dclk rst_n mode1 mode0 gain_low sync_l az_l sum_l rst_l sh_l t1_l t2_l t3_l frc_l lg_l hg_l stby_l sequence
 
 * VREF CHANNEL, LOW GAIN
 vref_step_low vref_step_low_s 0 pwl(0 0.7 {t_az_inject} 0.7 {t_az_inject+20n} 0.702 {t_rst_inject} 0.702 {t_rst_inject+20n} 0.7

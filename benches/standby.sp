@@ -11,11 +11,10 @@ Elkray standby: one channel with its sequencer held in standby, supply current o
 vdd_s vdd 0 {vdd}
 vref_src vref_s 0 0.7
 rref vref_s vref 50
-vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_s clk 1k
-* The channel's clock buffer gets the same clock from 1000.5 us, in step with the bench's,
-* so that its sharp edges, which set most of the time points, start only shortly before
-* the measured frame. Until then the sequencer takes the bench clock directly.
+.include $ROOT/benches/clock.inc
+* The sequencer takes the digital bench clock, and the channel's clock buffer gets an analog
+* clock in step with it from 1000.5 us, so that the buffer's sharp edges, which set most of
+* the time points, start only shortly before the measured frame.
 vclk_buffer clk_buffer_s 0 pulse(0 {vdd} 1000.5u 5n 5n 495n 1u)
 rclk_buffer clk_buffer_s clk_channel 1k
 vrst rst_s 0 pwl(0 0 5.2u 0 5.205u {vdd})
@@ -32,7 +31,7 @@ ctin tin 0 2p
 * The whole channel with its own clock buffer, which keeps running in standby; the
 * buffer's output drives no load beyond its wire, as in the power bench, whose post
 * script adds the flip-flops' clock pins
-xseq clk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d phases
+xseq dclk rst_n mode mode gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
 xch vdd 0 vref in tin out clk_channel clk_buffer sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync channel_path
 cj in vref 1p
 rj in vref 1g

@@ -4,6 +4,7 @@ Elkray two consecutive frames at 5 pA: the first frame after reset against a con
 * BENCH SOURCES
 vdd_s vdd 0 {vdd}
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/analog_clock.inc
 
 * CHANNEL AND DETECTOR
 xch vdd 0 vref in tin out clk rst_n mode mode gain sync channel

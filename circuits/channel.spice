@@ -9,12 +9,20 @@
 .subckt phases clk_buf rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d
 * one fixed threshold: adc_bridge takes no parameter expression, and a gap between
 * in_low and in_high gives an unknown level that a flip-flop would take as a clock edge
+.model clock_to_logic adc_bridge in_low=0.8 in_high=0.8
+aclk [clk_buf] [dclk] clock_to_logic
+xsequence dclk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
+.ends phases
+
+* The same with a digital clock, which the benches with a shared sequencer drive from an
+* XSPICE oscillator, so that no analog clock edge sets their time points
+.subckt sequence dclk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-ain [clk_buf rst_n mode1 mode0 gain] [dclk drst_n dmode1 dmode0 dgain] to_logic
+ain [rst_n mode1 mode0 gain] [drst_n dmode1 dmode0 dgain] to_logic
 xlogic dclk drst_n dmode1 dmode0 dgain dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n dlg dhg_n dstby sequencer_gates
 aout [dsync daz_n dsum_n drst dsh dt1 dt2 dt3_n dfrc_n dlg dhg_n dstby] [sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d] to_switch
-.ends phases
+.ends sequence
 
 * DRIVERS AND ANALOG PATH
 .subckt channel_path vdd vss vref in tin out clk clk_buf sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sync

@@ -263,8 +263,8 @@ A first routing put the free plate's track beside az and its bus beside out, whi
 ## CI time with both ranges
 
 The first clean-clone CI run with the low-gain channels in the frame, INL, stability and test-mode decks and the new overload and standby benches (commit 408b237) took 57 minutes and 320 CPU-minutes, against the 30-minute aim and the 180 CPU-minute limit. Some runs outside CI shared the machine for its first ten minutes, but the decks themselves had grown most: a frame run took 22 minutes and an INL run 32, against 5 and 7 with half the channels.
-Fix: the decks with several channels or long runs solve with KLU. A frame run at tt gave the same figures to seven digits in 12.7 instead of 22 minutes on a loaded machine, and the stability, overload, standby and test-mode runs at ss_cold gave theirs within the last digit or two. The standby bench also runs the channel's clock buffer only from shortly before the measured frame, since the buffer's edges set most of its time points.
+Fix, in two steps. The decks with several channels or long runs solve with KLU: a frame run at tt gave the same figures to seven digits in 12.7 instead of 22 minutes on a loaded machine, and CI fell to 33 minutes and 198 CPU-minutes (commit 87d1776), still over. Most time points came from the bench clock: ngspice restarts with a tiny step at each corner of a PULSE source, some forty points for each clock edge, although the shared sequencer is the clock's only load. The frame, INL, overload, stability and standby decks now drive the sequencer from an XSPICE oscillator, whose digital edges set no analog breakpoint; their channels' clock buffers idle as before, and the standby bench runs its channel's buffer from an analog clock only from shortly before the measured frame. At tt the frame run took 139 s and the INL run 180 s, with the figures unchanged in their first five digits.
 
 ## Planted S/H fault and the low-gain noise run
 
-In the same run the planted fault sh_pmos_gate was not caught: with the S/H PMOS on the wrong gate, the model bench's noise deck in low gain found no operating point at ss_cold, so the model bench failed instead of printing a figure that misses model_agreement. ngspice's default gmin and source stepping gave up; 100 steps of each (with 1000 iterations) reach the operating point, and the fault-free figures at tt are unchanged to every printed digit.
+In the same run the planted fault sh_pmos_gate was not caught: with the S/H PMOS on the wrong gate, the model bench's noise deck in low gain found no operating point at ss_cold, so the model bench failed instead of printing a figure that misses model_agreement. A first mend gave the operating point finer gmin and source steps as well as more iterations; at ss_cold and ss_hot that reached a different operating point of the fault-free deck, with the integrator saturated (Cint read 4.4e5 fF), and the CI run of commit 87d1776 failed the noise and model_agreement rows there. More Newton iterations alone (itl1 and itl6 at 1000) reach the right operating point at all four corners with and without the fault, and leave the fault-free Cint and follower gain of each noise run as they were.
