@@ -367,7 +367,9 @@ def figures(channel_model, frame, noise):
         ("frame_integrator_mv", frame_integrator),
         ("model_swing_mv", swing),
         ("frame_swing_mv", frame_swing),
-        ("swing_error_pct", 100 * (swing - frame_swing) / frame_swing),
+        # the row judges the magnitude; the signed figure says which way the model errs
+        ("swing_error_signed_pct", 100 * (swing - frame_swing) / frame_swing),
+        ("swing_error_pct", abs(100 * (swing - frame_swing) / frame_swing)),
         ("az_sample_mv", _millivolts(terms["az_sample"])),
         ("integration_mv", _millivolts(terms["integration"])),
         ("follower_mv", _millivolts(terms["follower"])),

@@ -288,8 +288,15 @@ class Figures(unittest.TestCase):
 
     def test_swing_error_is_signed(self):
         model_swing = self.found(240.0)["model_swing_mv"]
+        self.assertAlmostEqual(self.found(model_swing / 1.02)["swing_error_signed_pct"], 2.0, delta=1e-9)
+        self.assertAlmostEqual(self.found(model_swing / 0.98)["swing_error_signed_pct"], -2.0, delta=1e-9)
+
+    def test_swing_error_magnitude_for_the_row(self):
+        model_swing = self.found(240.0)["model_swing_mv"]
         self.assertAlmostEqual(self.found(model_swing / 1.02)["swing_error_pct"], 2.0, delta=1e-9)
-        self.assertAlmostEqual(self.found(model_swing / 0.98)["swing_error_pct"], -2.0, delta=1e-9)
+        self.assertAlmostEqual(self.found(model_swing / 0.98)["swing_error_pct"], 2.0, delta=1e-9)
+        # a frame whose swing has the wrong sign is far off, not within the row
+        self.assertGreater(self.found(-model_swing)["swing_error_pct"], 150)
 
     def test_noise_figures(self):
         found = self.found(240.0)

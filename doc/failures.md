@@ -268,3 +268,4 @@ Fix, in two steps. The decks with several channels or long runs solve with KLU: 
 ## Planted S/H fault and the low-gain noise run
 
 In the same run the planted fault sh_pmos_gate was not caught: with the S/H PMOS on the wrong gate, the model bench's noise deck in low gain found no operating point at ss_cold, so the model bench failed instead of printing a figure that misses model_agreement. A first mend gave the operating point finer gmin and source steps as well as more iterations; at ss_cold and ss_hot that reached a different operating point of the fault-free deck, with the integrator saturated (Cint read 4.4e5 fF), and the CI run of commit 87d1776 failed the noise and model_agreement rows there. More Newton iterations alone (itl1 and itl6 at 1000) reach the right operating point at all four corners with and without the fault, and leave the fault-free Cint and follower gain of each noise run as they were.
+The next run (commit 7239fea) reached the figure, but still did not count the fault as caught: with S_rst closing again after V_S, the faulty PMOS lets HOLD follow the integrator back to Vref before the V_S read, so the frame's swing turned negative and the model's error read -192 %, which meets the row's one-sided 1 % only by its sign, and signoff refuses such a figure rather than failing it. The model bench now prints the error's magnitude as swing_error_pct, which the row judges, and the signed value beside it as swing_error_signed_pct.
