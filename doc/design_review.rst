@@ -336,10 +336,13 @@ Where a fix is still being built, the row names the run that will show it.
      - Priced in deck-frames, separate low-gain, efficiency, overload and test-mode decks
        would add roughly as much again as the landed benches.
      - erodes the CI budget
-     - Each bench is priced before it is added, the low-gain channels join the frame and
-       INL decks, and the README gives CPU-minutes by bench.
-     - CPU-minutes by bench of the clean-clone CI run of commit 958ade5, in the README:
-       73.4 CPU-minutes in all, inl 28.9 and frame 19.6 minutes of runs
+     - The low-gain channels join the frame, INL, stability, residual and test-mode decks.
+       With them the first clean-clone CI took 57 minutes and 320 CPU-minutes, so the
+       decks with several channels solve with KLU, and those with a shared sequencer drive
+       it from an XSPICE oscillator, whose edges set no analog time points (Design
+       failures, CI time with both ranges). The README gives CPU-minutes by bench.
+     - the clean-clone CI run of commit a8a3ceb: 17 min 6 s and 91.4 CPU-minutes, with
+       the minutes by bench in the README
    * - E2
      - The auto-zero term alone is 1.24 mV at ff_hot, so a quieter mirror cannot bring the
        total to 1.6 mV, and a junction at zero bias is not silent (4kT g0 = 4q Is).
@@ -358,8 +361,8 @@ Where a fix is still being built, the row names the run that will show it.
      - blocks the frame rows near full scale
      - The switches on SUM and INM are NMOS in an isolated p-well at Vref, and no PMOS
        well sits at Vref beside CTIA.
-     - LVS of the redrawn core, and the frame and INL rows at every corner, in the next
-       clean-clone CI run
+     - LVS of the redrawn core, and the frame and INL rows at every corner, in the
+       clean-clone CI runs of commits 958ade5 and a8a3ceb
    * - E4
      - A 128-channel column draws about 3.6 mA along rails that cross each macro, and a
        10 um met4 rail fed from one end drops about 0.1 V against 0.10 V of margin at
@@ -381,4 +384,4 @@ Where a fix is still being built, the row names the run that will show it.
        restarts the core when the enable rises. The start-up bench runs an enable edge
        with VDD steady beside its two supply ramps.
      - standby_current at tt, standby_transistors and startup_enable at every corner, in
-       the next clean-clone CI run
+       the clean-clone CI run of commit a8a3ceb
