@@ -14,8 +14,11 @@ aclk [clk_buf] [dclk] clock_to_logic
 xsequence dclk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d sequence
 .ends phases
 
-* The same with a digital clock, which the benches with a shared sequencer drive from an
-* XSPICE oscillator, so that no analog clock edge sets their time points
+* The sequencer and its bridges behind a digital clock input. phases above bridges an
+* analog clock into it; the benches with a shared sequencer drive it from an XSPICE
+* oscillator instead, so that no analog clock edge sets their time points. The bridge
+* models repeat the threshold of clock_to_logic, since a model inside a subcircuit is
+* local to it.
 .subckt sequence dclk rst_n mode1 mode0 gain sync_d az_dn sum_dn rst_d sh_d t1_d t2_d t3_dn frc_dn lg_d hg_dn stby_d
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
