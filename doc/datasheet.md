@@ -64,7 +64,7 @@ The first frame after the two wake frames that end standby reads 0.036 % under t
 So at ss_cold the first frame after the hold, after the wake frames and after an overload frame is valid to 0.05 %.
 A 1 ms hold at ss_cold gives a first frame within 0.02 % of the second, and a 0.5 ms hold one 0.26 % low (`make powerup` at commit fa26a9c; Runs outside CI, Power-up).
 The same power-up runs at the four corners read the second frame after the 1.5 ms hold 0.013 to 0.059 % above the first, the most at ff_hot.
-That difference is not the first frame's error at tt and ff_hot, because there the frames after the hold keep rising past the second while the held bias gates reacquire.
+That difference is not the first frame's error at tt and ff_hot, because there the frames after the hold keep rising past the second while the held bias gates reacquire; the open list keeps that rise as bias_later_frames.
 The first frame is not valid to 0.06 % at those corners.
 Away from ss_cold the recorded runs follow only two frames after the hold, so no accuracy is given for the first frame there.
 
